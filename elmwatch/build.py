@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# build.py    draws every cell and writes the site LEF
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import generators, magic, site
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="elmwatch.build")
+    parser.add_argument("cells", nargs="*", help="cells to draw (default: all)")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+    names = args.cells or list(generators.ALL)
+    unknown = [name for name in names if name not in generators.ALL]
+    if unknown:
+        parser.error(f"unknown cells: {' '.join(unknown)}")
+
+    build = Path(args.build)
+    site.write(build / "lef" / "elmw_hv_site.lef")
+    with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
+        jobs = {name: pool.submit(magic.run, generators.ALL[name](), build) for name in names}
+    failed = 0
+    for name, job in jobs.items():
+        try:
+            job.result()
+            print(f"drew {name}")
+        except Exception as error:
+            print(f"FAIL {name}: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+<!-- ----------------------------------------------------------------------------
+     README.md    elm-watch at a glance
+     ---------------------------------------------------------------------------- -->
+
+# elm-watch
+
+elm-watch is a radiation-tolerant standard-cell library for the 3.3 V domain of detector and
+space read-out chips on IHP SG13G2. Every transistor is a thick-oxide sg13_hv_nmos or
+sg13_hv_pmos with a channel length of 0.45 um. The sequential cells tolerate upsets through time
+redundancy and self-checking, after the SETTOFF register, so that a register bit costs less than
+triple modular redundancy built from sg13g2_stdcell flops.
+
+The library grows cell by cell on one fixed template of 0.48 by 5.04 um sites (elmw_hv_site).
+The cells drawn so far are listed below.
+
+| Cell           | Sites | Function |
+|----------------|-------|----------|
+| elmw_hv_inv_1  | 3     | Y = !A |
+| elmw_hv_tap_1  | 2     | row end cap with full-height tie columns |
+| elmw_hv_fill_1 | 1     | fills a site |
+| elmw_hv_buf_1  | 5     | X = A |
+| elmw_hv_tie_1  | 3     | HI = 1, LO = 0 |
+
+doc/library.rst gives the template and the cells as a datasheet. doc/design_review.rst lists
+the review findings with the test or run that covers each.
+
+## Set-up
+
+Two commands build and check the library.
+
+    make          # every view: layouts, GDS, LEF and the extracted netlists in build/
+    make check    # the tests, then sign-off, then the list of open items
+
+Both need Python 3.11 with pytest and klayout (`.ci/requirements.txt`), Magic, KLayout, ngspice,
+$PDK_ROOT with ihp-sg13g2, and `signoff`, the sign-off command that this project relies on. Only
+a run of `signoff run signoff/elm_watch.toml` whose last line is SIGNOFF PASS is signed off. A
+last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending, which
+`make check` prints.
+
+## Layout of the repository
+
+| Path         | Contents |
+|--------------|----------|
+| elmwatch/    | template, cell descriptions, Magic Tcl writer, cell generators, site LEF writer |
+| cells/CELL/  | schematic (CDL), Verilog model, cell.toml with pins and the node spacing rule |
+| lef/         | LEF written by Magic and the site LEF, committed and compared with each build |
+| benches/     | ngspice decks for sizing and estimates |
+| signoff/     | sign-off configuration, locked limits, open items |
+| tests/       | pytest, with own inputs in tests/cases/ |
+| doc/         | datasheet of the library and the review table |
