@@ -10,12 +10,16 @@ RULE = T.rules
 
 CONTACT   = RULE["Cnt.a"]
 ENCLOSURE = RULE["Cnt.c"]
-TO_GATE   = 0.11
+TO_GATE   = RULE["Cnt.f"]
+EXTENSION = RULE["Act.c"]
+POLY_CAP  = RULE["Gat.c"]
+ENDCAP    = RULE["M1.c1"]
+GATE_PAD  = CONTACT / 2 + RULE["Cnt.d"]
+WIRE_HALF = RULE["M1.a"] / 2
+SPACE     = RULE["M1.b"]
+LONG_HALF, SHORT_HALF = (side / 2 for side in T.landing())
 LENGTH    = 0.45
-ENDCAP    = 0.05
-POLY_CAP  = 0.18
-POLY_PAD  = 0.07
-STRIP     = 0.16
+PIN_HALF  = 0.12
 
 # ---- device sizes, from the sizing run -------------------------------------
 
@@ -43,10 +47,10 @@ class Row:
                 self.spans.append(("c", x, x + CONTACT))
                 x += CONTACT
             else:
-                x += TO_GATE if self.spans else 0.23
+                x += TO_GATE if self.spans else EXTENSION
                 self.spans.append(("g", x, x + LENGTH))
                 x += LENGTH
-        x += ENCLOSURE if pattern[-1] in "cC" else 0.23
+        x += ENCLOSURE if pattern[-1] in "cC" else EXTENSION
         self.left, self.right = left, snap(x)
 
     def contacts(self):
@@ -65,11 +69,11 @@ class Row:
     def contact(self, x1):
         return Rect.of(x1, self.y1 + ENCLOSURE, x1 + CONTACT, self.y2 - ENCLOSURE)
 
-    def metal(self, index, x1=None, x2=None, down=None, up=None):
-        """Metal1 over contact column index, grown to x1..x2 and stretched to y = down or up."""
+    def metal(self, index, x2=None, down=None, up=None):
+        """Metal1 over contact column index, grown right to x2 and stretched to y = down or up."""
         left, right = self.contacts()[index]
         y1, y2 = self.y1 + ENCLOSURE - ENDCAP, self.y2 - ENCLOSURE + ENDCAP
-        return ("metal1", Rect.of(left if x1 is None else x1, y1 if down is None else down,
+        return ("metal1", Rect.of(left, y1 if down is None else down,
                                   right if x2 is None else x2, y2 if up is None else up))
 
 
@@ -79,6 +83,11 @@ def nmos(width, left, pattern):
 
 def pmos(width, left, pattern):
     return Row("p", T.pmos_band[1] - width, T.pmos_band[1], left, pattern)
+
+
+def centred_on(x):
+    """The left end of a contact-gate-contact diffusion whose gate is centred on x."""
+    return snap(x - LENGTH / 2 - TO_GATE - CONTACT - ENCLOSURE)
 
 
 def gate_poly(x1, x2, y1, y2):
@@ -107,19 +116,20 @@ def wiring(shapes, nrow, prow, gates):
 
 def inv_1():
     size = SIZES["elmw_hv_inv_1"]
-    left = 0.155
+    left = centred_on(T.metal2_track(1))
     nrow, prow = nmos(size["wn"], left, "cgc"), pmos(size["wp"], left, "cgc")
     (g1, g2), = nrow.gates()
     middle = snap((g1 + g2) / 2)
-    out_x2 = T.metal2_track(2) + 0.105
-    a = Rect.of(g1 - 0.04, track(5) - 0.115, g2 - 0.07, track(5) + 0.115)
+    (source, _), (drain, _) = nrow.contacts()
+    out_x2 = T.metal2_track(2) + SHORT_HALF
+    a = Rect.of(source, track(5) - PIN_HALF, drain - SPACE, track(5) + PIN_HALF)
     shapes = wiring([
         nrow.metal(0, down=0),
         prow.metal(0, up=T.height),
         poly_contact(middle, track(5)),
     ], nrow, prow, [(g1, g2)])
     ports = [Port("A", a, "input"),
-             Port("Y", Rect.of(nrow.contacts()[1][0], nrow.y1 + ENCLOSURE - ENDCAP, out_x2, prow.y2 - ENCLOSURE + ENDCAP), "output")]
+             Port("Y", Rect.of(drain, nrow.y1 + ENCLOSURE - ENDCAP, out_x2, prow.y2 - ENCLOSURE + ENDCAP), "output")]
     return Cell("elmw_hv_inv_1", 3, shapes, ports)
 
 
@@ -127,13 +137,14 @@ def buf_1():
     """Two stages on one diffusion; the first is narrower, with a jog Gat.d clear of its gate."""
     size = SIZES["elmw_hv_buf_1"]
     jog = RULE["Gat.d"]
-    nrow, prow = nmos(size["wn"], 0.205, "cgCgc"), pmos(size["wp"], 0.205, "cgCgc")
-    n1, p1 = nmos(size["wn1"], 0.205, "cg"), pmos(size["wp1"], 0.205, "cg")
+    left = 0.205
+    nrow, prow = nmos(size["wn"], left, "cgCgc"), pmos(size["wp"], left, "cgCgc")
+    n1, p1 = nmos(size["wn1"], left, "cg"), pmos(size["wp1"], left, "cg")
     (g1a, g1b), (g2a, g2b) = nrow.gates()
     c1, c2, c3 = nrow.contacts()
     step = snap(g1b + jog)
     low, high = track(4), track(5)
-    x_out = T.metal2_track(4) + 0.105
+    x_out = T.metal2_track(4) + SHORT_HALF
     y_lo, y_hi = nrow.y1 + ENCLOSURE - ENDCAP, prow.y2 - ENCLOSURE + ENDCAP
 
     shapes = []
@@ -152,29 +163,29 @@ def buf_1():
         poly_contact(snap((g1a + g1b) / 2), high),
         poly_contact(snap((g2a + g2b) / 2), low),
         ("metal1", Rect.of(c1[0], n1.y1 + ENCLOSURE - ENDCAP, c1[1], p1.y2 - ENCLOSURE + ENDCAP)),
-        ("metal1", Rect.of(c1[0], low - 0.08, snap((g2a + g2b) / 2) + CONTACT / 2 + ENDCAP, low + 0.08)),
+        ("metal1", Rect.of(c1[0], low - WIRE_HALF, snap((g2a + g2b) / 2) + CONTACT / 2 + ENDCAP, low + WIRE_HALF)),
         nrow.metal(1, down=0),
         prow.metal(1, up=T.height),
         ("metal1", Rect.of(c3[0], y_lo, x_out, y_hi)),
     ]
-    a = Rect.of(snap((g1a + g1b) / 2) - CONTACT / 2 - ENDCAP, high - 0.115, T.metal2_track(2) + 0.145, high + 0.115)
+    a = Rect.of(snap((g1a + g1b) / 2) - CONTACT / 2 - ENDCAP, high - PIN_HALF, T.metal2_track(2) + LONG_HALF, high + PIN_HALF)
     ports = [Port("A", a, "input"), Port("X", Rect.of(c3[0], y_lo, x_out, y_hi), "output")]
     return Cell("elmw_hv_buf_1", 5, shapes, ports)
 
 
 def tie_1():
     size = SIZES["elmw_hv_tie_1"]
-    left = 0.155
+    left = centred_on(T.metal2_track(1))
     nrow, prow = nmos(size["wn"], left, "cgc"), pmos(size["wp"], left, "cgc")
     (g1, g2), = nrow.gates()
     middle = snap((g1 + g2) / 2)
-    (nl, _), (nr, _) = nrow.contacts()
+    (left, left_end), (right, _) = nrow.contacts()
     low, high = track(4), track(6)
-    hi = Rect.of(nl, low - 0.12, g2 - 0.07, low + 0.12)
-    lo = Rect.of(g1 + 0.07, high - 0.12, T.metal2_track(2) + 0.105, high + 0.12)
+    hi = Rect.of(left, low - PIN_HALF, right - SPACE, low + PIN_HALF)
+    lo = Rect.of(left_end + SPACE, high - PIN_HALF, T.metal2_track(2) + SHORT_HALF, high + PIN_HALF)
     shapes = nrow.shapes() + prow.shapes() + [
-        gate_poly(g1, g2, nrow.y1 - POLY_CAP, low + 0.15),
-        gate_poly(g1, g2, high - 0.15, prow.y2 + POLY_CAP),
+        gate_poly(g1, g2, nrow.y1 - POLY_CAP, low + GATE_PAD),
+        gate_poly(g1, g2, high - GATE_PAD, prow.y2 + POLY_CAP),
         poly_contact(middle, low),
         poly_contact(middle, high),
         nrow.metal(0, down=0),
@@ -199,8 +210,8 @@ def tap_1():
     n_bottom = T.nwell_y[0] + RULE["NW.e1"]
     p_column = Rect.of(edge, T.ptie[0], width - edge, p_top)
     n_column = Rect.of(edge, n_bottom, column_right, T.ntie[1])
-    p_cut = Rect.of(x - contact / 2, T.ptie[1] + 0.2, x + contact / 2, p_top - ENCLOSURE)
-    n_cut = Rect.of(x - contact / 2, n_bottom + ENCLOSURE, x + contact / 2, T.ntie[0] - 0.2)
+    p_cut = Rect.of(x - contact / 2, contact / 2 + RULE["Cnt.b"], x + contact / 2, p_top - ENCLOSURE)
+    n_cut = Rect.of(x - contact / 2, n_bottom + ENCLOSURE, x + contact / 2, T.height - contact / 2 - RULE["Cnt.b"])
     shapes = [
         ("hvpsd", p_column),
         ("hvnsd", n_column),

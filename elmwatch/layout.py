@@ -77,14 +77,10 @@ class Cell:
     ports: list
     lef_class: str = "CORE"
     psd: list = None
-    rails: bool = True
 
     @property
     def width(self):
         return TEMPLATE.width_of(self.sites)
-
-    def signal_ports(self):
-        return [port for port in self.ports if port.use in ("signal", "clock")]
 
 
 # ---- reading a description file --------------------------------------------

@@ -26,8 +26,6 @@ def template_shapes(cell, t=TEMPLATE):
     """Rails, tie stripes with their contacts, and NWell."""
     width, rail = cell.width, t.rail_width / 2
     shapes = [("nwell", Rect.of(*t.nwell(width)))]
-    if not cell.rails:
-        return shapes
     contact = t.rules["Cnt.a"] / 2
     for kind, cut, (y1, y2), centre in (("hvpsd", "hvpsc", t.ptie, 0.0), ("hvnsd", "hvnsc", t.ntie, t.height)):
         shapes.append((kind, Rect.of(0, y1, width, y2)))

@@ -14,9 +14,11 @@ RULES = {
     "NW.f1":  0.62,
     "Act.a":  0.15,
     "Act.b":  0.21,
+    "Act.c":  0.23,
     "TGO.a":  0.27,
     "TGO.e":  0.86,
     "Gat.b1": 0.25,
+    "Gat.c":  0.18,
     "Gat.d":  0.07,
     "pSD.a":  0.31,
     "pSD.c1": 0.03,
@@ -24,9 +26,13 @@ RULES = {
     "pSD.i1": 0.40,
     "pSD.j1": 0.40,
     "Cnt.a":  0.16,
+    "Cnt.b":  0.18,
     "Cnt.c":  0.07,
+    "Cnt.d":  0.07,
+    "Cnt.f":  0.11,
     "M1.a":   0.16,
     "M1.b":   0.18,
+    "M1.c1":  0.05,
     "M1.d":   0.09,
     "M1.e":   0.22,
     "Mn.a":   0.20,
@@ -160,13 +166,3 @@ def check(t=TEMPLATE):
         raise ValueError("template: " + "; ".join(found))
     return t
 
-
-def site_count(width, t=TEMPLATE):
-    sites = width / t.site_width
-    if abs(sites - round(sites)) > 1e-6 or round(sites) < 1:
-        raise ValueError(f"width {width:g} is no whole number of {t.site_name} sites")
-    return round(sites)
-
-
-def area(sites, t=TEMPLATE):
-    return round(t.width_of(sites) * t.height, 4)

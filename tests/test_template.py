@@ -63,10 +63,3 @@ def test_a_looser_rule_value_moves_the_limit():
     rules = dict(TEMPLATE.rules, **{"NW.d1": 0.63})
     assert any("NW.d1" in line for line in template.faults(dataclasses.replace(TEMPLATE, rules=rules)))
 
-
-def test_areas_and_site_counts():
-    assert template.area(3) == pytest.approx(7.2576)
-    assert template.site_count(1.44) == 3
-    for width in (1.45, 0.0, -0.48):
-        with pytest.raises(ValueError):
-            template.site_count(width)

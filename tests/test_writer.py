@@ -97,3 +97,37 @@ def test_magic_draws_a_cell_and_keeps_its_hints(tmp_path):
     assert re.search(r"^string MASKHINTS_PSD \d", text, re.M)
     assert re.search(r"^string MASKHINTS_THKOX -\d", text, re.M)
     assert "MACRO elmw_hv_fill_1" in written["lef"].read_text()
+
+
+# ---- one step past the other template limits ---------------------------------
+
+PAST = [
+    (("poly",    (0.120, 0.40, 0.600, 0.58)), "GatPoly nearer than 0.125 um"),
+    (("metal1",  (0.085, 2.70, 0.400, 2.90)), "Metal1 nearer than 0.09 um"),
+    (("hvnfet",  (0.495, 0.58, 0.945, 1.485)), "outside the nmos band"),
+    (("hvpdiff", (0.155, 2.715, 1.285, 4.46)), "outside the pmos band"),
+    (("hvpsd",   (0.155, 0.20, 1.285, 1.485)), "P+ tie nearer than NW.f1"),
+    (("hvnsd",   (0.155, 2.715, 1.285, 3.00)), "N+ tie nearer than NW.e1"),
+]
+LIMIT = [
+    ("poly",    (0.125, 0.40, 0.600, 0.58)),
+    ("metal1",  (0.090, 2.70, 0.400, 2.90)),
+    ("hvnfet",  (0.495, 0.58, 0.945, 1.48)),
+    ("hvpdiff", (0.155, 2.72, 1.285, 4.46)),
+    ("hvpsd",   (0.155, 0.20, 1.285, 1.48)),
+    ("hvnsd",   (0.155, 2.72, 1.285, 3.00)),
+]
+
+
+@pytest.mark.parametrize("shape, words", PAST, ids=[shape[0] for shape, _ in PAST])
+def test_one_step_past_a_shape_limit_is_refused(shape, words):
+    cell = case("inverter_sketch")
+    cell.shapes.append((shape[0], layout.Rect(*shape[1])))
+    assert any(words in line for line in layout.faults(cell)), layout.faults(cell)
+
+
+@pytest.mark.parametrize("shape", LIMIT, ids=[shape[0] for shape in LIMIT])
+def test_a_shape_at_its_limit_is_taken(shape):
+    cell = case("inverter_sketch")
+    cell.shapes.append((shape[0], layout.Rect(*shape[1])))
+    assert layout.faults(cell) == []
