@@ -112,14 +112,19 @@ def wiring(shapes, nrow, prow, gates):
     return found + shapes
 
 
-# ---- cells -----------------------------------------------------------------
-
-def inv_1():
-    size = SIZES["elmw_hv_inv_1"]
+def one_stage(name):
+    """An nmos and a pmos of one gate each, the gate centred on the second Metal2 track."""
+    size = SIZES[name]
     left = centred_on(T.metal2_track(1))
     nrow, prow = nmos(size["wn"], left, "cgc"), pmos(size["wp"], left, "cgc")
     (g1, g2), = nrow.gates()
-    middle = snap((g1 + g2) / 2)
+    return nrow, prow, g1, g2, snap((g1 + g2) / 2)
+
+
+# ---- cells -----------------------------------------------------------------
+
+def inv_1():
+    nrow, prow, g1, g2, middle = one_stage("elmw_hv_inv_1")
     (source, _), (drain, _) = nrow.contacts()
     out_x2 = T.metal2_track(2) + SHORT_HALF
     a = Rect.of(source, track(5) - PIN_HALF, drain - SPACE, track(5) + PIN_HALF)
@@ -174,11 +179,7 @@ def buf_1():
 
 
 def tie_1():
-    size = SIZES["elmw_hv_tie_1"]
-    left = centred_on(T.metal2_track(1))
-    nrow, prow = nmos(size["wn"], left, "cgc"), pmos(size["wp"], left, "cgc")
-    (g1, g2), = nrow.gates()
-    middle = snap((g1 + g2) / 2)
+    nrow, prow, g1, g2, middle = one_stage("elmw_hv_tie_1")
     (left, left_end), (right, _) = nrow.contacts()
     low, high = track(4), track(6)
     hi = Rect.of(left, low - PIN_HALF, right - SPACE, low + PIN_HALF)
