@@ -9,9 +9,9 @@ CONFIG  := signoff/elm_watch.toml
 TIMES   := $(BUILD)/stage-times.txt
 TIMED    = /usr/bin/time -a -o $(TIMES) -f "$(1) %e %U %S"
 
-.PHONY: all layouts extract lef test signoff check clean
+.PHONY: all layouts extract lib views test signoff check clean
 
-all: layouts extract
+all: layouts extract lib
 
 # ---- views ------------------------------------------------------------------
 
@@ -22,19 +22,25 @@ layouts:
 extract: layouts
 	$(call TIMED,extract) $(SIGNOFF) extract $(CONFIG) --to $(BUILD)/extracted
 
-# refreshes the committed LEF after a layout change
-lef: layouts
+lib: extract
+	$(call TIMED,characterise) $(PYTHON) -m elmwatch.characterise --build $(BUILD)
+
+# refreshes the committed views after a layout or device change
+views: lib
 	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
+	$(PYTHON) -m elmwatch.characterise.specify lib/elmw_hv_typ_3p30V_25C.lib
+	$(PYTHON) -m elmwatch.report
 
 # ---- checks -----------------------------------------------------------------
 
-test: layouts
+test: lib
 	$(call TIMED,tests) $(PYTHON) -m pytest -q tests
 
-signoff: layouts
+signoff: lib
 	$(call TIMED,signoff) $(SIGNOFF) run $(CONFIG)
 
-check: extract test signoff
+check: lib test signoff
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 

@@ -72,8 +72,9 @@ below. The fixes are part of "elm-watch architecture".
      - The characteriser bisects these constraints on the error output that reacts. The hold keeps
        Error_SET below 10 % of VDD, and the A setup and hold keep Error_TD_final low.
      - A transient sweep of D across the falling edge at the slow corner, compared with the Liberty
-       hold, where a case 30 % inside the hold raises Error_SET. Carried by the characteriser and
-       elmw_hv_settoff_1, not built yet (elm_watch:liberty, elm_watch:arcs).
+       hold, where a case 30 % inside the hold raises Error_SET. The characteriser exists, and
+       the bisection on error outputs comes with elmw_hv_settoff_1, not built yet
+       (release:elmw_hv_settoff_1).
    * - DR-4
      - medium
      - The clock tree step of the flow stops when the library holds no buffer, and tie repair
@@ -88,9 +89,10 @@ below. The fixes are part of "elm-watch architecture".
        about 55 minutes on eight cores and a very large Liberty file.
      - Every input state is characterised only for cells with at most six inputs. The self-checker
        gets a fixed list of states and a cell leakage.
-     - The time that the characteriser spends on the self-checker at one corner, against its
-       budget. Carried by the characteriser and elmw_hv_selfchk8_1, not built yet
-       (elm_watch:liberty, release:elmw_hv_selfchk8_1).
+     - The rule is in the characteriser now. tests/test_characterise.py requires all 64 states
+       of a six-input cell and refuses a seven-input cell that lists no states of its own. The
+       time spent on the self-checker at one corner, against its budget, comes with
+       elmw_hv_selfchk8_1, not built yet (release:elmw_hv_selfchk8_1).
    * - DR-6
      - high
      - Thirty-two constraint tables on the A pins of the self-checker, at 15 bisection runs a
@@ -98,8 +100,9 @@ below. The fixes are part of "elm-watch architecture".
        6-minute stage.
      - The A pins carry scalar constraints, each bisection starts from its neighbour's result, and
        characterisation has a budget of 40 core-minutes for both corners.
-     - The characterisation stage time that .ci/run prints, against 40 core-minutes. Carried by
-       the characteriser, not built yet (elm_watch:liberty).
+     - The characterise stage time that .ci/run prints in core-minutes, against 40. The
+       characteriser exists and runs on the five row cells. The scalar constraints and the
+       neighbour start come with elmw_hv_settoff_1 and elmw_hv_selfchk8_1, not built yet.
    * - DR-7
      - high
      - A single command bench holding every injection figure takes about 50 minutes a corner,
@@ -136,8 +139,7 @@ below. The fixes are part of "elm-watch architecture".
      - CLK carries min_pulse_width_high from the measured relation, and the arcs check of signoff
        simulates it again.
      - A flop bench with the high phase stepped down at the slow corner. Carried by
-       elmw_hv_settoff_1 and the characteriser, not built yet (release:elmw_hv_settoff_1,
-       elm_watch:arcs).
+       elmw_hv_settoff_1 and its characterisation, not built yet (release:elmw_hv_settoff_1).
    * - DR-11
      - medium
      - About 52 transistors in 26 thick-oxide columns need at least 45 sites and probably about 66

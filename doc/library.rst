@@ -213,8 +213,61 @@ Each cell has the views listed below.
    * - Schematic
      - cells/CELL/CELL.spice, CDL written apart from the layout
    * - Verilog
-     - cells/CELL/CELL.v, behaviour only
+     - cells/CELL/CELL.v, behaviour, with specify lines written by elmwatch.characterise.specify from the typical Liberty
    * - Pins and spacing
      - cells/CELL/cell.toml, with the redundant-node spacing rule (none for these five, with the reason)
    * - LEF
      - lef/CELL.lef from Magic's lef write, lef/elmw_hv_site.lef from elmwatch/site.py
+   * - Liberty
+     - lib/elmw_hv_CORNER.lib from elmwatch.characterise on build/extracted, the netlists of ``signoff extract``
+
+4. Characterisation
+===================
+
+4.1 Corners and conditions
+--------------------------
+
+The characteriser reads the corners from the locked limits file and loads the kit's models
+through the cornerMOShv sections that signoff uses. The two corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 16 16 18
+
+   * - Liberty file
+     - Models
+     - VDD
+     - Temperature
+     - Corner
+   * - lib/elmw_hv_typ_3p30V_25C.lib
+     - mos_tt
+     - 3.30 V
+     - 25 C
+     - typ_3p30V_25C
+   * - lib/elmw_hv_slow_3p00V_125C.lib
+     - mos_ss
+     - 3.00 V
+     - 125 C
+     - slow_3p00V_125C
+
+4.2 Measurements
+----------------
+
+Each input is a straight ramp. Delays run from the input's 50 % crossing to the output's, and
+slews from 20 % to 80 % of the swing, as in the kit's own Liberty. Tables are 7 by 7 over input
+slew (0.02 to 1.6 ns) and load (0.001 to 0.176 pF). One ngspice run per slew holds seven copies of
+the cell, each with its own load and its own supply source.
+
+The internal energy of an output edge is the supply energy over the edge, less leakage, less the
+load's C V\ :sup:`2` on a rising output. A rise and a fall together therefore carry the cell's own
+energy, and the tool adds the load's switching energy. Pin capacitance is the charge that the
+input draws over one swing divided by the swing, at a 0.05 ns slew and the smallest load. Leakage
+is the DC power of every source, for every input state of cells with up to six inputs. A wider
+cell must list its own states, and the cell leakage is the mean of the states.
+
+Where an arc has side inputs, every side state that lets the input move the output is simulated,
+and the tables of the slowest state are kept. elmw_hv_tap_1 and elmw_hv_fill_1 carry area and
+supply pins only. elmw_hv_tie_1 carries its two constant functions and its leakage.
+
+Every ngspice run has its own folder under build/characterise and one thread. A value that
+ngspice could not measure stops the run with an error.

@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------------------
+# characterise    ngspice characterisation of the row cells
+# ----------------------------------------------------------------------------
+
+
+class CharacteriseError(RuntimeError):
+    pass

@@ -1,0 +1,151 @@
+# ----------------------------------------------------------------------------
+# liberty.py    Liberty files through the liberty-parser package
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group
+
+from . import CharacteriseError, cells
+
+TABLE = "delay_7x7"
+POWER = "energy_7x7"
+
+
+def quoted(text):
+    return EscapedString(text)
+
+
+def row(values):
+    return ", ".join(f"{value:.6g}" for value in values)
+
+
+def table(kind, template, slews, loads, values):
+    group = Group(kind, [template])
+    group["index_1"] = [quoted(row(slews))]
+    group["index_2"] = [quoted(row(loads))]
+    group["values"] = [quoted(row(line)) for line in np.atleast_2d(values)]
+    return group
+
+
+def header(name, corner, slews, loads):
+    """The library group with units, thresholds, conditions and table templates."""
+    library = Group("library", [name])
+    for key, value in (("delay_model", "table_lookup"),
+                       ("time_unit", quoted("1ns")),
+                       ("voltage_unit", quoted("1V")),
+                       ("current_unit", quoted("1uA")),
+                       ("leakage_power_unit", quoted("1pW")),
+                       ("pulling_resistance_unit", quoted("1kohm"))):
+        library[key] = value
+    library.attributes.append(Attribute("capacitive_load_unit", [1, "pf"]))
+    for key, value in (("input_threshold_pct_rise", 50), ("input_threshold_pct_fall", 50),
+                       ("output_threshold_pct_rise", 50), ("output_threshold_pct_fall", 50),
+                       ("slew_lower_threshold_pct_rise", 20), ("slew_lower_threshold_pct_fall", 20),
+                       ("slew_upper_threshold_pct_rise", 80), ("slew_upper_threshold_pct_fall", 80),
+                       ("slew_derate_from_library", 1),
+                       ("nom_process", 1), ("nom_temperature", f"{corner.temp:g}"), ("nom_voltage", f"{corner.vdd:g}"),
+                       ("default_cell_leakage_power", 0), ("default_fanout_load", 1),
+                       ("default_inout_pin_cap", 0.005), ("default_input_pin_cap", 0.005), ("default_output_pin_cap", 0),
+                       ("default_max_transition", f"{max(slews):g}"), ("default_max_capacitance", f"{max(loads):g}"),
+                       ("default_leakage_power_density", 0)):
+        library[key] = value
+    library.attributes.append(Attribute("voltage_map", ["VDD", f"{corner.vdd:g}"]))
+    library.attributes.append(Attribute("voltage_map", ["VSS", "0"]))
+    conditions = Group("operating_conditions", [name])
+    conditions["process"] = 1
+    conditions["temperature"] = f"{corner.temp:g}"
+    conditions["voltage"] = f"{corner.vdd:g}"
+    library.groups.append(conditions)
+    library["default_operating_conditions"] = name
+    for kind, template in (("lu_table_template", TABLE), ("power_lut_template", POWER)):
+        group = Group(kind, [template])
+        group["variable_1"] = "input_net_transition"
+        group["variable_2"] = "total_output_net_capacitance"
+        group["index_1"] = [quoted(row(slews))]
+        group["index_2"] = [quoted(row(loads))]
+        library.groups.append(group)
+    return library
+
+
+def supplies(cell):
+    for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        pin = Group("pg_pin", [name])
+        pin["voltage_name"] = name
+        pin["pg_type"] = kind
+        cell.groups.append(pin)
+
+
+def cell_group(spec, area, result=None):
+    """A cell group: area and supplies, and with result its pins, arcs, energy and leakage."""
+    cell = Group("cell", [spec.name])
+    cell["area"] = f"{area:.4f}"
+    supplies(cell)
+    if result is None:
+        return cell
+    cell["cell_leakage_power"] = f"{np.mean([watts for _, watts in result['leakage']]) * 1e12:.6g}"
+    for state, watts in result["leakage"] if spec.inputs else ():
+        group = Group("leakage_power", [])
+        group["value"] = f"{watts * 1e12:.6g}"
+        group["when"] = quoted(cells.when(state))
+        group["related_pg_pin"] = "VDD"
+        cell.groups.append(group)
+    for pin in spec.inputs:
+        rise, fall = result["capacitance"][pin]
+        group = Group("pin", [pin])
+        group["direction"] = "input"
+        group["related_power_pin"] = "VDD"
+        group["related_ground_pin"] = "VSS"
+        group["capacitance"] = f"{(rise + fall) / 2:.6g}"
+        group["rise_capacitance"] = f"{rise:.6g}"
+        group["fall_capacitance"] = f"{fall:.6g}"
+        group["max_transition"] = f"{max(spec.slews):g}"
+        cell.groups.append(group)
+    for pin, function in spec.outputs.items():
+        group = Group("pin", [pin])
+        group["direction"] = "output"
+        group["function"] = quoted(function)
+        group["related_power_pin"] = "VDD"
+        group["related_ground_pin"] = "VSS"
+        arcs = [arc for arc in spec.arcs if arc.output == pin]
+        if arcs:
+            group["max_capacitance"] = f"{max(spec.loads):g}"
+        for arc in arcs:
+            tables = result["timing"][arc]
+            timing = Group("timing", [])
+            timing["related_pin"] = quoted(arc.pin)
+            timing["timing_sense"] = arc.sense
+            timing["timing_type"] = "combinational"
+            for edge in ("rise", "fall"):
+                timing.groups.append(table(f"cell_{edge}", TABLE, spec.slews, spec.loads, tables[edge]["delay"]))
+                timing.groups.append(table(f"{edge}_transition", TABLE, spec.slews, spec.loads, tables[edge]["slew"]))
+            group.groups.append(timing)
+            power = Group("internal_power", [])
+            power["related_pin"] = quoted(arc.pin)
+            power["related_pg_pin"] = "VDD"
+            for edge in ("rise", "fall"):
+                power.groups.append(table(f"{edge}_power", POWER, spec.slews, spec.loads, tables[edge]["energy"]))
+            group.groups.append(power)
+        cell.groups.append(group)
+    return cell
+
+
+def write(path, library):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = f"/* {path.name}, written by elmwatch.characterise from build/extracted */\n{library}\n"
+    parse_liberty(text)
+    path.write_text(text)
+    return path
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path} is missing")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        raise CharacteriseError(f"{path} does not parse as Liberty: {error}") from error

@@ -1,0 +1,155 @@
+# ----------------------------------------------------------------------------
+# measure.py    timing, energy, capacitance and leakage decks
+# ----------------------------------------------------------------------------
+
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+
+from . import CharacteriseError, cells, spice
+
+QUICK_SLEW = 0.05
+SETTLE_NS  = 2.0
+NS_PER_PF  = 30.0
+START_NS   = 0.2
+GMIN       = 1e-15
+
+
+@dataclasses.dataclass
+class Job:
+    key:      tuple
+    deck:     str
+    folder:   Path
+    expected: list
+
+    def run(self):
+        return spice.run(self.deck, self.folder, "deck", self.expected)
+
+
+def ramp(slew):
+    """Full swing of a straight ramp whose 20 to 80 % time is slew."""
+    return slew / 0.6
+
+
+def nodes(spec, netlist, k, levels):
+    """Instance k of the cell: its port line and the sources on its inputs, with levels {pin: volts or pwl}."""
+    names = {"VDD": f"vdd_{k}", "VSS": "0"} | {pin: f"{pin.lower()}_{k}" for pin in spec.inputs}
+    names |= {pin: f"{pin.lower()}_{k}" for pin in spec.outputs}
+    lines = [f"x{k} {' '.join(names[port] for port in netlist.ports)} {spec.name}", f"vvdd_{k} vdd_{k} 0 {{vdd}}"]
+    lines += [f"v{names[pin]} {names[pin]} 0 {value}" for pin, value in levels.items()]
+    return names, lines
+
+
+def title(spec, corner, netlist, what):
+    return f"* {spec.name} {what} at {corner.name}\n{spice.header(corner)}\n.include {netlist.path.resolve()}\n"
+
+
+# ---- delay, slew and energy --------------------------------------------------
+
+def timing_job(spec, corner, netlist, arc, side, slew, folder):
+    vdd, full = corner.vdd, ramp(slew)
+    window = full + SETTLE_NS + NS_PER_PF * max(spec.loads)
+    up = START_NS + full / 2
+    down = up + window
+    end = down + window
+    stop = end + 0.01
+    wave = f"pwl(0 0 {up - full / 2:.6g}n 0 {up + full / 2:.6g}n {vdd:g} {down - full / 2:.6g}n {vdd:g} {down + full / 2:.6g}n 0)"
+    out_on_rise = "rise" if arc.sense == "positive_unate" else "fall"
+    out_on_fall = "fall" if out_on_rise == "rise" else "rise"
+    lines, expected, measures = [], [], []
+    for k, load in enumerate(spec.loads):
+        levels = {pin: f"{vdd * level:g}" for pin, level in side.items()} | {arc.pin: wave}
+        names, body = nodes(spec, netlist, k, levels)
+        lines += body + [f"cload_{k} {names[arc.output]} 0 {load:g}p"]
+        node_in, node_out = f"v({names[arc.pin]})", f"v({names[arc.output]})"
+        for edge, when, out, start, until in (("r", "rise", out_on_rise, up - full / 2, down - full / 2),
+                                               ("f", "fall", out_on_fall, down - full / 2, end)):
+            low, high = (0.2 * vdd, 0.8 * vdd) if out == "rise" else (0.8 * vdd, 0.2 * vdd)
+            measures += [
+                f"meas tran d{edge}{k} trig {node_in} val={vdd / 2:g} {when}=1 targ {node_out} val={vdd / 2:g} {out}=1",
+                f"meas tran s{edge}{k} trig {node_out} val={low:g} {out}=1 targ {node_out} val={high:g} {out}=1",
+                f"meas tran q{edge}{k} integ i(vvdd_{k}) from={start:.6g}n to={until:.6g}n",
+                f"meas tran i{edge}{k} find i(vvdd_{k}) at={until:.6g}n",
+            ]
+            expected += [f"{kind}{edge}{k}" for kind in "dsqi"]
+    step = min(0.005, full / 40)
+    deck = "\n".join([title(spec, corner, netlist, f"{arc.pin} to {arc.output} at slew {slew:g} ns"), *lines, ".control",
+                      f"tran {step / 10:.4g}n {stop:.6g}n 0 {step:.4g}n", *measures, ".endc", ".end", ""])
+    key = ("timing", arc, cells.when(side), slew)
+    return Job(key, deck, Path(folder), expected), {"windows": {"r": down - up, "f": end - down}, "out": {"r": out_on_rise, "f": out_on_fall}}
+
+
+def timing_tables(spec, corner, arc, results, layout):
+    """{output edge: {delay, slew, energy}} as 2-D arrays over slew and load, in ns and pJ."""
+    tables = {edge: {kind: np.zeros((len(spec.slews), len(spec.loads))) for kind in ("delay", "slew", "energy")} for edge in ("rise", "fall")}
+    for i, slew in enumerate(spec.slews):
+        values, facts = results[i], layout[i]
+        for k, load in enumerate(spec.loads):
+            for edge in "rf":
+                out = facts["out"][edge]
+                drawn = -corner.vdd * (values[f"q{edge}{k}"] - values[f"i{edge}{k}"] * facts["windows"][edge] * 1e-9)
+                load_energy = load * 1e-12 * corner.vdd ** 2 if out == "rise" else 0.0
+                tables[out]["delay"][i, k] = values[f"d{edge}{k}"] * 1e9
+                tables[out]["slew"][i, k] = values[f"s{edge}{k}"] * 1e9
+                tables[out]["energy"][i, k] = (drawn - load_energy) * 1e12
+    return tables
+
+
+# ---- pin capacitance ---------------------------------------------------------
+
+def capacitance_job(spec, corner, netlist, folder):
+    vdd, full = corner.vdd, ramp(QUICK_SLEW)
+    window = full + SETTLE_NS + NS_PER_PF * spec.loads[0]
+    up = START_NS + full / 2
+    down, end = up + window, up + 2 * window
+    stop = end + 0.01
+    wave = f"pwl(0 0 {up - full / 2:.6g}n 0 {up + full / 2:.6g}n {vdd:g} {down - full / 2:.6g}n {vdd:g} {down + full / 2:.6g}n 0)"
+    lines, measures, expected = [], [], []
+    for k, pin in enumerate(spec.inputs):
+        arcs = [arc for arc in spec.arcs if arc.pin == pin]
+        if not arcs:
+            raise CharacteriseError(f"{spec.name}: input {pin} has no arc to set its side state for the capacitance run")
+        arc = arcs[0]
+        side = cells.side_states(spec, arc)[0]
+        levels = {other: f"{vdd * level:g}" for other, level in side.items()} | {pin: wave}
+        names, body = nodes(spec, netlist, k, levels)
+        lines += body + [f"cload_{k}_{output} {names[output]} 0 {spec.loads[0]:g}p" for output in spec.outputs]
+        source = f"v{names[pin]}"
+        for edge, start, until in (("r", up - full / 2, down - full / 2), ("f", down - full / 2, end)):
+            measures += [f"meas tran c{edge}{k} integ i({source}) from={start:.6g}n to={until:.6g}n",
+                         f"meas tran j{edge}{k} find i({source}) at={until:.6g}n"]
+            expected += [f"c{edge}{k}", f"j{edge}{k}"]
+    deck = "\n".join([title(spec, corner, netlist, "pin capacitance"), *lines, ".control",
+                      f"tran 0.1p {stop:.6g}n 0 2p", *measures, ".endc", ".end", ""])
+    return Job(("capacitance",), deck, Path(folder), expected), {"windows": {"r": down - up, "f": end - down}}
+
+
+def capacitances(spec, corner, values, facts):
+    """{pin: (rise, fall)} in pF, as charge over swing."""
+    found = {}
+    for k, pin in enumerate(spec.inputs):
+        found[pin] = tuple(abs(values[f"c{edge}{k}"] - values[f"j{edge}{k}"] * facts["windows"][edge] * 1e-9) / corner.vdd * 1e12
+                           for edge in "rf")
+    return found
+
+
+# ---- leakage -----------------------------------------------------------------
+
+def leakage_job(spec, corner, netlist, folder):
+    states = cells.leakage_states(spec)
+    lines, prints, expected = [], [], []
+    for k, state in enumerate(states):
+        levels = {pin: f"{corner.vdd * level:g}" for pin, level in state.items()}
+        names, body = nodes(spec, netlist, k, levels)
+        lines += body
+        terms = [f"{corner.vdd:g}*i(vvdd_{k})"] + [f"{corner.vdd * level:g}*i(v{names[pin]})" for pin, level in state.items()]
+        prints += [f"let p{k} = -({' + '.join(terms)})", f"print p{k}"]
+        expected.append(f"p{k}")
+    deck = "\n".join([title(spec, corner, netlist, "leakage"), *lines, f".option gmin={GMIN:g}", ".control", "op", *prints, ".endc", ".end", ""])
+    return Job(("leakage",), deck, Path(folder), expected), {"states": states}
+
+
+def leakages(values, facts):
+    """[(state, watts)]."""
+    return [(state, values[f"p{k}"]) for k, state in enumerate(facts["states"])]

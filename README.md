@@ -21,17 +21,19 @@ The cells drawn so far are listed below.
 | elmw_hv_buf_1  | 5     | X = A |
 | elmw_hv_tie_1  | 3     | HI = 1, LO = 0 |
 
-doc/library.rst gives the template and the cells as a datasheet. doc/design_review.rst lists
-the review findings with the test or run that covers each.
+doc/library.rst gives the template and the cells as a datasheet. doc/reports/first-cells.rst
+compares the first cells with the kit's, and doc/design_review.rst lists the review findings
+with the test or run that covers each. `make views` refreshes the committed LEF, Liberty,
+specify lines and report after a change.
 
 ## Set-up
 
 Two commands build and check the library.
 
-    make          # every view: layouts, GDS, LEF and the extracted netlists in build/
+    make          # every view in build/: layouts, GDS, LEF, extracted netlists and Liberty
     make check    # the tests, then sign-off, then the list of open items
 
-Both need Python 3.11 with pytest and klayout (`.ci/requirements.txt`), Magic, KLayout, ngspice,
+Both need Python 3.11 with the packages of `.ci/requirements.txt`, Magic, KLayout, ngspice,
 $PDK_ROOT with ihp-sg13g2, and `signoff`, the sign-off command that this project relies on. Only
 a run of `signoff run signoff/elm_watch.toml` whose last line is SIGNOFF PASS is signed off. A
 last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending, which
@@ -41,9 +43,10 @@ last line of SIGNOFF OPEN means that everything that failed stands in signoff/pe
 
 | Path         | Contents |
 |--------------|----------|
-| elmwatch/    | template, cell descriptions, Magic Tcl writer, cell generators, site LEF writer |
+| elmwatch/    | template, cell descriptions, Magic Tcl writer, cell generators, site LEF writer, characteriser |
 | cells/CELL/  | schematic (CDL), Verilog model, cell.toml with pins and the node spacing rule |
 | lef/         | LEF written by Magic and the site LEF, committed and compared with each build |
+| lib/         | Liberty at both corners from the characteriser, committed and compared with each build |
 | benches/     | ngspice decks for sizing and estimates |
 | signoff/     | sign-off configuration, locked limits, open items |
 | tests/       | pytest, with own inputs in tests/cases/ |
