@@ -8,10 +8,13 @@ BUILD   := build
 CONFIG  := signoff/elm_watch.toml
 TIMES   := $(BUILD)/stage-times.txt
 TIMED    = /usr/bin/time -a -o $(TIMES) -f "$(1) %e %U %S"
+CORES   ?= $(shell nproc)
+FLOW     = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile
+ROUTED   = $(BUILD)/block/results/elmw_hv/elmw_rows/base
 
-.PHONY: all layouts extract lib views test signoff check clean
+.PHONY: all layouts extract lib views block picture test signoff check clean
 
-all: layouts extract lib
+all: layouts extract lib block
 
 # ---- views ------------------------------------------------------------------
 
@@ -32,15 +35,29 @@ views: lib
 	$(PYTHON) -m elmwatch.characterise.specify lib/elmw_hv_typ_3p30V_25C.lib
 	$(PYTHON) -m elmwatch.report
 
+# ---- the routed block ---------------------------------------------------------
+
+# The flow reads the committed LEF and Liberty and the GDS just drawn.
+block: layouts
+	$(PYTHON) -m elmwatch.platform $(BUILD)/platform/elmw_hv
+	rm -rf $(BUILD)/block && mkdir -p $(BUILD)/block
+	$(call TIMED,block) $(FLOW) -C $(BUILD)/block DESIGN_CONFIG=$(CURDIR)/block/elmw_rows/config.mk \
+	    ELMW_ROOT=$(CURDIR) NUM_CORES=$(CORES) > $(BUILD)/block/flow.log 2>&1 \
+	    || { tail -40 $(BUILD)/block/flow.log; exit 1; }
+	@tail -18 $(BUILD)/block/flow.log
+
+picture: block
+	klayout -zz -r block/elmw_rows/picture.py -rd gds=$(ROUTED)/6_final.gds -rd png=$(BUILD)/block/elmw_rows.png
+
 # ---- checks -----------------------------------------------------------------
 
-test: lib
+test: lib block
 	$(call TIMED,tests) $(PYTHON) -m pytest -q tests
 
-signoff: lib
+signoff: lib block
 	$(call TIMED,signoff) $(SIGNOFF) run $(CONFIG)
 
-check: lib test signoff
+check: lib block test signoff
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 

@@ -81,8 +81,10 @@ below. The fixes are part of "elm-watch architecture".
        needs tie cells. The central cells alone therefore cannot be routed.
      - elmw_hv_buf_1 and elmw_hv_tie_1 are drawn with the central cells, and the platform names
        them. Both cells are drawn now, and signoff checks them like the other row cells.
-     - The block flow finishes clock tree synthesis and routing on the first cell group. Carried
-       by block elmw_rows and its platform folder, not built yet (elm_watch:routed).
+     - Block elmw_rows routes through the flow on platform/elmw_hv, which names both cells, and
+       signoff's routed check passes on its GDS. Tie repair inserts elmw_hv_tie_1 there. The clock
+       tree step runs but finds no sink, since no flop is drawn yet, so a built tree waits for
+       elmw_hv_settoff_1 and elmw_reg8 (release:elmw_reg8).
    * - DR-5
      - medium
      - Leakage for every input state of the 17-input self-checker means 131,072 states a corner,

@@ -271,3 +271,64 @@ supply pins only. elmw_hv_tie_1 carries its two constant functions and its leaka
 
 Every ngspice run has its own folder under build/characterise and one thread. A value that
 ngspice could not measure stops the run with an error.
+
+5. Routed block
+===============
+
+5.1 Platform
+------------
+
+platform/elmw_hv holds the flow's settings for rows of elmw_hv_site. ``make block`` completes it
+in build/platform/elmw_hv with the parts below, then runs the flow of $FLOW_HOME in build/block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Part
+     - Source
+   * - make_tracks.tcl
+     - Metal1 and Metal2 from elmwatch/template.py (y pitch 0.42, x pitch 0.48 at offset 0.24), upper layers from the kit's technology LEF
+   * - elmw_hv.lef
+     - the site LEF and every cell's LEF from lef/, in one file
+   * - sg13g2.lyt
+     - the kit's KLayout technology, with the kit's layer map named by its full path
+   * - Liberty and GDS
+     - lib/elmw_hv_typ_3p30V_25C.lib and build/gds
+
+The power grid follows the 0.48 um Metal1 rails and adds Metal4 straps of 1.2 um every 19.2 um.
+elmw_hv_tap_1 caps both ends of every row, elmw_hv_fill_1 fills every empty site, and
+elmw_hv_buf_1 and elmw_hv_tie_1 serve the clock tree, port buffering and tie repair. The core
+margin of 3.36 um is a whole number of Metal1 and Metal2 pitches, so the cells' pin crossings lie
+on the tracks.
+
+5.2 elmw_rows
+-------------
+
+block/elmw_rows is a structural design of buffers, inverters and a tie cell, with a clock that
+feeds a buffer chain. Timing-driven placement is off, because it first removes buffers, and the
+buffer chains are the design. The clock tree step runs but finds no clock sink, since no flop is
+drawn yet. The result of ``make block`` and ``signoff run signoff/elm_watch.toml`` in .ci/run is
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - Die
+     - 33.66 by 33.66 um, five rows
+   * - Cells
+     - 21 elmw_hv_buf_1, 9 elmw_hv_inv_1, 2 elmw_hv_tie_1, 10 elmw_hv_tap_1, 122 elmw_hv_fill_1
+   * - Cell area and utilisation
+     - 382 um2, 56 %
+   * - Flow run time
+     - 45 s on eight cores
+   * - signoff routed, KLayout DRC
+     - no violation
+   * - signoff routed, LVS
+     - 106 devices match
+
+tests/test_block.py checks placement rule 3 on the placed database with elmwatch.rows, and that
+the platform's tracks, site and rail width are the template's.

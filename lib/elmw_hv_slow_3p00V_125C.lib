@@ -46,7 +46,7 @@ library (elmw_hv_slow_3p00V_125C) {
     );
   }
   power_lut_template (energy_7x7) {
-    variable_1 : input_net_transition;
+    variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
       "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \

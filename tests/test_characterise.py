@@ -152,3 +152,11 @@ def test_a_point_off_the_grid_is_refused():
     timing = library.get_group("cell", "elmw_hv_inv_1").get_group("pin", "Y").get_group("timing")
     with pytest.raises(CharacteriseError):
         specify.at_point(timing.get_group("cell_rise"), slew=0.15)
+
+
+def test_table_templates_name_the_variables_their_kind_allows():
+    library = liberty.header("probe", TYPICAL, cells.SLEWS_X1, cells.LOADS_X1)
+    assert library.get_group("lu_table_template")["variable_1"] == "input_net_transition"
+    assert library.get_group("power_lut_template")["variable_1"] == "input_transition_time"
+    for kind in ("lu_table_template", "power_lut_template"):
+        assert library.get_group(kind)["variable_2"] == "total_output_net_capacitance"

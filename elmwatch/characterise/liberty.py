@@ -60,9 +60,10 @@ def header(name, corner, slews, loads):
     conditions["voltage"] = f"{corner.vdd:g}"
     library.groups.append(conditions)
     library["default_operating_conditions"] = name
-    for kind, template in (("lu_table_template", TABLE), ("power_lut_template", POWER)):
+    for kind, template, slew in (("lu_table_template", TABLE, "input_net_transition"),
+                                 ("power_lut_template", POWER, "input_transition_time")):
         group = Group(kind, [template])
-        group["variable_1"] = "input_net_transition"
+        group["variable_1"] = slew
         group["variable_2"] = "total_output_net_capacitance"
         group["index_1"] = [quoted(row(slews))]
         group["index_2"] = [quoted(row(loads))]

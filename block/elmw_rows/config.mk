@@ -1,0 +1,18 @@
+# ----------------------------------------------------------------------------
+# config.mk    flow settings of the block elmw_rows
+# ----------------------------------------------------------------------------
+
+export DESIGN_NAME          = elmw_rows
+export DESIGN_NICKNAME      = elmw_rows
+export PLATFORM             = elmw_hv
+export PLATFORM_DIR         = $(ELMW_ROOT)/build/platform/elmw_hv
+
+export SYNTH_NETLIST_FILES  = $(ELMW_ROOT)/block/elmw_rows/elmw_rows.v
+export SDC_FILE             = $(ELMW_ROOT)/block/elmw_rows/elmw_rows.sdc
+
+export CORE_UTILIZATION     = 30
+export CORE_ASPECT_RATIO    = 1
+export OR_SEED              = 7
+
+# Timing-driven placement removes buffers first, and the chains here are the design.
+export GPL_TIMING_DRIVEN    = 0

@@ -24,17 +24,19 @@ The cells drawn so far are listed below.
 doc/library.rst gives the template and the cells as a datasheet. doc/reports/first-cells.rst
 compares the first cells with the kit's, and doc/design_review.rst lists the review findings
 with the test or run that covers each. `make views` refreshes the committed LEF, Liberty,
-specify lines and report after a change.
+specify lines and report after a change, and `make picture` draws the routed block into
+build/block/elmw_rows.png.
 
 ## Set-up
 
 Two commands build and check the library.
 
-    make          # every view in build/: layouts, GDS, LEF, extracted netlists and Liberty
+    make          # every view in build/: layouts, GDS, LEF, extracted netlists, Liberty, routed block
     make check    # the tests, then sign-off, then the list of open items
 
 Both need Python 3.11 with the packages of `.ci/requirements.txt`, Magic, KLayout, ngspice,
-$PDK_ROOT with ihp-sg13g2, and `signoff`, the sign-off command that this project relies on. Only
+OpenROAD with the flow scripts in $FLOW_HOME, $PDK_ROOT with ihp-sg13g2, and `signoff`, the
+sign-off command that this project relies on. Only
 a run of `signoff run signoff/elm_watch.toml` whose last line is SIGNOFF PASS is signed off. A
 last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending, which
 `make check` prints.
@@ -47,6 +49,8 @@ last line of SIGNOFF OPEN means that everything that failed stands in signoff/pe
 | cells/CELL/  | schematic (CDL), Verilog model, cell.toml with pins and the node spacing rule |
 | lef/         | LEF written by Magic and the site LEF, committed and compared with each build |
 | lib/         | Liberty at both corners from the characteriser, committed and compared with each build |
+| platform/    | the flow's platform for rows of elmw_hv_site, completed in build/platform by elmwatch.platform |
+| block/       | structural Verilog, SDC and flow settings of the routed block elmw_rows |
 | benches/     | ngspice decks for sizing and estimates |
 | signoff/     | sign-off configuration, locked limits, open items |
 | tests/       | pytest, with own inputs in tests/cases/ |
