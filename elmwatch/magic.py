@@ -41,6 +41,10 @@ def rail_ports(cell, t=TEMPLATE):
             layout.Port("VSS", Rect.of(0, -rail, cell.width, rail), "inout", "ground")]
 
 
+def psd_hints(cell, t=TEMPLATE):
+    return cell.psd if cell.psd is not None else [Rect.of(*t.psd(cell.width))]
+
+
 def hints(rects):
     return " ".join(f"{value:.3f}" for rect in rects for value in (rect.x1, rect.y1, rect.x2, rect.y2))
 
@@ -51,7 +55,7 @@ def script(cell, outputs, t=TEMPLATE):
     """The Tcl that draws one cell and writes its .mag, GDS and LEF into outputs {kind: folder}."""
     layout.check(cell, t)
     width = cell.width
-    psd = cell.psd if cell.psd is not None else [Rect.of(*t.psd(width))]
+    psd = psd_hints(cell, t)
     ports = cell.ports + rail_ports(cell, t)
     lines = ["drc off", "snap internal", "units microns", f"load {cell.name} -silent", ""]
 
@@ -75,7 +79,7 @@ def script(cell, outputs, t=TEMPLATE):
     lines += ["", "# ---- properties",
               f"property FIXED_BBOX \"0 0 {width:.3f} {t.height:.3f}\"",
               f"property MASKHINTS_THKOX \"{hints([Rect.of(*t.thkox(width))])}\"",
-              f"property MASKHINTS_PSD \"{hints(psd)}\"" if psd else "",
+              f"property MASKHINTS_PSD \"{hints(psd)}\"",
               f"property LEFclass \"{cell.lef_class}\"",
               f"property LEFsite {t.site_name}",
               "property LEFsymmetry \"X Y\"",
@@ -123,6 +127,8 @@ def run(cell, build, t=TEMPLATE):
     if done.returncode or missing or errors:
         raise MagicError(f"{cell.name}: Magic exit {done.returncode}, missing {missing}, {errors[:3]}; see {folder}/magic.log")
     restore_hints(written["mag"], cell, t)
+    lef = written["lef"].read_text()
+    written["lef"].write_text(f"# {cell.name}.lef, written by Magic's lef write through elmwatch.magic\n{lef}")
     return written
 
 
@@ -131,8 +137,7 @@ def restore_hints(path, cell, t=TEMPLATE):
     text = path.read_text()
     scale = re.search(r"^magscale (\d+) (\d+)", text, re.M)
     unit = 0.01 * (int(scale[1]) / int(scale[2]) if scale else 1)
-    psd = cell.psd if cell.psd is not None else [Rect.of(*t.psd(cell.width))]
-    values = {"MASKHINTS_THKOX": [Rect.of(*t.thkox(cell.width))], "MASKHINTS_PSD": psd}
+    values = {"MASKHINTS_THKOX": [Rect.of(*t.thkox(cell.width))], "MASKHINTS_PSD": psd_hints(cell, t)}
     for name, rects in values.items():
         numbers = " ".join(str(round(value / unit)) for rect in rects for value in (rect.x1, rect.y1, rect.x2, rect.y2))
         text = re.sub(rf"^string {name}\s*$", f"string {name} {numbers}", text, flags=re.M)

@@ -79,7 +79,7 @@ CAP, FILL = "elmw_hv_tap_1", "elmw_hv_fill_1"
     ([("a", CAP, 0, 960, 0, 5040), ("b", CAP, 960, 1920, 0, 5040), ("c", FILL, 1920, 2400, 0, 5040)], "ends with"),
     ([("a", CAP, 480, 1440, 0, 5040), ("c", CAP, 1440, 2400, 0, 5040)], "starts with"),
 ])
-def test_row_faults_by_hand(instances, fault):
+def test_row_faults_on_listed_rows(instances, fault):
     found = rows.faults([("ROW_0", 0, 2400, 0, 5040)], instances)
     assert (found == []) if fault is None else (len(found) == 1 and fault in found[0]), found
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_characterise.py    the characteriser against hand figures and faults
+# test_characterise.py    the characteriser against estimates and faults
 # ----------------------------------------------------------------------------
 
 import math
@@ -31,16 +31,16 @@ def rc_estimate(net, width, kind, load):
     return math.log(2) * resistance * (load + net.capacitance("Y")) * 1e9
 
 
-# ---- hand calculation --------------------------------------------------------
+# ---- RC estimate -------------------------------------------------------------
 
 @pytest.mark.parametrize("name, folder, wn, wp", [("elmw_hv_inv_1", BUILD / "extracted", 0.64, 1.74),
                                                   ("skewed_inv", CASES, 0.30, 1.74)])
-def test_hand_delays_match_the_rc_estimate(name, folder, wn, wp, tmp_path):
+def test_delays_match_the_rc_estimate(name, folder, wn, wp, tmp_path):
     load = 0.088e-12
     found, net = delays(name, folder, 0.02, (load * 1e12,), tmp_path)
     fall, rise = rc_estimate(net, wn, "n", load), rc_estimate(net, wp, "p", load)
-    assert 0.7 < found["fall"][0] / fall < 1.5, f"fall delay {found['fall'][0]:.3f} ns against {fall:.3f} ns by hand"
-    assert 0.7 < found["rise"][0] / rise < 1.5, f"rise delay {found['rise'][0]:.3f} ns against {rise:.3f} ns by hand"
+    assert 0.7 < found["fall"][0] / fall < 1.5, f"fall delay {found['fall'][0]:.3f} ns against {fall:.3f} ns by the RC estimate"
+    assert 0.7 < found["rise"][0] / rise < 1.5, f"rise delay {found['rise'][0]:.3f} ns against {rise:.3f} ns by the RC estimate"
 
 
 def test_the_skewed_inverter_falls_slower_than_it_rises(tmp_path):
@@ -58,7 +58,7 @@ def test_pin_capacitance_matches_an_independent_deck(tmp_path):
     pin = library.get_group("cell", "elmw_hv_inv_1").get_group("pin", "A")
     for edge, charge in (("rise", found["qrise"]), ("fall", found["qfall"])):
         stated = float(pin[f"{edge}_capacitance"]) * 1e-12
-        assert abs(abs(charge) / TYPICAL.vdd / stated - 1) < 0.03, f"{edge}: {abs(charge) / TYPICAL.vdd * 1e15:.3f} fF by hand"
+        assert abs(abs(charge) / TYPICAL.vdd / stated - 1) < 0.03, f"{edge}: {abs(charge) / TYPICAL.vdd * 1e15:.3f} fF in the independent deck"
 
 
 # ---- worst and listed states -------------------------------------------------

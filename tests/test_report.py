@@ -130,7 +130,7 @@ def test_a_library_without_the_cell_or_with_it_twice_fails(tmp_path, names, mess
 
 def test_a_library_the_characteriser_did_not_write_fails(tmp_path):
     with pytest.raises(SystemExit, match="no run of make lib"):
-        report.own_source(liberty(tmp_path, mark="edited by hand"))
+        report.own_source(liberty(tmp_path, mark="written elsewhere"))
 
 
 @pytest.mark.parametrize("change, message", [({"area": "big"}, "area is 'big', not a number"),
