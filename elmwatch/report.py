@@ -97,10 +97,6 @@ def number(value, where):
     return found
 
 
-def numbers(line, where):
-    return [number(part, where) for part in text(line).split(",")]
-
-
 def one(found, what, where):
     if len(found) != 1:
         fail(f"{where} holds {len(found)} {what} where one is needed")
@@ -147,23 +143,13 @@ def bilinear(slews, loads, values, slew, load, where="table"):
     return (1 - down) * upper + down * lower
 
 
-def axis(group, key, where):
-    found = group[key]
-    if not found:
-        fail(f"{where} has no {key}")
-    return numbers(found[0] if isinstance(found, list) else found, f"{where} {key}")
-
-
 def at_point(parent, kind, where):
     group = one(parent.get_groups(kind), f"{kind} tables", where)
     where = f"{where} {kind}"
-    slews, loads = axis(group, "index_1", where), axis(group, "index_2", where)
-    lines = group["values"]
-    if not lines:
-        fail(f"{where} has no values")
-    values = [numbers(line, f"{where} values") for line in (lines if isinstance(lines, list) else [lines])]
-    if len(values) != len(slews) or any(len(line) != len(loads) for line in values):
-        fail(f"{where} values are not {len(slews)} by {len(loads)}")
+    try:
+        slews, loads, values = liberty.read_table(group, where)
+    except CharacteriseError as error:
+        fail(error)
     return bilinear(slews, loads, values, SLEW, LOAD, where)
 
 

@@ -175,13 +175,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0317507, 0.033176, 0.0337988, 0.0341519, 0.0343559, 0.0344622, 0.0250403", \
-            "0.0313757, 0.0324224, 0.0331874, 0.033746, 0.0341189, 0.0343333, 0.0253677", \
-            "0.0325199, 0.0326186, 0.0330452, 0.033527, 0.0339389, 0.0342105, 0.0259147", \
-            "0.0362006, 0.0350063, 0.0344537, 0.0342599, 0.0342809, 0.0343669, 0.0271101", \
-            "0.0449153, 0.0421262, 0.0400166, 0.0381818, 0.0367529, 0.0358103, 0.0297287", \
-            "0.0637162, 0.0591082, 0.0548596, 0.0503143, 0.0456898, 0.0417447, 0.0357356", \
-            "0.102667, 0.0961516, 0.0893224, 0.0809371, 0.0709858, 0.0607378, 0.0507468" \
+            "0.0317507, 0.033176, 0.0337988, 0.0341519, 0.0343559, 0.0344621, 0.0248539", \
+            "0.0313757, 0.0324224, 0.0331874, 0.033746, 0.0341189, 0.0343332, 0.0249087", \
+            "0.0325199, 0.0326186, 0.0330452, 0.033527, 0.0339389, 0.0342102, 0.0250396", \
+            "0.0362006, 0.0350063, 0.0344537, 0.0342599, 0.0342809, 0.0343664, 0.0255125", \
+            "0.0449153, 0.0421262, 0.0400166, 0.0381818, 0.0367529, 0.0358097, 0.0270497", \
+            "0.0637162, 0.0591082, 0.0548596, 0.0503143, 0.0456898, 0.041744, 0.0319545", \
+            "0.102667, 0.0961516, 0.0893224, 0.0809368, 0.0709858, 0.0607374, 0.0468549" \
           );
         }
         fall_power (energy_7x7) {
@@ -341,13 +341,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0591919, 0.0601675, 0.0610423, 0.0617335, 0.0622051, 0.062479, 0.0627097", \
-            "0.0584782, 0.059386, 0.0602551, 0.0609661, 0.0614596, 0.0617479, 0.0620233", \
-            "0.0583987, 0.0591346, 0.0599605, 0.060715, 0.0612796, 0.0616237, 0.0619897", \
-            "0.0605764, 0.0608065, 0.0613642, 0.0620386, 0.0626458, 0.0630604, 0.0635657", \
-            "0.0669705, 0.0665706, 0.0666867, 0.0670956, 0.0676269, 0.0680721, 0.0687208", \
-            "0.0820518, 0.0808344, 0.0802968, 0.0801468, 0.080328, 0.0806496, 0.0813183", \
-            "0.114402, 0.11215, 0.110718, 0.109649, 0.109032, 0.108858, 0.109181" \
+            "0.0591919, 0.0601675, 0.0610423, 0.0617335, 0.0622051, 0.062479, 0.0627092", \
+            "0.0584782, 0.059386, 0.0602551, 0.0609661, 0.0614596, 0.0617479, 0.0620222", \
+            "0.0583987, 0.0591346, 0.0599605, 0.060715, 0.0612796, 0.0616237, 0.0619873", \
+            "0.0605764, 0.0608065, 0.0613642, 0.0620386, 0.0626458, 0.0630604, 0.0635618", \
+            "0.0669702, 0.0665706, 0.0666867, 0.0670956, 0.0676266, 0.0680718, 0.0687147", \
+            "0.0820515, 0.0808344, 0.0802968, 0.0801468, 0.0803277, 0.0806493, 0.0813114", \
+            "0.114402, 0.11215, 0.110718, 0.109649, 0.109031, 0.108858, 0.109177" \
           );
         }
       }

@@ -175,13 +175,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0388687, 0.0406887, 0.0417311, 0.042405, 0.0428208, 0.0430551, 0.0431001", \
-            "0.0397831, 0.0403174, 0.0410959, 0.0418546, 0.0424545, 0.0428373, 0.042983", \
-            "0.0435706, 0.0424604, 0.042178, 0.0422803, 0.0425634, 0.042834, 0.0429575", \
-            "0.0528571, 0.0498821, 0.0477061, 0.0459947, 0.0447876, 0.0440748, 0.0436399", \
-            "0.0728604, 0.0677506, 0.0631726, 0.0583737, 0.0536613, 0.0498102, 0.0470662", \
-            "0.114409, 0.107104, 0.0995204, 0.0903923, 0.0797346, 0.0689964, 0.0598215", \
-            "0.198985, 0.189463, 0.178707, 0.164162, 0.14491, 0.122486, 0.0996716" \
+            "0.0388687, 0.0406887, 0.0417311, 0.042405, 0.0428208, 0.0430551, 0.0430978", \
+            "0.0397831, 0.0403174, 0.0410959, 0.0418546, 0.0424545, 0.0428373, 0.0429774", \
+            "0.0435706, 0.0424604, 0.042178, 0.0422803, 0.0425634, 0.042834, 0.0429471", \
+            "0.0528571, 0.0498821, 0.0477061, 0.0459947, 0.0447876, 0.0440748, 0.0436188", \
+            "0.0728604, 0.0677506, 0.0631726, 0.0583737, 0.0536613, 0.0498102, 0.0470401", \
+            "0.114409, 0.107104, 0.0995204, 0.0903923, 0.0797346, 0.0689964, 0.059789", \
+            "0.198985, 0.189463, 0.178707, 0.164162, 0.14491, 0.122486, 0.0996482" \
           );
         }
         fall_power (energy_7x7) {

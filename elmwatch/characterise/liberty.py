@@ -133,6 +133,41 @@ def cell_group(spec, area, result=None):
     return cell
 
 
+def text(value):
+    if isinstance(value, list):
+        return "".join(text(part) for part in value)
+    return str(getattr(value, "value", value)).strip()
+
+
+def numbers(value, where):
+    found = []
+    for part in text(value).split(","):
+        try:
+            number = float(part)
+        except ValueError:
+            number = float("nan")
+        if not np.isfinite(number):
+            raise CharacteriseError(f"{where} is {part.strip()!r}, not a number")
+        found.append(number)
+    return found
+
+
+def read_table(group, where):
+    """(index_1, index_2, values as rows) of a table group, each checked for numbers and shape."""
+    axes = []
+    for key in ("index_1", "index_2"):
+        if not group[key]:
+            raise CharacteriseError(f"{where} has no {key}")
+        axes.append(numbers(group[key], f"{where} {key}"))
+    lines = group["values"]
+    if not lines:
+        raise CharacteriseError(f"{where} has no values")
+    values = [numbers(line, f"{where} values") for line in (lines if isinstance(lines, list) else [lines])]
+    if len(values) != len(axes[0]) or any(len(line) != len(axes[1]) for line in values):
+        raise CharacteriseError(f"{where} values are not {len(axes[0])} by {len(axes[1])}")
+    return axes[0], axes[1], values
+
+
 def write(path, library):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

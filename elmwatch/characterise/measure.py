@@ -41,6 +41,26 @@ def nodes(spec, netlist, k, levels):
     return names, lines
 
 
+@dataclasses.dataclass(frozen=True)
+class Pulse:
+    """A rising then a falling straight ramp, each followed by window ns to settle."""
+
+    wave:    str
+    windows: dict
+    spans:   dict
+    stop:    float
+
+
+def pulse(vdd, slew, window):
+    full = ramp(slew)
+    rise = START_NS
+    fall = rise + full + window
+    end = fall + full + window
+    wave = f"pwl(0 0 {rise:.6g}n 0 {rise + full:.6g}n {vdd:g} {fall:.6g}n {vdd:g} {fall + full:.6g}n 0)"
+    spans = {"r": (rise, fall), "f": (fall, end)}
+    return Pulse(wave, {edge: until - start for edge, (start, until) in spans.items()}, spans, end + 0.01)
+
+
 def title(spec, corner, netlist, what):
     return f"* {spec.name} {what} at {corner.name}\n{spice.header(corner)}\n.include {netlist.path.resolve()}\n"
 
@@ -49,35 +69,30 @@ def title(spec, corner, netlist, what):
 
 def timing_job(spec, corner, netlist, arc, side, slew, folder):
     vdd, full = corner.vdd, ramp(slew)
-    window = full + SETTLE_NS + NS_PER_PF * max(spec.loads)
-    up = START_NS + full / 2
-    down = up + window
-    end = down + window
-    stop = end + 0.01
-    wave = f"pwl(0 0 {up - full / 2:.6g}n 0 {up + full / 2:.6g}n {vdd:g} {down - full / 2:.6g}n {vdd:g} {down + full / 2:.6g}n 0)"
-    out_on_rise = "rise" if arc.sense == "positive_unate" else "fall"
-    out_on_fall = "fall" if out_on_rise == "rise" else "rise"
+    edges = pulse(vdd, slew, SETTLE_NS + NS_PER_PF * max(spec.loads))
+    out = {"r": "rise" if arc.sense == "positive_unate" else "fall"}
+    out["f"] = "fall" if out["r"] == "rise" else "rise"
     lines, expected, measures = [], [], []
     for k, load in enumerate(spec.loads):
-        levels = {pin: f"{vdd * level:g}" for pin, level in side.items()} | {arc.pin: wave}
+        levels = {pin: f"{vdd * level:g}" for pin, level in side.items()} | {arc.pin: edges.wave}
         names, body = nodes(spec, netlist, k, levels)
         lines += body + [f"cload_{k} {names[arc.output]} 0 {load:g}p"]
         node_in, node_out = f"v({names[arc.pin]})", f"v({names[arc.output]})"
-        for edge, when, out, start, until in (("r", "rise", out_on_rise, up - full / 2, down - full / 2),
-                                               ("f", "fall", out_on_fall, down - full / 2, end)):
-            low, high = (0.2 * vdd, 0.8 * vdd) if out == "rise" else (0.8 * vdd, 0.2 * vdd)
+        for edge, when in (("r", "rise"), ("f", "fall")):
+            start, until = edges.spans[edge]
+            low, high = (0.2 * vdd, 0.8 * vdd) if out[edge] == "rise" else (0.8 * vdd, 0.2 * vdd)
             measures += [
-                f"meas tran d{edge}{k} trig {node_in} val={vdd / 2:g} {when}=1 targ {node_out} val={vdd / 2:g} {out}=1",
-                f"meas tran s{edge}{k} trig {node_out} val={low:g} {out}=1 targ {node_out} val={high:g} {out}=1",
+                f"meas tran d{edge}{k} trig {node_in} val={vdd / 2:g} {when}=1 targ {node_out} val={vdd / 2:g} {out[edge]}=1",
+                f"meas tran s{edge}{k} trig {node_out} val={low:g} {out[edge]}=1 targ {node_out} val={high:g} {out[edge]}=1",
                 f"meas tran q{edge}{k} integ i(vvdd_{k}) from={start:.6g}n to={until:.6g}n",
                 f"meas tran i{edge}{k} find i(vvdd_{k}) at={until:.6g}n",
             ]
             expected += [f"{kind}{edge}{k}" for kind in "dsqi"]
     step = min(0.005, full / 40)
     deck = "\n".join([title(spec, corner, netlist, f"{arc.pin} to {arc.output} at slew {slew:g} ns"), *lines, ".control",
-                      f"tran {step / 10:.4g}n {stop:.6g}n 0 {step:.4g}n", *measures, ".endc", ".end", ""])
+                      f"tran {step / 10:.4g}n {edges.stop:.6g}n 0 {step:.4g}n", *measures, ".endc", ".end", ""])
     key = ("timing", arc, cells.when(side), slew)
-    return Job(key, deck, Path(folder), expected), {"windows": {"r": down - up, "f": end - down}, "out": {"r": out_on_rise, "f": out_on_fall}}
+    return Job(key, deck, Path(folder), expected), {"windows": edges.windows, "out": out}
 
 
 def timing_tables(spec, corner, arc, results, layout):
@@ -99,30 +114,25 @@ def timing_tables(spec, corner, arc, results, layout):
 # ---- pin capacitance ---------------------------------------------------------
 
 def capacitance_job(spec, corner, netlist, folder):
-    vdd, full = corner.vdd, ramp(QUICK_SLEW)
-    window = full + SETTLE_NS + NS_PER_PF * spec.loads[0]
-    up = START_NS + full / 2
-    down, end = up + window, up + 2 * window
-    stop = end + 0.01
-    wave = f"pwl(0 0 {up - full / 2:.6g}n 0 {up + full / 2:.6g}n {vdd:g} {down - full / 2:.6g}n {vdd:g} {down + full / 2:.6g}n 0)"
+    vdd = corner.vdd
+    edges = pulse(vdd, QUICK_SLEW, SETTLE_NS + NS_PER_PF * spec.loads[0])
     lines, measures, expected = [], [], []
     for k, pin in enumerate(spec.inputs):
         arcs = [arc for arc in spec.arcs if arc.pin == pin]
         if not arcs:
             raise CharacteriseError(f"{spec.name}: input {pin} has no arc to set its side state for the capacitance run")
-        arc = arcs[0]
-        side = cells.side_states(spec, arc)[0]
-        levels = {other: f"{vdd * level:g}" for other, level in side.items()} | {pin: wave}
+        side = cells.side_states(spec, arcs[0])[0]
+        levels = {other: f"{vdd * level:g}" for other, level in side.items()} | {pin: edges.wave}
         names, body = nodes(spec, netlist, k, levels)
         lines += body + [f"cload_{k}_{output} {names[output]} 0 {spec.loads[0]:g}p" for output in spec.outputs]
         source = f"v{names[pin]}"
-        for edge, start, until in (("r", up - full / 2, down - full / 2), ("f", down - full / 2, end)):
+        for edge, (start, until) in edges.spans.items():
             measures += [f"meas tran c{edge}{k} integ i({source}) from={start:.6g}n to={until:.6g}n",
                          f"meas tran j{edge}{k} find i({source}) at={until:.6g}n"]
             expected += [f"c{edge}{k}", f"j{edge}{k}"]
     deck = "\n".join([title(spec, corner, netlist, "pin capacitance"), *lines, ".control",
-                      f"tran 0.1p {stop:.6g}n 0 2p", *measures, ".endc", ".end", ""])
-    return Job(("capacitance",), deck, Path(folder), expected), {"windows": {"r": down - up, "f": end - down}}
+                      f"tran 0.1p {edges.stop:.6g}n 0 2p", *measures, ".endc", ".end", ""])
+    return Job(("capacitance",), deck, Path(folder), expected), {"windows": edges.windows}
 
 
 def capacitances(spec, corner, values, facts):

@@ -18,12 +18,11 @@ END     = "  // ---- end of written lines"
 
 
 def at_point(group, slew=SLEW, load=LOAD):
-    slews, loads = (np.array([float(x) for x in group[key][0].value.split(",")]) for key in ("index_1", "index_2"))
-    values = np.array([[float(x) for x in line.value.split(",")] for line in group["values"]])
+    slews, loads, values = liberty.read_table(group, group.group_name)
     rows, columns = np.flatnonzero(np.isclose(slews, slew)), np.flatnonzero(np.isclose(loads, load))
     if len(rows) != 1 or len(columns) != 1:
         raise CharacteriseError(f"slew {slew:g} ns and load {load:g} pF are no grid point of {group.group_name}")
-    return float(values[rows[0], columns[0]])
+    return float(values[rows[0]][columns[0]])
 
 
 def block(cell, lib):
