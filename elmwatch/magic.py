@@ -127,7 +127,8 @@ def run(cell, build, t=TEMPLATE):
     if done.returncode or missing or errors:
         raise MagicError(f"{cell.name}: Magic exit {done.returncode}, missing {missing}, {errors[:3]}; see {folder}/magic.log")
     restore_hints(written["mag"], cell, t)
-    lef = written["lef"].read_text()
+    # LEF 5.6 made NOWIREEXTENSIONATPIN obsolete, and readers warn on it (LEFPARS-2008)
+    lef = re.sub(r"^\s*NOWIREEXTENSIONATPIN\b.*\n", "", written["lef"].read_text(), flags=re.M)
     written["lef"].write_text(f"# {cell.name}.lef, written by Magic's lef write through elmwatch.magic\n{lef}")
     return written
 

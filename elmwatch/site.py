@@ -6,10 +6,13 @@ from pathlib import Path
 
 from .template import TEMPLATE
 
+# Sorts before every elmw_hv_* cell LEF, so a reader of lef/*.lef in name order meets the site first.
+FILE_NAME = "elm_watch_site.lef"
+
 
 def text(t=TEMPLATE):
     return "\n".join([
-        "# elmw_hv_site.lef, written by elmwatch.site from elmwatch/template.py",
+        f"# {FILE_NAME}, written by elmwatch.site from elmwatch/template.py",
         "VERSION 5.7 ;",
         "BUSBITCHARS \"[]\" ;",
         "DIVIDERCHAR \"/\" ;",

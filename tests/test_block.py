@@ -1,18 +1,24 @@
 # ----------------------------------------------------------------------------
-# test_block.py    the flow platform and the placed rows
+# test_block.py    the platform, the placed rows and routed timing
 # ----------------------------------------------------------------------------
 
 import re
 import subprocess
 
+import numpy as np
 import pytest
+from liberty.parser import parse_liberty
 
-from elmwatch import platform, rows
+from elmwatch import platform, rows, site
 from elmwatch.template import TEMPLATE
 
-from conftest import BUILD, CASES
+from conftest import BUILD, CASES, ROOT
 
-PLACED = BUILD / "block" / "results" / "elmw_hv" / "elmw_rows" / "base" / "3_place.odb"
+RUN     = BUILD / "block"
+RESULTS = RUN / "results" / "elmw_hv" / "elmw_rows" / "base"
+REPORTS = RUN / "reports" / "elmw_hv" / "elmw_rows" / "base"
+PLACED  = RESULTS / "3_place.odb"
+CORNERS = REPORTS / "6_corners.rpt"
 
 
 # ---- platform numbers ----------------------------------------------------------
@@ -42,6 +48,7 @@ def test_upper_tracks_come_from_the_technology_lef():
 
 
 def test_a_platform_without_cell_lef_fails(tmp_path):
+    site.write(tmp_path / site.FILE_NAME)
     with pytest.raises(platform.PlatformError, match="no cell LEF"):
         platform.write(tmp_path / "elmw_hv", tmp_path)
 
@@ -86,3 +93,116 @@ def test_row_faults_on_listed_rows(instances, fault):
 
 def test_no_row_is_a_fault():
     assert rows.faults([], []) == ["the database holds no row"]
+
+
+# ---- timing after extraction ---------------------------------------------------------
+
+def routed(path):
+    assert path.is_file(), f"{path} is missing; run make block first"
+    return path.read_text()
+
+
+def test_final_timing_uses_extracted_parasitics():
+    log = routed(RUN / "logs" / "elmw_hv" / "elmw_rows" / "base" / "6_report.log")
+    assert "OpenRCX is not enabled" not in log
+    assert re.search(r"RCX-0435\] Reading extraction model file \S+/IHP_rcx_patterns.rules", log)
+    assert re.search(r"RCX-0045\] Extract [1-9]\d* nets", log)
+    assert "*D_NET " in routed(RESULTS / "6_final.spef")
+    assert routed(CORNERS).startswith("parasitics OpenRCX, ")
+
+
+def test_routed_clock_keeps_the_rated_high_phase():
+    assert re.search(r"^create_clock -name clk -period 100.0000 -waveform \{0.0000 3.0000\} ", routed(RESULTS / "6_final.sdc"), re.M)
+
+
+def summary(text):
+    """[(corner, check, worst slack)] from the head of the corner report, in its order."""
+    found = [(corner, check, float(slack)) for corner, check, slack in
+             re.findall(r"^(\w+)\s+(setup|hold|setup_fall)\s+worst slack (-?[\d.]+) ns$", text, re.M)]
+    if len({(corner, check) for corner, check, _ in found}) != len(found):
+        raise ValueError("a corner and check are reported twice")
+    return found
+
+
+def paths(text):
+    """Each reported path as (corner, path type, stages, slack); a stage is (cap, slew, delay, edge, pin, kind)."""
+    found = []
+    for block in text.split("Startpoint: ")[1:]:
+        corner = re.search(r"^Corner: (\w+)$", block, re.M)[1]
+        kind = re.search(r"^Path Type: (max|min)$", block, re.M)[1]
+        arrival = block.split("data arrival time")[0]
+        stages = [(float(cap) if cap else None, float(slew), float(delay), edge, pin, cell)
+                  for cap, slew, delay, edge, pin, cell in
+                  re.findall(r"^ {0,3}(?:([\d.]+) +)? +([\d.]+) +(-?[\d.]+) +-?[\d.]+ ([\^v]) (\S+) \((\S+)\)$", arrival, re.M)]
+        slack = float(re.search(r"^ +(-?[\d.]+)   slack \((?:MET|VIOLATED)\)$", block, re.M)[1])
+        found.append((corner, kind, stages, slack))
+    return found
+
+
+def constraints(text):
+    clock = re.search(r"create_clock -name \S+ -period (\S+) -waveform \{(\S+) (\S+)\}", text)
+    return {"period": float(clock[1]), "rise": float(clock[2]), "fall": float(clock[3]),
+            "input": float(re.search(r"set_input_delay +(\S+)", text)[1]), "output": float(re.search(r"set_output_delay +(\S+)", text)[1])}
+
+
+def liberty_delay(library, cell, related, output, edge, slew, load):
+    """Bilinear interpolation in the cell_rise or cell_fall table of one arc."""
+    group = next(group for group in library.get_groups("cell") if group.args[0] == cell)
+    pin = next(group for group in group.get_groups("pin") if group.args[0] == output)
+    arc = next(timing for timing in pin.get_groups("timing") if str(timing["related_pin"]).strip('"') == related)
+    table = arc.get_group("cell_rise" if edge == "^" else "cell_fall")
+    slews, loads, values = table.get_array("index_1")[0], table.get_array("index_2")[0], table.get_array("values")
+    by_load = [np.interp(load, loads, row) for row in values]
+    return float(np.interp(slew, slews, by_load))
+
+
+def hand_slack(stages, check, sdc, libraries, corner):
+    """Slack from the SDC and the Liberty tables, with the report's port and wire increments."""
+    first = stages[0]
+    if first[5] != "in":
+        raise ValueError(f"the path starts at {first[4]}, not at a port")
+    clock_port = first[4] == "clk"
+    arrival = (sdc["fall"] if first[3] == "v" else sdc["rise"]) if clock_port else sdc["rise"] + sdc["input"]
+    arrival += first[2]
+    cells = []
+    for before, stage in zip(stages, stages[1:]):
+        cap, slew, delay, edge, pin, kind = stage
+        if kind == "out" or cap is None:
+            arrival += delay
+            continue
+        instance, output = pin.split("/")
+        related = before[4].split("/")[1]
+        table = liberty_delay(libraries[corner], kind, related, output, edge, before[1], cap)
+        cells.append((pin, table, delay))
+        arrival += table
+    required = sdc["period"] - sdc["output"] if check == "setup" else -sdc["output"]
+    return (required - arrival if check == "setup" else arrival - required), cells
+
+
+def test_corner_slack_agrees_with_a_hand_calculation():
+    text = routed(CORNERS)
+    sdc = constraints((ROOT / "block" / "elmw_rows" / "elmw_rows.sdc").read_text())
+    libraries = {corner: parse_liberty(next((BUILD / "platform" / "elmw_hv" / "lib").glob(f"elmw_hv_{corner}_*.lib")).read_text())
+                 for corner in ("typ", "slow")}
+    worst = summary(text)
+    reported = paths(text)
+    assert [(corner, check) for corner, check, _ in worst] == [(corner, check) for corner in ("typ", "slow") for check in ("setup", "hold", "setup_fall")]
+    assert len(reported) == len(worst)
+    for (corner, check, slack), (path_corner, kind, stages, path_slack) in zip(worst, reported):
+        assert (path_corner, kind) == (corner, "min" if check == "hold" else "max")
+        assert path_slack == pytest.approx(slack, abs=0.001)
+        if check == "setup_fall":
+            assert stages[0][4] == "clk" and stages[0][3] == "v"
+        by_hand, cells = hand_slack(stages, "hold" if check == "hold" else "setup", sdc, libraries, corner)
+        assert len(cells) >= 4
+        for pin, table, delay in cells:
+            assert table == pytest.approx(delay, rel=0.10), f"{corner} {check} {pin}: Liberty {table:.3f} ns, report {delay:.3f} ns"
+        assert by_hand == pytest.approx(slack, abs=0.02), f"{corner} {check}: by hand {by_hand:.3f} ns, report {slack:.3f} ns"
+
+
+def test_a_garbled_corner_report_fails():
+    with pytest.raises(ValueError, match="reported twice"):
+        summary("typ    setup worst slack 1.000 ns\ntyp    setup worst slack 2.000 ns\n")
+    assert summary("no figures here\n") == []
+    with pytest.raises(TypeError):
+        paths("Startpoint: x\nPath Type: max\n")

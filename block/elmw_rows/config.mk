@@ -5,11 +5,13 @@
 export DESIGN_NAME          = elmw_rows
 export DESIGN_NICKNAME      = elmw_rows
 export PLATFORM             = elmw_hv
-export PLATFORM_DIR         = $(ELMW_ROOT)/build/platform/elmw_hv
+export PLATFORM_DIR        ?= $(abspath $(DESIGN_DIR)/../../build/platform/elmw_hv)
 
-export SYNTH_NETLIST_FILES  = $(ELMW_ROOT)/block/elmw_rows/elmw_rows.v
-export SDC_FILE             = $(ELMW_ROOT)/block/elmw_rows/elmw_rows.sdc
+export SYNTH_NETLIST_FILES  = $(DESIGN_DIR)/elmw_rows.v
+export SDC_FILE             = $(DESIGN_DIR)/elmw_rows.sdc
+export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/corner_report.tcl
 
+export CORNERS              = typ slow
 export CORE_UTILIZATION     = 30
 export CORE_ASPECT_RATIO    = 1
 export OR_SEED              = 7

@@ -2,7 +2,7 @@
 # elmw_rows.sdc    the rated 10 MHz clock and port budgets
 # ----------------------------------------------------------------------------
 
-create_clock -name clk -period 100.0 -waveform {0 5} [get_ports clk]
+create_clock -name clk -period 100.0 -waveform {0 3} [get_ports clk]
 set_input_delay  10.0 -clock clk [get_ports a*]
 set_output_delay 10.0 -clock clk [get_ports {y* clk_out hi lo}]
 set_load 0.011 [all_outputs]

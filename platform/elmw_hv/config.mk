@@ -2,16 +2,26 @@
 # config.mk    flow platform for rows of elmw_hv_site
 # ----------------------------------------------------------------------------
 
+# elmwatch.platform leaves this line out of the folder it writes
+$(error $(PLATFORM_DIR) is the source of the elmw_hv platform: run make platform and point PLATFORM_DIR at build/platform/elmw_hv)
+
 export PROCESS            = ihp-sg13g2
-export ELMW_ROOT         ?= $(abspath $(PLATFORM_DIR)/../../..)
 
 # ---- technology and views ---------------------------------------------------
 
 export TECH_LEF           = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 export SC_LEF             = $(PLATFORM_DIR)/elmw_hv.lef
-export LIB_FILES          = $(ELMW_ROOT)/lib/elmw_hv_typ_3p30V_25C.lib
-export GDS_FILES          = $(sort $(wildcard $(ELMW_ROOT)/build/gds/elmw_hv_*.gds))
+export TYP_LIB_FILES     ?= $(PLATFORM_DIR)/lib/elmw_hv_typ_3p30V_25C.lib $(ADDITIONAL_TYP_LIBS)
+export SLOW_LIB_FILES    ?= $(PLATFORM_DIR)/lib/elmw_hv_slow_3p00V_125C.lib $(ADDITIONAL_SLOW_LIBS)
+export LIB_FILES         ?= $(TYP_LIB_FILES)
+export GDS_FILES          = $(sort $(wildcard $(PLATFORM_DIR)/gds/elmw_hv_*.gds))
 export KLAYOUT_TECH_FILE  = $(PLATFORM_DIR)/sg13g2.lyt
+
+# ---- extraction and checks --------------------------------------------------
+
+export RCX_RULES         ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules
+export CDL_FILE          ?= $(PLATFORM_DIR)/cdl/elmw_hv.cdl
+export KLAYOUT_DRC_FILE  ?= $(PLATFORM_DIR)/drc/elmw_hv.drc
 
 # ---- cells the flow inserts -------------------------------------------------
 
@@ -39,6 +49,7 @@ export PLACE_DENSITY     ?= 0.55
 export MIN_ROUTING_LAYER ?= Metal2
 export MAX_ROUTING_LAYER ?= Metal5
 export FASTROUTE_TCL      = $(PLATFORM_DIR)/fastroute.tcl
+export POST_GLOBAL_ROUTE_TCL ?= $(PLATFORM_DIR)/keep_clock.tcl
 export SET_RC_TCL         = $(PLATFORM_DIR)/setRC.tcl
 
 # ---- supplies ---------------------------------------------------------------

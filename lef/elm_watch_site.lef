@@ -1,4 +1,4 @@
-# elmw_hv_site.lef, written by elmwatch.site from elmwatch/template.py
+# elm_watch_site.lef, written by elmwatch.site from elmwatch/template.py
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
