@@ -18,7 +18,7 @@ KIT       = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lib"
 KIT_SHOWN = "$PDK_ROOT" / KIT
 OUTPUT    = Path("doc") / "reports" / "first-cells.rst"
 WRITTEN   = "written by elmwatch.characterise"
-OWN_RUN   = ("``make lib``, which runs ``python3 -m elmwatch.characterise`` on build/extracted "
+OWN_RUN   = ("``make lib``, which runs ``build/venv/bin/python -m elmwatch.characterise`` on build/extracted "
              "from ``signoff extract``, copied into lib/ by ``make views``")
 KIT_RUN   = "the kit's Liberty as shipped"
 RULE      = ".. " + "-" * 76

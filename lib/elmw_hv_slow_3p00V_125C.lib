@@ -57,6 +57,7 @@ library (elmw_hv_slow_3p00V_125C) {
   }
   cell (elmw_hv_inv_1) {
     area : 7.2576;
+    cell_footprint : "inv";
     cell_leakage_power : 56.3224;
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -80,9 +81,9 @@ library (elmw_hv_slow_3p00V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00439915;
+      capacitance : 0.00439937;
       rise_capacitance : 0.00439673;
-      fall_capacitance : 0.00440157;
+      fall_capacitance : 0.004402;
       max_transition : 1.6;
     }
     pin (Y) {
@@ -90,7 +91,7 @@ library (elmw_hv_slow_3p00V_125C) {
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.176;
+      max_capacitance : 0.145;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -103,13 +104,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0364007, 0.0676888, 0.1121, 0.192231, 0.351668, 0.670051, 1.30631", \
-            "0.0455845, 0.0762253, 0.120826, 0.201253, 0.360934, 0.679474, 1.31583", \
-            "0.0566276, 0.0924096, 0.136565, 0.216907, 0.376659, 0.695292, 1.33174", \
-            "0.0714352, 0.118642, 0.170089, 0.249745, 0.409056, 0.727477, 1.36387", \
-            "0.0925831, 0.154103, 0.221425, 0.317063, 0.476011, 0.79329, 1.42895", \
-            "0.12187, 0.203858, 0.292082, 0.416968, 0.610613, 0.928504, 1.56167", \
-            "0.16194, 0.272281, 0.390278, 0.554832, 0.807915, 1.19766, 1.83341" \
+            "0.0363958, 0.067682, 0.112094, 0.192224, 0.35166, 0.670043, 1.30654", \
+            "0.0455771, 0.076218, 0.120819, 0.201245, 0.360926, 0.679466, 1.31605", \
+            "0.0566317, 0.0924216, 0.136579, 0.216912, 0.376667, 0.6953, 1.33196", \
+            "0.0714248, 0.118638, 0.170082, 0.249732, 0.409046, 0.72747, 1.36403", \
+            "0.0925853, 0.154106, 0.22143, 0.317071, 0.476019, 0.793298, 1.42908", \
+            "0.121867, 0.203854, 0.292075, 0.416959, 0.6106, 0.92849, 1.56171", \
+            "0.161943, 0.272286, 0.390285, 0.554841, 0.807927, 1.19768, 1.83344" \
           );
         }
         rise_transition (delay_7x7) {
@@ -120,13 +121,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0293232, 0.0707738, 0.133053, 0.247259, 0.475685, 0.932541, 1.84626", \
-            "0.0322233, 0.0707679, 0.133063, 0.247265, 0.475687, 0.932542, 1.84626", \
-            "0.0455691, 0.0766555, 0.133409, 0.247286, 0.475693, 0.932545, 1.84626", \
-            "0.060723, 0.0997096, 0.147637, 0.249986, 0.475698, 0.932551, 1.84626", \
-            "0.0872703, 0.134977, 0.191508, 0.280748, 0.483212, 0.93255, 1.84626", \
-            "0.1316, 0.193792, 0.26253, 0.36671, 0.546954, 0.949685, 1.84626", \
-            "0.204235, 0.29041, 0.380153, 0.507576, 0.717439, 1.07927, 1.88265" \
+            "0.029322, 0.070774, 0.133053, 0.247259, 0.475685, 0.932541, 1.84626", \
+            "0.0322197, 0.0707687, 0.133062, 0.247265, 0.475687, 0.932542, 1.84626", \
+            "0.0456252, 0.076641, 0.133417, 0.247279, 0.475697, 0.932548, 1.84626", \
+            "0.0607495, 0.0996967, 0.147661, 0.25, 0.475705, 0.932549, 1.84626", \
+            "0.0872732, 0.134973, 0.191515, 0.280756, 0.483211, 0.932551, 1.84626", \
+            "0.131597, 0.193787, 0.262523, 0.366702, 0.546945, 0.949681, 1.84626", \
+            "0.204241, 0.290416, 0.380161, 0.507585, 0.71745, 1.07929, 1.88265" \
           );
         }
         cell_fall (delay_7x7) {
@@ -175,13 +176,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0317507, 0.033176, 0.0337988, 0.0341519, 0.0343559, 0.0344621, 0.0248539", \
-            "0.0313757, 0.0324224, 0.0331874, 0.033746, 0.0341189, 0.0343332, 0.0249087", \
-            "0.0325199, 0.0326186, 0.0330452, 0.033527, 0.0339389, 0.0342102, 0.0250396", \
-            "0.0362006, 0.0350063, 0.0344537, 0.0342599, 0.0342809, 0.0343664, 0.0255125", \
-            "0.0449153, 0.0421262, 0.0400166, 0.0381818, 0.0367529, 0.0358097, 0.0270497", \
-            "0.0637162, 0.0591082, 0.0548596, 0.0503143, 0.0456898, 0.041744, 0.0319545", \
-            "0.102667, 0.0961516, 0.0893224, 0.0809368, 0.0709858, 0.0607374, 0.0468549" \
+            "0.0317516, 0.0331769, 0.0337994, 0.0341519, 0.0343556, 0.0344636, 0.0345206", \
+            "0.0313742, 0.0324212, 0.0331862, 0.0337448, 0.0341156, 0.0343316, 0.0344486", \
+            "0.0325189, 0.032617, 0.0330424, 0.0335242, 0.0339355, 0.0342115, 0.0343705", \
+            "0.0362044, 0.0350104, 0.0344569, 0.0342634, 0.0342835, 0.0343735, 0.0344485", \
+            "0.0449164, 0.042127, 0.0400174, 0.038182, 0.0367525, 0.0358105, 0.0352435", \
+            "0.0637141, 0.0591064, 0.0548578, 0.0503128, 0.0456865, 0.0417445, 0.0388555", \
+            "0.10267, 0.0961546, 0.0893254, 0.0809395, 0.0709855, 0.0607375, 0.0517405" \
           );
         }
         fall_power (energy_7x7) {
@@ -192,13 +193,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "-0.0104332, -0.00888963, -0.00810519, -0.00763647, -0.0073596, -0.00720936, -0.00713792", \
-            "-0.011225, -0.009915, -0.00893214, -0.00818403, -0.00767241, -0.00737079, -0.00721354", \
-            "-0.0103449, -0.0098926, -0.00922315, -0.00851707, -0.00792133, -0.00752194, -0.00729505", \
-            "-0.00675192, -0.00759171, -0.0078792, -0.00784068, -0.00762213, -0.0073938, -0.00723905", \
-            "0.00203036, -0.000258696, -0.00210147, -0.00371091, -0.00496419, -0.00580683, -0.00634505", \
-            "0.0210223, 0.0172672, 0.0135204, 0.00926982, 0.00480357, 0.000873681, -0.00214295", \
-            "0.0602478, 0.05505, 0.0492783, 0.0417213, 0.0321723, 0.0219281, 0.0125915" \
+            "-0.0104332, -0.00888963, -0.00810519, -0.00763647, -0.0073596, -0.00720936, -0.00713127", \
+            "-0.011225, -0.009915, -0.00893214, -0.00818403, -0.00767241, -0.00737082, -0.00720699", \
+            "-0.0103448, -0.0098926, -0.00922318, -0.00851707, -0.00792133, -0.00752194, -0.00728872", \
+            "-0.00675192, -0.00759171, -0.0078792, -0.00784071, -0.00762213, -0.00739383, -0.00723309", \
+            "0.00203035, -0.000258696, -0.00210147, -0.00371094, -0.00496419, -0.00580683, -0.00633981", \
+            "0.0210223, 0.0172672, 0.0135204, 0.00926982, 0.00480357, 0.000873681, -0.00213885", \
+            "0.0602476, 0.0550501, 0.0492781, 0.0417211, 0.0321721, 0.0219281, 0.012594" \
           );
         }
       }
@@ -206,6 +207,7 @@ library (elmw_hv_slow_3p00V_125C) {
   }
   cell (elmw_hv_buf_1) {
     area : 12.0960;
+    cell_footprint : "buf";
     cell_leakage_power : 102.559;
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -229,9 +231,9 @@ library (elmw_hv_slow_3p00V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00391842;
+      capacitance : 0.00391905;
       rise_capacitance : 0.00391577;
-      fall_capacitance : 0.00392107;
+      fall_capacitance : 0.00392233;
       max_transition : 1.6;
     }
     pin (X) {
@@ -239,7 +241,7 @@ library (elmw_hv_slow_3p00V_125C) {
       function : "A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 0.176;
+      max_capacitance : 0.151;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -286,13 +288,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.126773, 0.163452, 0.210259, 0.290898, 0.449181, 0.764281, 1.39214", \
-            "0.135132, 0.171716, 0.21851, 0.299173, 0.457486, 0.772606, 1.40057", \
-            "0.150761, 0.187133, 0.233863, 0.314578, 0.472989, 0.788191, 1.41634", \
-            "0.180242, 0.216576, 0.263107, 0.343728, 0.50218, 0.817476, 1.44593", \
-            "0.219552, 0.257849, 0.305468, 0.386966, 0.545331, 0.860597, 1.48942", \
-            "0.273429, 0.314851, 0.363608, 0.44509, 0.60438, 0.920255, 1.54933", \
-            "0.343308, 0.390135, 0.442988, 0.526984, 0.687335, 1.00374, 1.63432" \
+            "0.126767, 0.163446, 0.210253, 0.290892, 0.449175, 0.764275, 1.39366", \
+            "0.135126, 0.171709, 0.218503, 0.299166, 0.457479, 0.772599, 1.402", \
+            "0.150769, 0.187141, 0.233871, 0.314586, 0.472997, 0.788199, 1.41765", \
+            "0.180236, 0.216569, 0.263099, 0.343719, 0.502174, 0.81747, 1.447", \
+            "0.219555, 0.257853, 0.305472, 0.386971, 0.545334, 0.860601, 1.49016", \
+            "0.273425, 0.314846, 0.363602, 0.445085, 0.604375, 0.92025, 1.54967", \
+            "0.343313, 0.390139, 0.442993, 0.526989, 0.68734, 1.00375, 1.6344" \
           );
         }
         fall_transition (delay_7x7) {
@@ -303,13 +305,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0365902, 0.0729296, 0.128182, 0.232535, 0.445006, 0.87205, 1.72648", \
-            "0.0366974, 0.072997, 0.12821, 0.232544, 0.445008, 0.872051, 1.72648", \
-            "0.0369838, 0.0732283, 0.128338, 0.232584, 0.445019, 0.872056, 1.72648", \
-            "0.0396903, 0.0746937, 0.129091, 0.232825, 0.445059, 0.872063, 1.72649", \
-            "0.0450655, 0.080203, 0.133586, 0.235417, 0.445671, 0.872072, 1.72649", \
-            "0.053752, 0.0887866, 0.13939, 0.239229, 0.448991, 0.873903, 1.7265", \
-            "0.0673068, 0.104723, 0.154109, 0.249881, 0.455105, 0.878169, 1.72924" \
+            "0.0365899, 0.0729296, 0.128182, 0.232535, 0.445006, 0.87205, 1.72648", \
+            "0.0366894, 0.0729952, 0.128207, 0.232543, 0.445008, 0.872051, 1.72648", \
+            "0.0369879, 0.073227, 0.128339, 0.232583, 0.445018, 0.872056, 1.72648", \
+            "0.0396765, 0.0747264, 0.129081, 0.232829, 0.445059, 0.872062, 1.72649", \
+            "0.0450649, 0.0802062, 0.13358, 0.235423, 0.445669, 0.872071, 1.72648", \
+            "0.0537514, 0.0887864, 0.139389, 0.239228, 0.448991, 0.873902, 1.7265", \
+            "0.0673085, 0.104721, 0.154112, 0.249882, 0.455106, 0.878172, 1.72924" \
           );
         }
       }
@@ -324,13 +326,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0236603, 0.0243092, 0.0249992, 0.0255281, 0.0258623, 0.02604, 0.015292", \
-            "0.0225896, 0.0231899, 0.0238607, 0.0243986, 0.0247493, 0.0249361, 0.0143646", \
-            "0.0224684, 0.0229595, 0.023576, 0.024134, 0.0245333, 0.0247622, 0.0144565", \
-            "0.0248099, 0.0248351, 0.0252026, 0.0256799, 0.0261113, 0.0263944, 0.0165789", \
-            "0.0318946, 0.0312571, 0.0311824, 0.0313834, 0.0317092, 0.0319988, 0.0232024", \
-            "0.0478414, 0.0463495, 0.0456658, 0.0453502, 0.0453322, 0.0454783, 0.0386039", \
-            "0.0811508, 0.0784502, 0.076907, 0.0757523, 0.075014, 0.0746958, 0.070563" \
+            "0.0236602, 0.0243094, 0.0249994, 0.025528, 0.0258637, 0.0260437, 0.0261337", \
+            "0.0225895, 0.0231898, 0.0238606, 0.0243985, 0.0247477, 0.0249367, 0.0250327", \
+            "0.0224686, 0.0229594, 0.0235762, 0.0241342, 0.0245347, 0.0247627, 0.0248827", \
+            "0.0248098, 0.024835, 0.0252025, 0.0256798, 0.0261097, 0.0263947, 0.0265567", \
+            "0.0318948, 0.031257, 0.0311823, 0.0313833, 0.0317106, 0.0319986, 0.0321876", \
+            "0.0478416, 0.0463494, 0.0456657, 0.0453501, 0.0453336, 0.0454776, 0.0456366", \
+            "0.0811511, 0.0784502, 0.076907, 0.0757526, 0.0750155, 0.0746945, 0.0746315" \
           );
         }
         fall_power (energy_7x7) {
@@ -341,13 +343,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0591919, 0.0601675, 0.0610423, 0.0617335, 0.0622051, 0.062479, 0.0627092", \
-            "0.0584782, 0.059386, 0.0602551, 0.0609661, 0.0614596, 0.0617479, 0.0620222", \
-            "0.0583987, 0.0591346, 0.0599605, 0.060715, 0.0612796, 0.0616237, 0.0619873", \
-            "0.0605764, 0.0608065, 0.0613642, 0.0620386, 0.0626458, 0.0630604, 0.0635618", \
-            "0.0669702, 0.0665706, 0.0666867, 0.0670956, 0.0676266, 0.0680718, 0.0687147", \
-            "0.0820515, 0.0808344, 0.0802968, 0.0801468, 0.0803277, 0.0806493, 0.0813114", \
-            "0.114402, 0.11215, 0.110718, 0.109649, 0.109031, 0.108858, 0.109177" \
+            "0.0591901, 0.060166, 0.0610408, 0.061732, 0.0622036, 0.0624775, 0.0626242", \
+            "0.0584731, 0.0593815, 0.0602503, 0.0609616, 0.0614551, 0.0617434, 0.0618976", \
+            "0.0584047, 0.05914, 0.0599662, 0.0607204, 0.061285, 0.0616291, 0.0618178", \
+            "0.0605737, 0.0608035, 0.0613615, 0.0620359, 0.0626434, 0.0630577, 0.0632989", \
+            "0.0669714, 0.0665718, 0.0666876, 0.0670965, 0.0676278, 0.068073, 0.0683619", \
+            "0.0820523, 0.0808349, 0.0802973, 0.0801473, 0.0803285, 0.0806501, 0.0809288", \
+            "0.114405, 0.112153, 0.110721, 0.109652, 0.109034, 0.108861, 0.108919" \
           );
         }
       }
@@ -355,6 +357,7 @@ library (elmw_hv_slow_3p00V_125C) {
   }
   cell (elmw_hv_tie_1) {
     area : 7.2576;
+    cell_footprint : "tie";
     cell_leakage_power : 3.25261e-06;
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -379,6 +382,10 @@ library (elmw_hv_slow_3p00V_125C) {
   }
   cell (elmw_hv_tap_1) {
     area : 4.8384;
+    cell_footprint : "tap";
+    dont_touch : true;
+    dont_use : true;
+    is_tap_cell : true;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -390,6 +397,10 @@ library (elmw_hv_slow_3p00V_125C) {
   }
   cell (elmw_hv_fill_1) {
     area : 2.4192;
+    cell_footprint : "fill";
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;

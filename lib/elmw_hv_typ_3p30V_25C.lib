@@ -57,6 +57,7 @@ library (elmw_hv_typ_3p30V_25C) {
   }
   cell (elmw_hv_inv_1) {
     area : 7.2576;
+    cell_footprint : "inv";
     cell_leakage_power : 0.444052;
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -80,9 +81,9 @@ library (elmw_hv_typ_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00458438;
+      capacitance : 0.00458485;
       rise_capacitance : 0.00458355;
-      fall_capacitance : 0.00458521;
+      fall_capacitance : 0.00458615;
       max_transition : 1.6;
     }
     pin (Y) {
@@ -103,13 +104,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0253241, 0.0454773, 0.0741792, 0.125736, 0.228059, 0.432194, 0.840172", \
-            "0.0341414, 0.054858, 0.083351, 0.134973, 0.237438, 0.441692, 0.849746", \
-            "0.0434847, 0.0706721, 0.100192, 0.15136, 0.253601, 0.45778, 0.865816", \
-            "0.0578247, 0.0929146, 0.131447, 0.186056, 0.287371, 0.49087, 0.898497", \
-            "0.0793274, 0.126057, 0.176037, 0.247223, 0.357679, 0.559335, 0.965368", \
-            "0.111728, 0.174924, 0.241834, 0.334819, 0.478735, 0.700865, 1.10324", \
-            "0.162076, 0.247688, 0.338378, 0.463366, 0.652232, 0.941697, 1.38717" \
+            "0.0253145, 0.0454702, 0.0741728, 0.125729, 0.228052, 0.432186, 0.840165", \
+            "0.0341414, 0.054855, 0.0833405, 0.134964, 0.237429, 0.441684, 0.849738", \
+            "0.0434858, 0.0706795, 0.100207, 0.15137, 0.253608, 0.457787, 0.865823", \
+            "0.0578181, 0.092908, 0.131441, 0.186055, 0.287364, 0.490863, 0.898489", \
+            "0.0793169, 0.126062, 0.176042, 0.247232, 0.357683, 0.559344, 0.965377", \
+            "0.111724, 0.17493, 0.241826, 0.334815, 0.478723, 0.70085, 1.10323", \
+            "0.16208, 0.247694, 0.338384, 0.463374, 0.652243, 0.941712, 1.38719" \
           );
         }
         rise_transition (delay_7x7) {
@@ -120,13 +121,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0182854, 0.0447173, 0.0843091, 0.156901, 0.302092, 0.592479, 1.17325", \
-            "0.0246985, 0.0460026, 0.0843124, 0.156911, 0.302096, 0.592481, 1.17325", \
-            "0.0342862, 0.0559922, 0.0886025, 0.156916, 0.302108, 0.59249, 1.17326", \
-            "0.0487823, 0.0764099, 0.108548, 0.167708, 0.302695, 0.592494, 1.17326", \
-            "0.0726731, 0.107971, 0.14784, 0.208225, 0.325898, 0.594296, 1.17326", \
-            "0.111728, 0.160598, 0.211441, 0.285002, 0.407411, 0.642292, 1.17754", \
-            "0.1763, 0.245526, 0.315885, 0.411043, 0.559588, 0.805486, 1.27507" \
+            "0.0182884, 0.044719, 0.0843089, 0.1569, 0.302093, 0.592479, 1.17325", \
+            "0.0246979, 0.0459871, 0.0843169, 0.156908, 0.302097, 0.592481, 1.17325", \
+            "0.0343808, 0.0560102, 0.0885858, 0.156906, 0.302115, 0.592487, 1.17326", \
+            "0.0486918, 0.0763848, 0.108488, 0.167721, 0.302683, 0.592495, 1.17326", \
+            "0.0726814, 0.107999, 0.147852, 0.20822, 0.32591, 0.594293, 1.17326", \
+            "0.111781, 0.160606, 0.211444, 0.285023, 0.407397, 0.642281, 1.17754", \
+            "0.176306, 0.245531, 0.315893, 0.41105, 0.559598, 0.805499, 1.27508" \
           );
         }
         cell_fall (delay_7x7) {
@@ -175,13 +176,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0388687, 0.0406887, 0.0417311, 0.042405, 0.0428208, 0.0430551, 0.0430978", \
-            "0.0397831, 0.0403174, 0.0410959, 0.0418546, 0.0424545, 0.0428373, 0.0429774", \
-            "0.0435706, 0.0424604, 0.042178, 0.0422803, 0.0425634, 0.042834, 0.0429471", \
-            "0.0528571, 0.0498821, 0.0477061, 0.0459947, 0.0447876, 0.0440748, 0.0436188", \
-            "0.0728604, 0.0677506, 0.0631726, 0.0583737, 0.0536613, 0.0498102, 0.0470401", \
-            "0.114409, 0.107104, 0.0995204, 0.0903923, 0.0797346, 0.0689964, 0.059789", \
-            "0.198985, 0.189463, 0.178707, 0.164162, 0.14491, 0.122486, 0.0996482" \
+            "0.0388714, 0.040692, 0.0417341, 0.0424073, 0.0428241, 0.0430551, 0.0431772", \
+            "0.0397765, 0.0403118, 0.0410906, 0.0418496, 0.0424479, 0.0428307, 0.0430485", \
+            "0.0435729, 0.0424621, 0.042178, 0.0422789, 0.0425601, 0.042834, 0.0430188", \
+            "0.0528502, 0.0498821, 0.0477038, 0.0459924, 0.0447876, 0.0440748, 0.0436854", \
+            "0.0728604, 0.0677506, 0.0631719, 0.0583724, 0.0536613, 0.0498102, 0.0470943", \
+            "0.114405, 0.1071, 0.0995164, 0.0903886, 0.0797313, 0.0689964, 0.059829", \
+            "0.19899, 0.189468, 0.178712, 0.164168, 0.144916, 0.122493, 0.0996732" \
           );
         }
         fall_power (energy_7x7) {
@@ -192,12 +193,12 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "-0.0147625, -0.0127452, -0.0115497, -0.0107667, -0.0102804, -0.0100092, -0.00986624", \
-            "-0.0142884, -0.0133459, -0.0123366, -0.0114081, -0.0106914, -0.0102365, -0.00997913", \
-            "-0.0107568, -0.011377, -0.011352, -0.0110144, -0.0105703, -0.0102059, -0.00997085", \
-            "-0.00162083, -0.00413019, -0.00592773, -0.00732934, -0.00830502, -0.00890274, -0.00925563", \
-            "0.0183835, 0.0139703, 0.00977387, 0.00527458, 0.000830948, -0.00287283, -0.00558851", \
-            "0.0600362, 0.0537563, 0.0469379, 0.0383014, 0.0278833, 0.0172701, 0.00805142", \
+            "-0.0147625, -0.0127452, -0.0115497, -0.0107668, -0.0102804, -0.0100092, -0.00986622", \
+            "-0.0142884, -0.0133459, -0.0123366, -0.0114081, -0.0106914, -0.0102365, -0.00997911", \
+            "-0.0107568, -0.011377, -0.011352, -0.0110144, -0.0105703, -0.0102059, -0.00997083", \
+            "-0.00162083, -0.00413016, -0.00592773, -0.00732934, -0.00830502, -0.00890272, -0.00925562", \
+            "0.0183835, 0.0139704, 0.0097739, 0.00527458, 0.000830949, -0.00287283, -0.0055885", \
+            "0.0600362, 0.0537563, 0.0469379, 0.0383014, 0.0278833, 0.0172701, 0.00805143", \
             "0.144817, 0.136689, 0.127226, 0.113976, 0.0955218, 0.0732095, 0.0502085" \
           );
         }
@@ -206,6 +207,7 @@ library (elmw_hv_typ_3p30V_25C) {
   }
   cell (elmw_hv_buf_1) {
     area : 12.0960;
+    cell_footprint : "buf";
     cell_leakage_power : 0.800777;
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -229,9 +231,9 @@ library (elmw_hv_typ_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00405874;
+      capacitance : 0.00405948;
       rise_capacitance : 0.00405615;
-      fall_capacitance : 0.00406133;
+      fall_capacitance : 0.00406282;
       max_transition : 1.6;
     }
     pin (X) {
@@ -286,13 +288,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0841856, 0.1092, 0.141554, 0.197775, 0.308452, 0.52885, 0.969093", \
-            "0.0932897, 0.118164, 0.150476, 0.206728, 0.317462, 0.537906, 0.978176", \
-            "0.109519, 0.134011, 0.166116, 0.222305, 0.333083, 0.553594, 0.993914", \
-            "0.134167, 0.159743, 0.192188, 0.248199, 0.358832, 0.579329, 1.01967", \
-            "0.169159, 0.19627, 0.229103, 0.285397, 0.396348, 0.616629, 1.0569", \
-            "0.218255, 0.24841, 0.283202, 0.340256, 0.450988, 0.671806, 1.11181", \
-            "0.285265, 0.319558, 0.358364, 0.4184, 0.531883, 0.754807, 1.19546" \
+            "0.0841789, 0.109194, 0.141547, 0.197769, 0.308446, 0.528844, 0.969091", \
+            "0.093281, 0.118158, 0.150467, 0.206719, 0.317454, 0.537898, 0.978173", \
+            "0.109527, 0.134018, 0.166123, 0.222311, 0.333091, 0.553602, 0.993926", \
+            "0.13417, 0.15974, 0.192183, 0.248193, 0.358827, 0.579324, 1.01967", \
+            "0.169163, 0.196274, 0.229106, 0.285401, 0.396352, 0.616633, 1.0569", \
+            "0.218252, 0.248408, 0.283199, 0.340252, 0.450984, 0.671802, 1.11181", \
+            "0.285255, 0.31956, 0.358363, 0.418405, 0.531887, 0.754813, 1.19546" \
           );
         }
         fall_transition (delay_7x7) {
@@ -303,13 +305,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0238276, 0.0483986, 0.0862925, 0.157977, 0.303622, 0.595934, 1.18067", \
-            "0.0239664, 0.0484878, 0.0863402, 0.157992, 0.303627, 0.595937, 1.18067", \
-            "0.0245272, 0.0489408, 0.0866051, 0.158082, 0.303645, 0.595945, 1.18068", \
-            "0.0280597, 0.0520061, 0.0884139, 0.158682, 0.303713, 0.595954, 1.18068", \
-            "0.0330551, 0.0566826, 0.0917782, 0.161221, 0.305018, 0.59611, 1.18068", \
-            "0.041161, 0.0658634, 0.0997286, 0.165956, 0.307706, 0.597923, 1.18134", \
-            "0.0532132, 0.0803387, 0.11456, 0.178922, 0.318126, 0.604968, 1.18438" \
+            "0.0238291, 0.0483994, 0.0862929, 0.157977, 0.303622, 0.595934, 1.18067", \
+            "0.0239536, 0.0485014, 0.0863355, 0.157987, 0.303626, 0.595936, 1.18067", \
+            "0.0245171, 0.0489252, 0.0866047, 0.158084, 0.303643, 0.595943, 1.18068", \
+            "0.028039, 0.0520154, 0.0884286, 0.158668, 0.303706, 0.595953, 1.18068", \
+            "0.033047, 0.0566789, 0.0917763, 0.161221, 0.305018, 0.59611, 1.18068", \
+            "0.0411044, 0.0658707, 0.0997393, 0.165954, 0.307706, 0.597923, 1.18134", \
+            "0.0532209, 0.0804166, 0.114514, 0.178931, 0.318133, 0.604971, 1.18438" \
           );
         }
       }
@@ -324,13 +326,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0283655, 0.0287978, 0.0295918, 0.0303131, 0.0308187, 0.0311058, 0.0311665", \
-            "0.0276358, 0.02798, 0.028707, 0.029431, 0.0299739, 0.0302973, 0.0303803", \
-            "0.0294502, 0.0294228, 0.0299462, 0.0306108, 0.0312048, 0.0315975, 0.0317368", \
-            "0.0367528, 0.0358571, 0.0358555, 0.0361759, 0.0366432, 0.0370392, 0.037222", \
-            "0.0535135, 0.0516513, 0.0508883, 0.0505669, 0.0506352, 0.0508794, 0.0510498", \
-            "0.0890785, 0.0857525, 0.0839408, 0.0826013, 0.0817905, 0.0814935, 0.0814416", \
-            "0.161092, 0.155749, 0.152482, 0.149632, 0.147286, 0.145768, 0.144989" \
+            "0.0283655, 0.0287978, 0.0295917, 0.0303131, 0.0308187, 0.0311058, 0.0312576", \
+            "0.0276358, 0.02798, 0.028707, 0.029431, 0.0299739, 0.0302973, 0.0304689", \
+            "0.0294502, 0.0294228, 0.0299462, 0.0306108, 0.0312048, 0.0315975, 0.0318219", \
+            "0.0367527, 0.0358571, 0.0358555, 0.0361759, 0.0366432, 0.0370392, 0.0372966", \
+            "0.0535134, 0.0516513, 0.0508883, 0.0505669, 0.0506352, 0.0508794, 0.0511104", \
+            "0.0890785, 0.0857525, 0.0839408, 0.0826013, 0.0817905, 0.0814935, 0.081477", \
+            "0.161092, 0.155749, 0.152482, 0.149632, 0.147286, 0.145768, 0.145002" \
           );
         }
         fall_power (energy_7x7) {
@@ -341,13 +343,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0729448, 0.0740302, 0.0750905, 0.0759439, 0.0765253, 0.0768603, 0.0770394", \
-            "0.0723472, 0.0732517, 0.0742688, 0.0751704, 0.0758241, 0.0762135, 0.0764243", \
-            "0.0742279, 0.0745978, 0.0753562, 0.0762069, 0.0769293, 0.0774022, 0.077672", \
-            "0.0809533, 0.0805408, 0.0807487, 0.0812879, 0.0819255, 0.08243, 0.0827484", \
-            "0.0969811, 0.0955716, 0.0949776, 0.0948578, 0.0951113, 0.0954908, 0.0958006", \
-            "0.131746, 0.129013, 0.12731, 0.126076, 0.125389, 0.125211, 0.125278", \
-            "0.20292, 0.198543, 0.195394, 0.192514, 0.190134, 0.188623, 0.187882" \
+            "0.0729462, 0.0740319, 0.0750921, 0.0759452, 0.0765267, 0.0768619, 0.0770401", \
+            "0.0723376, 0.0732438, 0.0742612, 0.0751634, 0.0758168, 0.0762062, 0.0764161", \
+            "0.0742546, 0.0746226, 0.0753802, 0.076231, 0.0769533, 0.0774266, 0.0776952", \
+            "0.0809635, 0.0805494, 0.0807563, 0.0812958, 0.0819334, 0.0824383, 0.0827547", \
+            "0.096985, 0.0955752, 0.0949816, 0.0948615, 0.0951146, 0.0954941, 0.0958023", \
+            "0.131747, 0.129013, 0.12731, 0.126075, 0.125389, 0.125211, 0.125276", \
+            "0.202923, 0.198547, 0.195399, 0.192519, 0.190139, 0.188627, 0.187885" \
           );
         }
       }
@@ -355,6 +357,7 @@ library (elmw_hv_typ_3p30V_25C) {
   }
   cell (elmw_hv_tie_1) {
     area : 7.2576;
+    cell_footprint : "tie";
     cell_leakage_power : 2.03938e-05;
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -379,6 +382,10 @@ library (elmw_hv_typ_3p30V_25C) {
   }
   cell (elmw_hv_tap_1) {
     area : 4.8384;
+    cell_footprint : "tap";
+    dont_touch : true;
+    dont_use : true;
+    is_tap_cell : true;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -390,6 +397,10 @@ library (elmw_hv_typ_3p30V_25C) {
   }
   cell (elmw_hv_fill_1) {
     area : 2.4192;
+    cell_footprint : "fill";
+    dont_touch : true;
+    dont_use : true;
+    is_filler_cell : true;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;

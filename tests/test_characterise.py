@@ -2,7 +2,11 @@
 # test_characterise.py    the characteriser against estimates and faults
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import math
+import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -19,9 +23,13 @@ IDSAT   = {"n": 560e-6, "p": 240e-6}
 def delays(name, folder, slew, loads, tmp_path):
     """cell_rise and cell_fall of an inverter netlist at one slew, in ns, and the netlist."""
     spec = Spec(name, ("A",), {"Y": "!A"}, (Arc("A", "Y", "negative_unate"),), (slew,), loads)
+    arc = spec.arcs[0]
     net = netlist.read(name, spec.ports, folder)
-    job, facts = measure.timing_job(spec, TYPICAL, net, spec.arcs[0], {}, slew, tmp_path / name)
-    tables = measure.timing_tables(spec, TYPICAL, spec.arcs[0], [job.run()], [facts])
+    job, facts = measure.leakage_job(spec, TYPICAL, net, tmp_path / "leakage")
+    leakage = {cells.when(item.state): item for item in measure.leakages(job.run(), facts)}
+    job, _ = measure.sizing_job(dataclasses.replace(spec, slews=(max(cells.SLEWS_X1),)), TYPICAL, net, arc, {}, tmp_path / "sizing")
+    job, facts = measure.timing_job(spec, TYPICAL, net, arc, {}, slew, tmp_path / name, measure.window(job.run()))
+    tables = measure.timing_tables(spec, TYPICAL, arc, [job.run()], [facts], leakage)
     return {edge: tables[edge]["delay"][0] for edge in ("rise", "fall")}, net
 
 
@@ -33,8 +41,10 @@ def rc_estimate(net, width, kind, load):
 
 # ---- RC estimate -------------------------------------------------------------
 
-@pytest.mark.parametrize("name, folder, wn, wp", [("elmw_hv_inv_1", BUILD / "extracted", 0.64, 1.74),
-                                                  ("skewed_inv", CASES, 0.30, 1.74)])
+INVERTERS = [("elmw_hv_inv_1", BUILD / "extracted", 0.64, 1.74), ("skewed_inv", CASES, 0.30, 1.74)]
+
+
+@pytest.mark.parametrize("name, folder, wn, wp", INVERTERS)
 def test_delays_match_the_rc_estimate(name, folder, wn, wp, tmp_path):
     load = 0.088e-12
     found, net = delays(name, folder, 0.02, (load * 1e12,), tmp_path)
@@ -43,22 +53,26 @@ def test_delays_match_the_rc_estimate(name, folder, wn, wp, tmp_path):
     assert 0.7 < found["rise"][0] / rise < 1.5, f"rise delay {found['rise'][0]:.3f} ns against {rise:.3f} ns by the RC estimate"
 
 
+# The load, its wiring, ln 2 and the 3/4 cancel in rise over fall, which leaves Wn Idsat,n over
+# Wp Idsat,p. IDSAT holds the kit's figures for wide devices. At the drawn widths the model's saturation
+# current per um differs from them by +4 % (nmos 0.30 um), -5 % (nmos 0.64 um) and -10 % (pmos 1.74 um),
+# so the ratio may be up to 20 % off. A swap of the edges turns a ratio r into 1/r, which puts the
+# inverter whose edges are closest 26 % off.
+RATIO_BAND = 0.20
+
+
+@pytest.mark.parametrize("name, folder, wn, wp", INVERTERS)
+def test_rise_over_fall_matches_the_rc_estimate(name, folder, wn, wp, tmp_path):
+    found, _ = delays(name, folder, 0.02, (0.088,), tmp_path)
+    measured = found["rise"][0] / found["fall"][0]
+    estimate = (wn * IDSAT["n"]) / (wp * IDSAT["p"])
+    assert abs(measured / estimate - 1) < RATIO_BAND, \
+        f"rise delay over fall delay {measured:.3f} against {estimate:.3f} by the RC estimate"
+
+
 def test_the_skewed_inverter_falls_slower_than_it_rises(tmp_path):
     found, _ = delays("skewed_inv", CASES, 0.02, (0.088,), tmp_path)
     assert found["fall"][0] > 1.6 * found["rise"][0], f"fall delay {found['fall'][0]:.3f} ns, rise {found['rise'][0]:.3f} ns"
-
-
-# ---- second simulation -------------------------------------------------------
-
-def test_pin_capacitance_matches_an_independent_deck(tmp_path):
-    deck = (CASES / "pin_charge.sp").read_text().format(
-        models=spice.pdk_root() / spice.MODELS / "cornerMOShv.lib", netlist=(BUILD / "extracted" / "elmw_hv_inv_1.spice").resolve())
-    found = spice.run(deck, tmp_path, "pin_charge", ["qrise", "qfall"])
-    library = liberty.read(BUILD / "lib" / "elmw_hv_typ_3p30V_25C.lib")
-    pin = library.get_group("cell", "elmw_hv_inv_1").get_group("pin", "A")
-    for edge, charge in (("rise", found["qrise"]), ("fall", found["qfall"])):
-        stated = float(pin[f"{edge}_capacitance"]) * 1e-12
-        assert abs(abs(charge) / TYPICAL.vdd / stated - 1) < 0.03, f"{edge}: {abs(charge) / TYPICAL.vdd * 1e15:.3f} fF in the independent deck"
 
 
 # ---- worst and listed states -------------------------------------------------
@@ -94,6 +108,96 @@ def test_side_states_follow_the_function():
     assert cells.side_states(spec, spec.arcs[0]) == [{"B": 1}]
     with pytest.raises(CharacteriseError):
         cells.side_states(spec, Arc("A", "Y", "positive_unate"))
+
+
+# ---- energy windows ------------------------------------------------------------
+
+LEAK  = -3.1445e-11
+BOUND = measure.END_RATIO * abs(LEAK) + measure.END_FLOOR
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_an_end_current_just_inside_its_bound_passes(sign):
+    measure.settled(LEAK + sign * 0.99 * BOUND, LEAK, "probe")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_an_end_current_just_past_its_bound_fails(sign):
+    with pytest.raises(CharacteriseError, match="probe"):
+        measure.settled(LEAK + sign * 1.01 * BOUND, LEAK, "probe")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_window_follows_the_slower_edge_in_either_order(order):
+    delays, slews = (1e-9, 2e-9), (0.5e-9, 0.25e-9)
+    values = {"dr0": delays[order[0]], "df0": delays[order[1]], "sr0": slews[order[0]], "sf0": slews[order[1]]}
+    assert measure.window(values) == pytest.approx(2 + measure.TRANSITIONS * 0.5)
+
+
+def probe_tables(end_current):
+    spec = Spec("probe", ("A",), {"Y": "!A"}, (Arc("A", "Y", "negative_unate"),), (0.1,), (0.176,))
+    leakage = {"A": measure.Leakage({"A": 1}, 94e-12, LEAK, {"A": 0.0}),
+               "!A": measure.Leakage({"A": 0}, 18e-12, -6.1e-12, {"A": 0.0})}
+    values = {"dr0": 1e-9, "sr0": 1e-9, "qr0": -1e-15, "ir0": end_current,
+              "df0": 1e-9, "sf0": 1e-9, "qf0": -5.4e-13, "if0": -6.1e-12}
+    facts = {"windows": {"r": 10.0, "f": 10.0}, "out": {"r": "fall", "f": "rise"}, "after": measure.after({}, "A"),
+             "deck": "probe/deck.sp"}
+    return measure.timing_tables(spec, corners.by_name("slow_3p00V_125C"), spec.arcs[0], [values], [facts], leakage)
+
+
+def test_a_deck_whose_output_still_moves_is_named():
+    with pytest.raises(CharacteriseError, match="probe/deck.sp, fall output into 0.176 pF"):
+        probe_tables(-1.5e-7)
+
+
+def test_leakage_not_the_end_current_is_taken_off():
+    energy = probe_tables(LEAK)["fall"]["energy"][0, 0]
+    assert energy == pytest.approx(-3.0 * (-1e-15 - LEAK * 10e-9) * 1e12)
+
+
+def test_a_missing_leakage_state_is_an_error():
+    with pytest.raises(CharacteriseError, match="no leakage state A&B"):
+        measure.leakage_of({}, {"A": 1, "B": 1}, "probe")
+
+
+def test_the_window_of_the_first_landing_fails_at_the_slow_corner(tmp_path):
+    slow = corners.by_name("slow_3p00V_125C")
+    spec = dataclasses.replace(cells.SPECS["elmw_hv_inv_1"], slews=(0.02,), loads=(0.176,))
+    net = netlist.read(spec.name, spec.ports, BUILD / "extracted")
+    job, facts = measure.leakage_job(spec, slow, net, tmp_path / "leakage")
+    leakage = {cells.when(item.state): item for item in measure.leakages(job.run(), facts)}
+    job, facts = measure.timing_job(spec, slow, net, spec.arcs[0], {}, 0.02, tmp_path / "short", 2.0 + 30.0 * 0.176)
+    with pytest.raises(CharacteriseError, match="short/deck.sp, rise output into 0.176 pF"):
+        measure.timing_tables(spec, slow, spec.arcs[0], [job.run()], [facts], leakage)
+
+
+# ---- max_capacitance -----------------------------------------------------------
+
+LOADS = (0.044, 0.088, 0.176)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_least_load_that_reaches_the_limit_is_kept_in_either_order(order):
+    rows = [[0.5, 1.0, 2.0], [0.6, 1.2, 2.4]]
+    limit = liberty.load_limit(LOADS, [np.array([rows[k] for k in order])], 1.6)
+    assert limit == pytest.approx(0.088 + 0.4 / 1.2 * 0.088, abs=1e-3)
+    assert limit <= 0.088 + 0.4 / 1.2 * 0.088
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_tighter_table_sets_the_limit_in_either_order(order):
+    tables = [np.array([[0.5, 1.0, 2.0]]), np.array([[0.6, 1.2, 2.4]])]
+    assert liberty.load_limit(LOADS, [tables[k] for k in order], 1.6) == pytest.approx(0.117)
+
+
+@pytest.mark.parametrize("last, expected", [(1.6, 0.176), (1.6001, 0.175)])
+def test_a_last_transition_at_or_just_past_the_limit(last, expected):
+    assert liberty.load_limit(LOADS, [np.array([[0.5, 1.0, last]])], 1.6) == pytest.approx(expected)
+
+
+def test_an_output_too_slow_at_the_smallest_load_fails():
+    with pytest.raises(CharacteriseError, match="smallest load"):
+        liberty.load_limit(LOADS, [np.array([[1.7, 2.0, 3.0]])], 1.6)
 
 
 # ---- inputs that must fail ---------------------------------------------------
@@ -134,6 +238,64 @@ def test_corners_come_from_the_limits_file(tmp_path):
     for path in (tmp_path / "none.toml", tmp_path / "garbled.toml"):
         with pytest.raises(CharacteriseError):
             corners.read(path)
+
+
+# ---- command line ----------------------------------------------------------------
+
+def command(module, *args, cwd=ROOT):
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", module, *args], cwd=cwd, env=env, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("args, words", [
+    (["--cells", "elmw_hv_nand2_1"], "elmw_hv_nand2_1 is no cell"),
+    (["--cells", "elmw_hv_inv_1", "elmw_hv_nand2_1"], "elmw_hv_nand2_1 is no cell"),
+    (["--cells", "elmw_hv_fill_1"], "no cell with timing"),
+    (["--cells", "elmw_hv_tie_1", "elmw_hv_tap_1"], "no cell with timing"),
+    (["--cells", "elmw_hv_inv_1", "elmw_hv_inv_1"], "twice"),
+    (["--corner", "typ_3p30V_25C", "--corner", "typ_3p30V_25C"], "twice"),
+    (["--corner", "nokit"], "no corner nokit"),
+])
+def test_bad_arguments_are_refused_before_any_run(args, words, tmp_path):
+    done = command("elmwatch.characterise", "--build", str(tmp_path / "build"), *args)
+    assert done.returncode != 0
+    assert done.stderr.count("\n") == 1 and words in done.stderr, done.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def specify_case(tmp_path, change):
+    """A copy of the cells' Verilog and a changed copy of the typical Liberty; (command, Verilog before)."""
+    for path in (ROOT / "cells").glob("*/*.v"):
+        (tmp_path / "cells" / path.parent.name).mkdir(parents=True, exist_ok=True)
+        (tmp_path / "cells" / path.parent.name / path.name).write_text(path.read_text())
+    library = liberty.read(ROOT / specify.TYPICAL)
+    change(library)
+    (tmp_path / "case.lib").write_text(str(library))
+    before = {path: path.read_text() for path in (tmp_path / "cells").glob("*/*.v")}
+    return command("elmwatch.characterise.specify", "case.lib", cwd=tmp_path), before
+
+
+def without_inverter(library):
+    library.groups = [group for group in library.groups if not (group.group_name == "cell" and group.args[0] == "elmw_hv_inv_1")]
+
+
+def without_cell_rise(library):
+    timing = library.get_group("cell", "elmw_hv_inv_1").get_group("pin", "Y").get_group("timing")
+    timing.groups = [group for group in timing.groups if group.group_name != "cell_rise"]
+
+
+@pytest.mark.parametrize("change, words", [(without_inverter, "no cell elmw_hv_inv_1"), (without_cell_rise, "0 cell_rise")])
+def test_specify_refuses_a_liberty_that_lacks_a_part(change, words, tmp_path):
+    done, before = specify_case(tmp_path, change)
+    assert done.returncode != 0
+    assert done.stderr.startswith("specify:") and done.stderr.count("\n") == 1 and words in done.stderr, done.stderr
+    assert {path: path.read_text() for path in before} == before
+
+
+def test_specify_writes_every_block_from_a_whole_liberty(tmp_path):
+    done, before = specify_case(tmp_path, lambda library: None)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.count("wrote the specify block") == 3
 
 
 # ---- specify blocks ------------------------------------------------------------

@@ -50,8 +50,8 @@ The table names the file and the run behind every figure of sections 3 to 5.
      - elm-watch
      - 3.30 V, 25 C
      - lib/elmw_hv_typ_3p30V_25C.lib
-     - ``902c05586729``
-     - ``make lib``, which runs ``python3 -m elmwatch.characterise`` on build/extracted from ``signoff extract``, copied into lib/ by ``make views``
+     - ``7f57903d2381``
+     - ``make lib``, which runs ``build/venv/bin/python -m elmwatch.characterise`` on build/extracted from ``signoff extract``, copied into lib/ by ``make views``
    * - typical
      - kit
      - 1.20 V, 25 C
@@ -62,8 +62,8 @@ The table names the file and the run behind every figure of sections 3 to 5.
      - elm-watch
      - 3.00 V, 125 C
      - lib/elmw_hv_slow_3p00V_125C.lib
-     - ``3651b6fe7c58``
-     - ``make lib``, which runs ``python3 -m elmwatch.characterise`` on build/extracted from ``signoff extract``, copied into lib/ by ``make views``
+     - ``8a90f6f65665``
+     - ``make lib``, which runs ``build/venv/bin/python -m elmwatch.characterise`` on build/extracted from ``signoff extract``, copied into lib/ by ``make views``
    * - slow
      - kit
      - 1.08 V, 125 C
@@ -93,7 +93,7 @@ The table gives the figures at the typical corner, from the two typical files of
      - 100.1
      - 100.2
      - 100.0
-     - 4.584
+     - 4.585
      - 30.83
      - 0.4441
    * - ``sg13g2_inv_1``
@@ -176,14 +176,14 @@ The table gives the figures at the slow corner, from the two slow files of secti
      - 1.25
      - 1.30
      - 1.63
-     - 9.08
+     - 9.07
      - 0.184
    * - ``elmw_hv_buf_1``
      - 12.10
      - 235.3
      - 236.8
      - 233.9
-     - 3.918
+     - 3.919
      - 83.54
      - 102.6
    * - ``sg13g2_buf_1``

@@ -24,15 +24,36 @@ def area(name, lef_folder):
     return float(found[1]) * float(found[2])
 
 
-def plan(spec, corner, net, folder):
-    """[(key, job, facts)] for one cell at one corner."""
+def chosen_cells(names):
+    """The cells to characterise, refused before any run if one is unknown or none has timing."""
+    names = names or [*cells.SPECS, *cells.AREA_ONLY]
+    if unknown := [name for name in names if name not in cells.SPECS and name not in cells.AREA_ONLY]:
+        raise CharacteriseError(f"{', '.join(unknown)} is no cell of the library, which has "
+                                f"{', '.join([*cells.SPECS, *cells.AREA_ONLY])}")
+    if len(set(names)) != len(names):
+        raise CharacteriseError(f"--cells names a cell twice: {' '.join(names)}")
+    if not any(name in cells.SPECS and cells.SPECS[name].arcs for name in names):
+        raise CharacteriseError(f"--cells {' '.join(names)} holds no cell with timing, and a Liberty of these "
+                                f"alone would replace the whole library")
+    return names
+
+
+def chosen_corners(names):
+    if not names:
+        return corners.read()
+    if len(set(names)) != len(names):
+        raise CharacteriseError(f"--corner names a corner twice: {' '.join(names)}")
+    return [corners.by_name(name) for name in names]
+
+
+def sizing(spec, corner, net, folder):
+    """[(key, job, facts)] of the sizing runs of one cell at one corner."""
     found = []
     for arc in spec.arcs:
         for side in cells.side_states(spec, arc):
-            for slew in spec.slews:
-                where = folder / f"{arc.pin}_{arc.output}_{cells.when(side)}_{slew:g}".replace("!", "n").replace("&", "_")
-                job, facts = measure.timing_job(spec, corner, net, arc, side, slew, where)
-                found.append((job.key, job, facts))
+            where = folder / "sizing" / f"{arc.pin}_{arc.output}_{cells.when(side)}".replace("!", "n").replace("&", "_")
+            job, facts = measure.sizing_job(spec, corner, net, arc, side, where)
+            found.append((job.key, job, facts))
     if spec.inputs:
         job, facts = measure.capacitance_job(spec, corner, net, folder / "capacitance")
         found.append((job.key, job, facts))
@@ -41,20 +62,43 @@ def plan(spec, corner, net, folder):
     return found
 
 
+def timing(spec, corner, net, folder, sized):
+    """[(key, job, facts)] of the timing runs of one cell at one corner, with windows from the sizing runs."""
+    found = []
+    for arc in spec.arcs:
+        for side in cells.side_states(spec, arc):
+            window = measure.window(sized[("sizing", arc, cells.when(side))][0])
+            for slew in spec.slews:
+                where = folder / f"{arc.pin}_{arc.output}_{cells.when(side)}_{slew:g}".replace("!", "n").replace("&", "_")
+                job, facts = measure.timing_job(spec, corner, net, arc, side, slew, where, window)
+                found.append((job.key, job, facts))
+    return found
+
+
 def assemble(spec, corner, done):
     """The result of one cell from {key: (values, facts)}."""
-    result = {"timing": {}}
+    result = {"leakage": measure.leakages(*done[("leakage",)]), "timing": {}}
+    leakage = {cells.when(item.state): item for item in result["leakage"]}
     for arc in spec.arcs:
         tried = []
         for side in cells.side_states(spec, arc):
             keys = [("timing", arc, cells.when(side), slew) for slew in spec.slews]
-            tables = measure.timing_tables(spec, corner, arc, [done[key][0] for key in keys], [done[key][1] for key in keys])
+            tables = measure.timing_tables(spec, corner, arc, [done[key][0] for key in keys], [done[key][1] for key in keys], leakage)
             tried.append((side, tables))
         result["timing"][arc] = cells.slowest(tried)[1]
     if spec.inputs:
-        result["capacitance"] = measure.capacitances(spec, corner, *done[("capacitance",)])
-    result["leakage"] = measure.leakages(*done[("leakage",)])
+        result["capacitance"] = measure.capacitances(spec, corner, *done[("capacitance",)], leakage)
     return result
+
+
+def run_all(work, workers):
+    """{(corner, cell): {key: (values, facts)}} of [(corner, cell, key, job, facts)]."""
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        values = list(pool.map(lambda entry: entry[3].run(), work))
+    done = {}
+    for (corner_name, name, key, _, facts), found in zip(work, values):
+        done.setdefault((corner_name, name), {})[key] = (found, facts)
+    return done
 
 
 def main(argv=None):
@@ -65,42 +109,46 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
     build = Path(args.build)
-    chosen = [corners.by_name(name) for name in args.corner] if args.corner else corners.read()
-    names = args.cells or [*cells.SPECS, *cells.AREA_ONLY]
+    names = chosen_cells(args.cells)
+    chosen = chosen_corners(args.corner)
+    timed = [name for name in names if name in cells.SPECS]
     start = time.time()
 
-    work = []
+    # ---- sizing, capacitance and leakage, then timing ----
+    first, nets = [], {}
     for corner in chosen:
-        for name in names:
-            if name in cells.SPECS:
-                spec = cells.SPECS[name]
-                net = netlist.read(name, spec.ports, build / "extracted")
-                folder = build / "characterise" / corner.name / name
-                work += [(corner.name, name, key, job, facts) for key, job, facts in plan(spec, corner, net, folder)]
-    with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
-        values = list(pool.map(lambda entry: entry[3].run(), work))
-    done = {}
-    for (corner_name, name, key, _, facts), found in zip(work, values):
-        done.setdefault((corner_name, name), {})[key] = (found, facts)
+        for name in timed:
+            spec = cells.SPECS[name]
+            nets[name] = nets.get(name) or netlist.read(name, spec.ports, build / "extracted")
+            folder = build / "characterise" / corner.name / name
+            first += [(corner.name, name, key, job, facts) for key, job, facts in sizing(spec, corner, nets[name], folder)]
+    done = run_all(first, args.workers)
+    second = []
+    for corner in chosen:
+        for name in timed:
+            spec = cells.SPECS[name]
+            folder = build / "characterise" / corner.name / name
+            second += [(corner.name, name, key, job, facts)
+                       for key, job, facts in timing(spec, corner, nets[name], folder, done[(corner.name, name)])]
+    for place, found in run_all(second, args.workers).items():
+        done[place].update(found)
 
     for corner in chosen:
-        slews = sorted({slew for name in names if name in cells.SPECS for slew in cells.SPECS[name].slews})
-        loads = sorted({load for name in names if name in cells.SPECS for load in cells.SPECS[name].loads})
+        slews = sorted({slew for name in timed for slew in cells.SPECS[name].slews})
+        loads = sorted({load for name in timed for load in cells.SPECS[name].loads})
         library = liberty.header(LIBRARY.format(corner=corner.name), corner, slews, loads)
         for name in names:
             if name in cells.SPECS:
                 spec = cells.SPECS[name]
                 group = liberty.cell_group(spec, area(name, build / "lef"), assemble(spec, corner, done[(corner.name, name)]))
-            elif name in cells.AREA_ONLY:
-                group = liberty.cell_group(cells.Spec(name, (), {}), area(name, build / "lef"))
             else:
-                raise CharacteriseError(f"{name} is no cell of the library")
+                group = liberty.cell_group(cells.PHYSICAL[name], area(name, build / "lef"))
             library.groups.append(group)
         path = liberty.write(build / "lib" / f"{LIBRARY.format(corner=corner.name)}.lib", library)
         print(f"wrote {path}")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"characterisation: {len(work)} ngspice runs, {time.time() - start:.1f} s, "
+    print(f"characterisation: {len(first) + len(second)} ngspice runs, {time.time() - start:.1f} s, "
           f"{(used.ru_utime + used.ru_stime) / 60:.2f} core-minutes")
     return 0
 

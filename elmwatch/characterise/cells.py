@@ -25,13 +25,15 @@ class Arc:
 
 @dataclasses.dataclass(frozen=True)
 class Spec:
-    name:    str
-    inputs:  tuple
-    outputs: dict
-    arcs:    tuple = ()
-    slews:   tuple = SLEWS_X1
-    loads:   tuple = LOADS_X1
-    states:  tuple = ()
+    name:      str
+    inputs:    tuple
+    outputs:   dict
+    arcs:      tuple = ()
+    slews:     tuple = SLEWS_X1
+    loads:     tuple = LOADS_X1
+    states:    tuple = ()
+    footprint: str = ""
+    marker:    str = ""
 
     @property
     def ports(self):
@@ -39,12 +41,19 @@ class Spec:
 
 
 SPECS = {spec.name: spec for spec in (
-    Spec("elmw_hv_inv_1", ("A",), {"Y": "!A"}, (Arc("A", "Y", "negative_unate"),)),
-    Spec("elmw_hv_buf_1", ("A",), {"X": "A"}, (Arc("A", "X", "positive_unate"),)),
-    Spec("elmw_hv_tie_1", (), {"HI": "1", "LO": "0"}),
+    Spec("elmw_hv_inv_1", ("A",), {"Y": "!A"}, (Arc("A", "Y", "negative_unate"),), footprint="inv"),
+    Spec("elmw_hv_buf_1", ("A",), {"X": "A"}, (Arc("A", "X", "positive_unate"),), footprint="buf"),
+    Spec("elmw_hv_tie_1", (), {"HI": "1", "LO": "0"}, footprint="tie"),
 )}
 
-AREA_ONLY = ("elmw_hv_tap_1", "elmw_hv_fill_1")
+# ---- cells with area and supplies only, marked for the placer ----------------
+
+PHYSICAL = {spec.name: spec for spec in (
+    Spec("elmw_hv_tap_1", (), {}, footprint="tap", marker="is_tap_cell"),
+    Spec("elmw_hv_fill_1", (), {}, footprint="fill", marker="is_filler_cell"),
+)}
+
+AREA_ONLY = tuple(PHYSICAL)
 
 
 # ---- functions and states --------------------------------------------------

@@ -2,6 +2,7 @@
 # liberty.py    Liberty files through the liberty-parser package
 # ----------------------------------------------------------------------------
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -79,18 +80,47 @@ def supplies(cell):
         cell.groups.append(pin)
 
 
+def reach(loads, values, limit):
+    """The load at which a row, straight between its points, reaches limit on its way past; None if it stays within."""
+    for k, value in enumerate(values):
+        if value > limit:
+            if k == 0:
+                return loads[0]
+            return loads[k - 1] + (limit - values[k - 1]) / (value - values[k - 1]) * (loads[k] - loads[k - 1])
+    return None
+
+
+def load_limit(loads, tables, limit, where="output"):
+    """max_capacitance: the least load at which a row of any transition table reaches limit, else the last load."""
+    found = [load for table in tables for row in np.atleast_2d(table) if (load := reach(loads, row, limit)) is not None]
+    if not found:
+        return max(loads)
+    least = min(found)
+    if least <= loads[0]:
+        raise CharacteriseError(f"{where}: the transition exceeds {limit:g} ns at the smallest load, {loads[0]:g} pF")
+
+    # rounded down to a whole fF
+    return math.floor(least * 1e3) / 1e3
+
+
 def cell_group(spec, area, result=None):
-    """A cell group: area and supplies, and with result its pins, arcs, energy and leakage."""
+    """A cell group: area, footprint and supplies, and with result its pins, arcs, energy and leakage."""
     cell = Group("cell", [spec.name])
     cell["area"] = f"{area:.4f}"
+    if not spec.footprint:
+        raise CharacteriseError(f"{spec.name} has no footprint")
+    cell["cell_footprint"] = quoted(spec.footprint)
+    if spec.marker:
+        for key in ("dont_touch", "dont_use", spec.marker):
+            cell[key] = "true"
     supplies(cell)
     if result is None:
         return cell
-    cell["cell_leakage_power"] = f"{np.mean([watts for _, watts in result['leakage']]) * 1e12:.6g}"
-    for state, watts in result["leakage"] if spec.inputs else ():
+    cell["cell_leakage_power"] = f"{np.mean([item.watts for item in result['leakage']]) * 1e12:.6g}"
+    for item in result["leakage"] if spec.inputs else ():
         group = Group("leakage_power", [])
-        group["value"] = f"{watts * 1e12:.6g}"
-        group["when"] = quoted(cells.when(state))
+        group["value"] = f"{item.watts * 1e12:.6g}"
+        group["when"] = quoted(cells.when(item.state))
         group["related_pg_pin"] = "VDD"
         cell.groups.append(group)
     for pin in spec.inputs:
@@ -112,7 +142,9 @@ def cell_group(spec, area, result=None):
         group["related_ground_pin"] = "VSS"
         arcs = [arc for arc in spec.arcs if arc.output == pin]
         if arcs:
-            group["max_capacitance"] = f"{max(spec.loads):g}"
+            transitions = [result["timing"][arc][edge]["slew"] for arc in arcs for edge in ("rise", "fall")]
+            limit = load_limit(spec.loads, transitions, max(spec.slews), f"{spec.name} pin {pin}")
+            group["max_capacitance"] = f"{limit:g}"
         for arc in arcs:
             tables = result["timing"][arc]
             timing = Group("timing", [])

@@ -11,6 +11,7 @@ import numpy as np
 from . import CharacteriseError, liberty
 
 TYPICAL = Path("lib") / "elmw_hv_typ_3p30V_25C.lib"
+CELLS   = Path("cells")
 SLEW    = 0.1
 LOAD    = 0.011
 BEGIN   = "  // ---- written by elmwatch.characterise.specify from {lib}, slew {slew:g} ns, load {load:g} pF"
@@ -25,21 +26,32 @@ def at_point(group, slew=SLEW, load=LOAD):
     return float(values[rows[0]][columns[0]])
 
 
+def only(parent, kind, where):
+    found = parent.get_groups(kind)
+    if len(found) != 1:
+        raise CharacteriseError(f"{where} holds {len(found)} {kind} tables where one is needed")
+    return found[0]
+
+
 def block(cell, lib):
     """The specify lines of one Liberty cell group."""
     lines = [BEGIN.format(lib=lib.as_posix(), slew=SLEW, load=LOAD), "  specify"]
     for pin in cell.get_groups("pin"):
         for timing in pin.get_groups("timing"):
-            related = timing["related_pin"].value
-            rise, fall = (at_point(timing.get_group(f"cell_{edge}")) for edge in ("rise", "fall"))
+            related = liberty.text(timing["related_pin"])
+            where = f"{cell.args[0]} pin {pin.args[0]}, arc from {related}"
+            rise, fall = (at_point(only(timing, f"cell_{edge}", where)) for edge in ("rise", "fall"))
             lines.append(f"    ({related} => {pin.args[0]}) = ({rise:.4f}, {fall:.4f});")
     return lines + ["  endspecify", END]
 
 
+def written(text):
+    return re.search(rf"^{re.escape(BEGIN.split(' from ')[0])}.*?^{re.escape(END)}\n", text, re.M | re.S)
+
+
 def rewrite(text, lines, name):
     """The Verilog text with its written block replaced, or added before endmodule."""
-    start = re.escape(BEGIN.split(" from ")[0])
-    found = re.search(rf"^{start}.*?^{re.escape(END)}\n", text, re.M | re.S)
+    found = written(text)
     if found:
         return text[:found.start()] + "\n".join(lines) + "\n" + text[found.end():]
     if text.count("\nendmodule") != 1:
@@ -47,19 +59,39 @@ def rewrite(text, lines, name):
     return text.replace("\nendmodule", "\n\n" + "\n".join(lines) + "\nendmodule")
 
 
+def plan(library, lib, folder=CELLS):
+    """{Verilog path: new text}, refused whole if a written block has no cell in the Liberty."""
+    groups = {group.args[0]: group for group in library.get_groups("cell")}
+    found = {}
+    for path in sorted(Path(folder).glob("*/*.v")):
+        name = path.parent.name
+        if path.stem != name:
+            continue
+        text = path.read_text()
+        cell = groups.get(name)
+        if cell is None:
+            if written(text):
+                raise CharacteriseError(f"{lib} has no cell {name}, whose {path} holds a written specify block")
+            continue
+        if cell.get_groups("pin"):
+            found[path] = rewrite(text, block(cell, lib), path)
+    return found
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1:
+        raise CharacteriseError(f"specify takes one Liberty file, got {' '.join(argv)}")
     lib = Path(argv[0]) if argv else TYPICAL
-    library = liberty.read(lib)
-    for cell in library.get_groups("cell"):
-        name = cell.args[0]
-        path = Path("cells") / name / f"{name}.v"
-        if not cell.get_groups("pin") or not path.is_file():
-            continue
-        path.write_text(rewrite(path.read_text(), block(cell, lib), path))
+    for path, text in plan(liberty.read(lib), lib).items():
+        path.write_text(text)
         print(f"wrote the specify block of {path}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except CharacteriseError as error:
+        print(f"specify: {error}", file=sys.stderr)
+        sys.exit(1)

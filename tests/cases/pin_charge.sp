@@ -2,14 +2,14 @@
 * pin_charge.sp    charge that input A draws over one swing
 * ----------------------------------------------------------------------------
 
-.lib {models} mos_tt
-.temp 25
+.lib {models} {section}
+.temp {temp}
 .include {netlist}
 
-vdd   vdd 0 3.3
-vin   in  0 pwl(0 0 1n 0 1.083n 3.3 6n 3.3 6.083n 0)
+vdd   vdd 0 {vdd}
+vin   in  0 pwl(0 0 1n 0 1.083n {vdd} 6n {vdd} 6.083n 0)
 vmeter in a 0
-x1    a y vdd 0 elmw_hv_inv_1
+x1    a y vdd 0 {cell}
 cl    y 0 1f
 
 .control
