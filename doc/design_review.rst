@@ -14,15 +14,17 @@ SETTOFF register. This document holds the findings raised against the plan of it
 with the fix that each one brought and the test or run that covers it.
 
 Table 1 holds the findings DR-1 to DR-13 of "Design review of the first release plan". Table 2
-holds the cases SR-1 to SR-6 of a second review of the same plan. Every row gives the severity, the
-failing case, the fix and the test or run. Where the part that carries the test is not built yet,
+holds the cases SR-1 to SR-6 of a second review of the same plan. Tables 3 and 4 hold the findings
+CR-1 to CR-5 of "Review of the rated clock change" and PR-1 to PR-4 of the schematic probes. Table 5
+holds the cases LR-1 to LR-15 found when the first landing was tried as a new user would try it.
+Every row gives the severity, the failing case, the fix and the test or run. Where the part that carries the test is not built yet,
 the row names that part and says "not built yet". The names in ``release:`` and ``elm_watch:`` form
 are the rows of signoff/pending that stand for the missing parts.
 
 Five row cells are drawn so far. They are elmw_hv_inv_1, elmw_hv_tap_1, elmw_hv_fill_1,
 elmw_hv_buf_1 and elmw_hv_tie_1. ``signoff run signoff/elm_watch.toml`` runs the checks drc,
 abutment, lvs, pex, lef, original and rebuilt on each of them, and .ci/run prints the stage times
-and signoff/pending after every run. Section 4 gives the meaning of the status words.
+and signoff/pending after every run. Section 7 gives the meaning of the status words.
 
 2. Findings of the first review
 ===============================
@@ -45,9 +47,9 @@ below. The fixes are part of "elm-watch architecture".
        so a 100 MHz symmetric clock turns most of the 5 ns TD interval into an escape window.
        td_fault then falls below its 90 % row, and the planted glitch-filter cut can no longer
        turn a passing row into a failing one.
-     - The library is rated at 10 MHz with a 5 ns high phase, which leaves a 95 ns TD interval and
-       an escape share near 4 %. W is measured and printed, and a register uses two four-bit
-       checkers if W exceeds 4 ns.
+     - The library is rated at 10 MHz with a 3 ns high phase, which leaves a 97 ns TD interval and
+       an escape share near 4 % for W of 3.5 ns. W is measured and printed, and a register uses two
+       four-bit checkers if W exceeds 4 ns.
      - The td_fault bench at both corners with strikes spread over the TD interval, and the
        td_latency row. Carried by elmw_hv_settoff_1, elmw_hv_selfchk8_1 and the injection
        benches, not built yet (elm_watch:spec:td_fault, release:bench:td_fault).
@@ -81,8 +83,9 @@ below. The fixes are part of "elm-watch architecture".
        needs tie cells. The central cells alone therefore cannot be routed.
      - elmw_hv_buf_1 and elmw_hv_tie_1 are drawn with the central cells, and the platform names
        them. Both cells are drawn now, and signoff checks them like the other row cells.
-     - Block elmw_rows routes through the flow on platform/elmw_hv, which names both cells, and
-       signoff's routed check passes on its GDS. Tie repair inserts elmw_hv_tie_1 there. The clock
+     - Block elmw_rows routes through the flow on build/platform/elmw_hv, which ``make platform``
+       writes from platform/elmw_hv and which names both cells, and signoff's routed check passes
+       on its GDS. Tie repair inserts elmw_hv_tie_1 there. The clock
        tree step runs but finds no sink, since no flop is drawn yet, so a built tree waits for
        elmw_hv_settoff_1 and elmw_reg8 (release:elmw_reg8).
    * - DR-5
@@ -169,9 +172,9 @@ below. The fixes are part of "elm-watch architecture".
 3. Cases of the second review
 =============================
 
-The cases of the second review of the plan are listed below with their status. The fix of SR-2
-replaces the constant functions of "elm-watch architecture", section 5.3, and the fix of SR-3
-replaces the glitch-filter sizing of its section 5.2.
+The cases of the second review of the plan are listed below with their status. The fix of SR-3
+replaces the glitch-filter sizing of "elm-watch architecture", section 5.2. SR-2 now carries the fix
+of CR-4, and SR-4 the fix of CR-1, after the change of the rated clock in section 4.
 
 .. list-table:: Table 2. Cases SR-1 to SR-6
    :header-rows: 1
@@ -201,12 +204,16 @@ replaces the glitch-filter sizing of its section 5.2.
      - Liberty gives Error_TD_final and Error_SEU_bar constant functions, so timing analysis drops
        the paths from them and synthesis may remove the recovery logic. A late capture of the
        pulse that the precharge clears is then never reported.
-     - These outputs carry no function attribute, and their arcs are characterised, the clear from
-       rising CLK included. The datasheet states that the delay and setup of the capture path add
-       to W.
-     - The error_arcs bench characterises both outputs as timed outputs. Carried by the
-       characteriser, not built yet.
-     - not built yet (release:bench:error_arcs)
+     - As CR-4. Both outputs get functions of real state. Error_SEU_bar follows the TD dynamic
+       node, which the high clock sets and which starts low at power-up (signoff's start key).
+       Error_TD_final is !CLK and a parity change since the falling edge. Their arcs are
+       characterised, the clear from rising CLK included, and the datasheet states that the delay
+       and setup of the capture path add to W.
+     - signoff logic, liberty and arcs on elmw_hv_settoff_1 and elmw_hv_selfchk8_1 with their
+       constraints simulated, and the error_arcs bench. Carried by the characteriser and both
+       cells, not built yet.
+     - not built yet (release:elmw_hv_settoff_1, release:elmw_hv_selfchk8_1,
+       release:bench:error_arcs)
    * - SR-3
      - high
      - After a low-phase upset of N that the flop corrects, the XOR pulse of the TD-checker lasts
@@ -220,16 +227,18 @@ replaces the glitch-filter sizing of its section 5.2.
      - not built yet (release:elmw_hv_selfchk8_1, release:bench:td_filter)
    * - SR-4
      - medium
-     - Short-path padding of about 4 ns on every SETTOFF D fed by a shift or hold path, built from
-       buffers, makes a register bit larger than TMR and adds switching power. Block elmw_reg8 can
-       hide this when its D inputs come from ports with an input delay.
-     - A compact delay cell of several ns joins the first release. A shift-register or
-       hold-multiplexer bit with its padding enters the area and power comparison against TMR.
-     - Buffer-chain run benches/padding/buf_chain.sp on the schematic at both corners. A buffer
-       stage delays 127 ps at typical and 189 ps at slow, so 4 ns of padding takes 32 buffers
-       (387 um2) at typical and 22 (266 um2) at slow. A padded bit then takes about 605 um2,
-       against about 230 um2 for thick-oxide TMR, so the case holds.
-     - open (release:elmw_hv_delay)
+     - Short-path padding of the 3 ns high phase on every SETTOFF D fed by a shift or hold path,
+       built from buffers, makes a register bit larger than TMR and adds switching power. Block
+       elmw_reg8 can hide this when its D inputs come from ports with an input delay.
+     - As CR-1. Padding is dropped, and every shift or hold path passes through the lockup latch
+       elmw_hv_dllq_1, which holds while CLK is high. A shift-register bit with its latch enters
+       the area and power comparison against TMR.
+     - Buffer-chain run benches/padding/buf_chain.sp on the schematic at both corners gave 127 ps a
+       buffer stage at typical and 189 ps at slow. At those delays 3 ns of padding
+       takes 24 buffers (290 um2) at typical and 16 (194 um2) at slow. A flop of 55 transistors
+       (about 201 um2) with that padding takes about 395 to 491 um2, about twice thick-oxide TMR. The area per bit of the routed elmw_reg8, lockup
+       latches included, against the thick-oxide TMR register is the test of the fix.
+     - not built yet (release:elmw_hv_dllq_1, release:elmw_reg8, release:elmw_tmr8)
    * - SR-5
      - high
      - With the clock gated off, a first upset discharges M1 and M2 and nothing precharges them
@@ -251,12 +260,305 @@ replaces the glitch-filter sizing of its section 5.2.
        80 % of the column under pSD, which is what the template of the plan would have shipped.
      - fixed
 
-4. Status words
+4. Findings on the change of the rated clock
+=============================================
+
+The plan moved the rated high phase from 5 ns to 3 ns after a schematic probe of the flop, replaced
+short-path padding by the lockup latch elmw_hv_dllq_1 and gave the error outputs functions of real
+state. The findings of "Review of the rated clock change" are listed below with the part that will
+carry the test of each.
+
+.. list-table:: Table 3. Findings CR-1 to CR-5
+   :header-rows: 1
+   :widths: 5 7 26 22 24 16
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - CR-1
+     - high
+     - A strike on an inner node of a long-channel delay stage (L = 2.5 um) gives a SET of 2.9 ns at
+       50 fC and 4.3 ns at 200 fC at the slow corner, wider than the 2.68 ns detection window. A SET
+       that covers the rising edge and the error flop's sample leaves the next bit wrong with
+       Error_SET low, and no bench struck the padding.
+     - Delay padding is dropped. Shift and hold paths pass through the lockup latch
+       elmw_hv_dllq_1, transparent while the clock is low, so D moves only after the falling edge.
+     - The lockup_upset bench strikes the latch in both phases with the flop it feeds. Carried by
+       elmw_hv_dllq_1 and its bench.
+     - not built yet (release:elmw_hv_dllq_1, release:bench:lockup_upset)
+   * - CR-2
+     - medium
+     - A delay cell of L = 2.5 um gives 1.92 ns on its fast edge at typical against the 2.45 ns that
+       one cell must pad, so every shift path needs two cells, and a padded bit reaches 250 to
+       289 um2, 1.24 to 1.44 times thick-oxide TMR.
+     - As CR-1. The lockup latch costs about 11 sites whatever the corner or pulse width, and the
+       plan states the area comparison plainly, with a target of 55 transistors for the flop.
+     - The area per bit of the routed elmw_reg8, lockup latches included, against the thick-oxide
+       TMR register. Carried by both register blocks.
+     - not built yet (release:elmw_reg8, release:elmw_tmr8)
+   * - CR-3
+     - medium
+     - The pulse of the shaper was bounded below only by the flop's min_pulse_width_high (1.05 ns),
+       but the self-checker needs about 2.55 ns at the slow corner. A 2.0 ns pulse meets the bound,
+       and Error_TD_final then rises falsely in about half the cycles of random shift data.
+     - The shaper's window at each corner runs from the checker's need with 15 % margin to the
+       set_min_delay value, and its delay stage uses the same kind of gates as the checker path.
+     - The self-checker's A setup plus the flop's clock-to-Q against the high phase at both corners,
+       and the shaper's pulse at both corners against that window. Carried by
+       elmw_hv_ckpulse_1, elmw_hv_selfchk8_1 and the window bench.
+     - not built yet (release:elmw_hv_ckpulse_1, release:bench:ckpulse_window)
+   * - CR-4
+     - high
+     - With no function on Error_SEU_bar and Error_TD_final, signoff treats the cell's Liberty as
+       unreadable and does not simulate any setup, hold or pulse width of it, which covers the three
+       constraints the design rests on. Its logic check also fails a cell whose Error_SEU_bar never
+       shows two levels.
+     - Both outputs get functions of real state. Error_SEU_bar follows the TD dynamic node, set by
+       the high clock and low at power-up (signoff's start key). Error_TD_final is !CLK and a
+       parity change since the falling edge. Their arcs are characterised.
+     - signoff logic, liberty and arcs on both cells with their constraints simulated. Carried by
+       elmw_hv_settoff_1, elmw_hv_selfchk8_1 and their characterisation.
+     - not built yet (release:elmw_hv_settoff_1, release:elmw_hv_selfchk8_1,
+       release:bench:error_arcs)
+   * - CR-5
+     - medium
+     - At 60 transistors a SETTOFF bit with an eighth of the checker takes 212 um2, over the
+       200 um2 target and over thick-oxide TMR (201 um2), so the target and the claims disagreed.
+     - The target is at most 55 transistors for the flop and an unpadded bit no larger than
+       thick-oxide TMR. The case against TMR is stated as coverage, self-checking and clock load as
+       well as area.
+     - The transistor count and the lvs area of elmw_hv_settoff_1, and the area per bit of
+       elmw_reg8. Carried by the flop and the register block.
+     - not built yet (release:elmw_hv_settoff_1, release:elmw_reg8)
+
+5. Findings of the schematic probes
+===================================
+
+Three probes on the kit's models tested the plan's circuits before any sequential cell was drawn,
+with decks kept outside the project. Their findings are design relations of the flop and the
+self-checker now, and are listed below with the part that will carry the test of each.
+
+.. list-table:: Table 4. Findings PR-1 to PR-4
+   :header-rows: 1
+   :widths: 5 7 26 22 24 16
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - PR-1
+     - high
+     - A flip of a master or slave state node or of N landing between about 0.9 and 0.15 ns before
+       the falling edge is seen neither by the TRD part, which needs about 0.65 ns from N to the
+       error flop's setup at the slow corner, nor by the TD, enabled at the edge with a chain pulse
+       of 0.31 to 0.35 ns. Q stays wrong for the low phase with no flag, in 5.6 % of main-flop
+       strikes at slow and 6.9 % at typical.
+     - The TD window overlaps the TRD part's last capture instant, through longer chain devices
+       (L = 1.5 um closed it in the probe) or a foot of the dynamic node enabled shortly before the
+       falling edge.
+     - Strikes on master, slave and N in 50 ps steps from 1.2 ns before to 0.4 ns after the falling
+       edge at both corners, with the width of any silent window reported. Carried by
+       elmw_hv_settoff_1 and the silent_window bench.
+     - not built yet (release:elmw_hv_settoff_1, release:bench:silent_window)
+   * - PR-2
+     - medium
+     - A 135 fC strike on N at D = 1 lifts it to about 1.7 V, which fires the TD while the slave
+       recovers, so the correction XOR inverts a correct N and Q stays wrong for the low phase.
+     - The TD's input threshold lies at or above the slave latch's trip point.
+     - A charge sweep on N around its critical charge with Q and Error_SEU_bar observed. Carried by
+       elmw_hv_settoff_1 and the td_threshold bench.
+     - not built yet (release:elmw_hv_settoff_1, release:bench:td_threshold)
+   * - PR-3
+     - medium
+     - The first-cut eight-bit checker needs a high phase of 2.49 to 2.57 ns at the slow corner on
+       the schematic, and with 15 % for extraction 2.86 to 2.95 ns, inside 3 ns by almost nothing.
+     - Shorter chains, whose window was six times the discharge time. If the extracted checker
+       needs more than 2.6 ns, the register uses two four-bit checkers (2.13 ns in the probe), and
+       the rated clock stays.
+     - The least high phase of the extracted checker with the extracted flop driving it, at the
+       slow corner. Carried by elmw_hv_selfchk8_1 and the checker_high_phase bench.
+     - not built yet (release:elmw_hv_selfchk8_1, release:bench:checker_high_phase)
+   * - PR-4
+     - high
+     - A narrow corrected-upset glitch (0.49 to 0.54 ns at an A input, about 0.2 ns after the tree)
+       fires only the rising branch, since the falling chain swallows it, and the latched mismatch
+       raises Error_TD_final at both corners.
+     - The chains and the branch inputs are shaped alike, so that a pulse fires both branches or
+       neither.
+     - Full-swing glitches of 0.3 to 0.8 ns at each A input, both polarities and both parities, at
+       both corners, with Error_TD_final observed. Carried by elmw_hv_selfchk8_1 and the
+       checker_glitch bench.
+     - not built yet (release:elmw_hv_selfchk8_1, release:bench:checker_glitch)
+
+6. Cases found on the first landing
+===================================
+
+The first landing was tried as a new user would try it, on a clean clone and on a copy of the
+project, and its views were set beside the kit's. The cases that failed are listed below with the
+fix and the test that now fails on the old code or the statement that answers the case.
+
+.. list-table:: Table 5. Cases LR-1 to LR-15
+   :header-rows: 1
+   :widths: 5 7 26 22 24 16
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - LR-1
+     - high
+     - On a fresh machine ``make`` stopped in the characteriser with ``No module named 'liberty'``,
+       because only .ci/run installed the Python packages.
+     - ``make`` makes build/venv from a Python 3.11 that needs no package and installs the pinned
+       packages of .ci/requirements.txt into it. Every Python step of the Makefile and the planted
+       fault's command run in it.
+     - .ci/run makes an empty Python, refuses it if it imports any of the packages, and runs ``make
+       check`` from it.
+     - fixed
+   * - LR-2
+     - high
+     - A flow pointed at platform/elmw_hv stopped on a missing Liberty, and with ELMW_ROOT set on a
+       missing elmw_hv.lef. The committed folder was incomplete and its default ELMW_ROOT pointed
+       outside the repository.
+     - ``make platform`` writes build/platform/elmw_hv, complete in itself, and the README names it
+       as the folder for PLATFORM_DIR. The committed folder stops a flow pointed at it with a one-
+       line message.
+     - tests/test_platform.py, test_two_cells_floorplan_from_the_copy_alone floorplans
+       tests/cases/two_cells from a copy of the folder, and
+       test_the_source_folder_stops_with_one_line.
+     - fixed
+   * - LR-3
+     - high
+     - ``CORNERS = slow typ`` stopped with ``can't read "::env(SLOW_LIB_FILES)"``, since the slow
+       Liberty was never offered to the flow.
+     - The written folder offers TYP_LIB_FILES and SLOW_LIB_FILES, with the typical file as the
+       default LIB_FILES. Block elmw_rows is routed and timed at both corners.
+     - test_both_corners_are_offered_and_typical_is_the_default, the two-cell floorplan with
+       ``CORNERS = slow typ``, and ``make block``.
+     - fixed
+   * - LR-4
+     - medium
+     - Reading ``lef/*.lef`` in name order gave ODB-0186 for buf, fill and inv, because the site LEF
+       sorted after them.
+     - The site LEF is lef/elm_watch_site.lef, which sorts before the LEF of every ``elmw_hv_*`` cell.
+     - tests/test_site_lef.py, test_committed_lef_reads_in_name_order_without_warnings and
+       test_site_file_sorts_first_in_c_and_locale_order, with a case that reads the site last and
+       sees the faults.
+     - fixed
+   * - LR-5
+     - low
+     - Every cell LEF carried the obsolete NOWIREEXTENSIONATPIN, which readers warn about
+       (LEFPARS-2008).
+     - elmwatch.magic drops the statement from Magic's output.
+     - test_no_committed_lef_holds_nowireextensionatpin and test_an_obsolete_statement_is_seen.
+     - fixed
+   * - LR-6
+     - medium
+     - The platform set no RCX_RULES, so the block's reports used global-route estimates, and it
+       set no CDL_FILE or KLayout DRC file.
+     - The written folder names the kit's OpenRCX rules, a library CDL from the schematics and a
+       DRC file that runs the kit's deck under the flow's names. keep_clock.tcl restores the clock
+       waveform that the flow's global route step drops.
+     - test_final_timing_uses_extracted_parasitics, test_routed_clock_keeps_the_rated_high_phase,
+       test_corner_slack_agrees_with_a_hand_calculation and
+       test_drc_deck_runs_under_the_flow_variable_names.
+     - fixed
+   * - LR-7
+     - high
+     - At the slow corner and 0.176 pF the 7.28 ns energy window closed while the output still
+       moved, and the end current was taken off as leakage. rise_power of the largest load was 28 %
+       low for the inverter and 42 % low for the buffer.
+     - Each window is sized from a sizing run as the slower delay plus twelve output transitions.
+       The DC leakage of the state after the edge is taken off, and a deck whose end current is
+       over ten times that leakage stops the run.
+     - test_energy_at_the_largest_load_matches_a_supply_charge_deck at slow,
+       test_the_window_of_the_first_landing_fails_at_the_slow_corner, and the end-current cases
+       just inside and just past the bound.
+     - fixed
+   * - LR-8
+     - high
+     - Swapped energy tables, C V\ :sup:`2` on the falling edge, doubled leakage, swapped leakage
+       states, energy times 1000, doubled capacitance and cell_rise swapped with cell_fall in the
+       writer all left every test passing.
+     - One comparison for each kind of figure on the built Liberty, against decks built apart from
+       the characteriser.
+     - tests/test_liberty_figures.py, whose energy, delay, slew, leakage and capacitance tests each
+       failed on one of these breaks in a copy ("elm-watch cell library", section 4.4).
+     - fixed
+   * - LR-9
+     - medium
+     - The RC-estimate band of 0.7 to 1.5 held a swapped rise and fall on the balanced inverter
+       (1.02 and 1.28), so the planted patch failed only on the skewed case.
+     - Rise over fall is compared with Wn Idsat,n over Wp Idsat,p within 20 %.
+     - test_rise_over_fall_matches_the_rc_estimate, which fails on the balanced inverter under
+       tests/faults/swap_rise_fall.patch.
+     - fixed
+   * - LR-10
+     - low
+     - The inverter's fall_power was negative in 30 of 49 entries at typical, down to -14.8 fJ,
+       with no reason stated.
+     - The entries stay as the supply delivered them. doc/library.rst, section 4.2, states the
+       convention and splits the charge that the pmos returns into VDD when A rises.
+     - test_negative_fall_energy_is_charge_that_the_pmos_returns, with tests/cases/supply_split.sp.
+     - fixed
+   * - LR-11
+     - medium
+     - At the slow corner an output at max_capacitance (0.176 pF) rose in 1.85 to 1.88 ns, above
+       max_transition and the slew index.
+     - max_capacitance is the least load at which an output's transition reaches 1.6 ns at that
+       corner, 0.145 pF for the inverter and 0.151 pF for the buffer at slow.
+     - test_outputs_at_max_capacitance_stay_within_max_transition, with cases just past the limit
+       and beyond the load index.
+     - fixed
+   * - LR-12
+     - medium
+     - ``--cells elmw_hv_nand2_1`` and ``--cells elmw_hv_fill_1`` crashed with ``max() arg is an
+       empty sequence``, an unknown name was seen only after every simulation, and a repeated
+       ``--corner`` ran every folder twice at once.
+     - Unknown cells, lists with no timed cell and repeated cells or corners are refused in one
+       line before any run.
+     - test_bad_arguments_are_refused_before_any_run.
+     - fixed
+   * - LR-13
+     - medium
+     - specify exited 0 on a Liberty that lacked elmw_hv_inv_1 and left a stale block, and a
+       Liberty without cell_rise gave a raw assertion.
+     - specify refuses a Liberty that lacks a cell with a written block or a delay table, before it
+       writes anything, in one line.
+     - test_specify_refuses_a_liberty_that_lacks_a_part and
+       test_specify_writes_every_block_from_a_whole_liberty.
+     - fixed
+   * - LR-14
+     - medium
+     - cell.toml accepted ``function = "Y = A"`` for the inverter and a spacing pair
+       ``[["nonsense"]]`` with an empty reason.
+     - elmwatch.cellfile holds each description against the schematic and the characteriser's
+       function before any cell is drawn.
+     - tests/test_cellfile.py, test_a_wrong_description_fails and
+       test_the_command_refuses_a_wrong_description_in_one_line.
+     - fixed
+   * - LR-15
+     - low
+     - Tap and fill carried no dont_use, dont_touch or placer marker, and no cell had a
+       cell_footprint.
+     - Tap and fill carry dont_use, dont_touch and is_tap_cell or is_filler_cell, and every cell a
+       footprint.
+     - test_tap_and_fill_are_marked_and_kept_from_synthesis and test_every_cell_has_a_footprint.
+     - fixed
+
+7. Status words
 ===============
 
 The words used for the state of a row are listed below.
 
-.. list-table:: Table 3. Status words
+.. list-table:: Table 6. Status words
    :header-rows: 1
    :widths: 20 80
 

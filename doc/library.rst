@@ -213,13 +213,37 @@ Each cell has the views listed below.
    * - Schematic
      - cells/CELL/CELL.spice, CDL written apart from the layout
    * - Verilog
-     - cells/CELL/CELL.v, behaviour, with specify lines written by elmwatch.characterise.specify from the typical Liberty
+     - cells/CELL/CELL.v, behaviour, with specify lines written by elmwatch.characterise.specify from the typical Liberty,
+       which refuses a Liberty that lacks a cell with written lines or a delay table
    * - Pins and spacing
      - cells/CELL/cell.toml, with the redundant-node spacing rule (none for these five, with the reason)
    * - LEF
-     - lef/CELL.lef from Magic's lef write, lef/elmw_hv_site.lef from elmwatch/site.py
+     - lef/CELL.lef from Magic's lef write, lef/elm_watch_site.lef from elmwatch/site.py
    * - Liberty
-     - lib/elmw_hv_CORNER.lib from elmwatch.characterise on build/extracted, the netlists of ``signoff extract``
+     - lib/elmw_hv_CORNER.lib from elmwatch.characterise on build/extracted, the netlists of ``signoff extract``,
+       with footprints and the placer's marks of section 4.3
+
+The cell description cells/CELL/cell.toml gives the sites, the function, the pins and the spacing
+rule. elmwatch.cellfile checks it before ``make layouts`` draws anything, and
+``build/venv/bin/python -m elmwatch.cellfile CELL`` checks one cell alone. The checks are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Key
+     - Must hold
+   * - name, sites
+     - the folder's name, and the whole number of sites that the generator draws
+   * - function
+     - ``OUTPUT = EXPRESSION`` for every output, equal in every input state to the function that
+       the characteriser writes into Liberty, or ``none`` for a cell with no logic
+   * - pin
+     - the ports of the schematic's .SUBCKT in their order, each with a known direction and use
+   * - spacing
+     - pairs of ``[net, net, least distance in um]`` with nets of the schematic, where the second
+       net may be ``edge`` for the cell boundary, or no pair and a reason of at least four words
 
 4. Characterisation
 ===================
@@ -258,19 +282,160 @@ slews from 20 % to 80 % of the swing, as in the kit's own Liberty. Tables are 7 
 slew (0.02 to 1.6 ns) and load (0.001 to 0.176 pF). One ngspice run per slew holds seven copies of
 the cell, each with its own load and its own supply source.
 
-The internal energy of an output edge is the supply energy over the edge, less leakage, less the
-load's C V\ :sup:`2` on a rising output. A rise and a fall together therefore carry the cell's own
-energy, and the tool adds the load's switching energy. Pin capacitance is the charge that the
-input draws over one swing divided by the swing, at a 0.05 ns slew and the smallest load. Leakage
-is the DC power of every source, for every input state of cells with up to six inputs. A wider
-cell must list its own states, and the cell leakage is the mean of the states.
+The supply current of each edge is integrated over a window that is sized for each cell, arc and
+corner. A sizing run at the largest slew and load, with 60 ns after each edge, gives the slower
+delay and the slower output transition of the two edges. The window is that delay plus twelve such
+transitions after the input ramp. At the end of every window the supply current must lie within ten
+times the DC leakage current of the state after the edge, plus 1 pA, or the run stops with an error
+that names the deck. The windows of the run of ``make lib`` that wrote the committed Liberty are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Cell and corner
+     - Delay (ns)
+     - Transition (ns)
+     - Window (ns)
+   * - elmw_hv_inv_1, typical
+     - 1.387
+     - 1.294
+     - 16.9
+   * - elmw_hv_buf_1, typical
+     - 1.195
+     - 1.184
+     - 15.4
+   * - elmw_hv_inv_1, slow
+     - 1.833
+     - 1.883
+     - 24.4
+   * - elmw_hv_buf_1, slow
+     - 1.679
+     - 1.851
+     - 23.9
+
+The internal energy of an output edge is the energy that the VDD source delivers over the window,
+less the DC leakage power of the state after the edge over the window, less the load's
+C V\ :sup:`2` on a rising output. A rise and a fall together therefore carry the cell's own energy,
+and the tool adds the load's switching energy. Pin capacitance is the charge that the input draws
+over one swing divided by the swing, at a 0.05 ns slew and the smallest load, with a 2 ns window
+under the same end-current bound. Leakage is the DC power of every source, for every input state
+of cells with up to six inputs. A wider cell must list its own states, and the cell leakage is the
+mean of the states.
+
+Each edge keeps the energy that the supply delivers on it, so an entry can be negative. The
+inverter's fall_power is negative in 30 of its 49 entries at the typical corner and in 35 at the
+slow corner, down to -14.76 fJ at 0.02 ns and 0.001 pF. When A rises, the charge that the pmos gate
+holds against its source flows back into VDD within the input ramp. The same charge is drawn from
+VDD when A falls and is counted in rise_power. The table below splits the VDD energy of that entry
+by what the charge flows through, from tests/cases/supply_split.sp as
+test_negative_fall_energy_is_charge_that_the_pmos_returns runs it on build/extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Part on VDD, A rising, typical, 0.02 ns, 0.001 pF
+     - Energy (fJ)
+   * - pmos source, all of it within the input ramp
+     - -16.44
+   * - nwell, through the pmos drain junction as Y falls
+     - +2.51
+   * - wiring capacitance to A, Y and VSS
+     - -0.80
+   * - Sum
+     - -14.72
+   * - fall_power of the Liberty
+     - -14.76
+
+OpenSTA's report_power adds rise_power and fall_power with their signs, so any activity in which
+each rise of an output is followed by a fall gives the cell's whole energy. The kit's sg13g2_inv_1
+has no negative entry. Its rise_power and fall_power are nearly equal, 1.52 and 1.55 fJ at its
+smallest slew and load in its typical 1.20 V Liberty, so it divides the energy of a pair between
+the two edges in a way that its Liberty does not state.
 
 Where an arc has side inputs, every side state that lets the input move the output is simulated,
-and the tables of the slowest state are kept. elmw_hv_tap_1 and elmw_hv_fill_1 carry area and
-supply pins only. elmw_hv_tie_1 carries its two constant functions and its leakage.
+and the tables of the slowest state are kept. elmw_hv_tie_1 carries its two constant functions and
+its leakage. Its two devices hold their nodes at the rails with no voltage across any junction, so
+its leakage is the round-off of the operating point, below 1e-4 pW.
 
 Every ngspice run has its own folder under build/characterise and one thread. A value that
-ngspice could not measure stops the run with an error.
+ngspice could not measure stops the run with an error. An unknown cell, a list of cells of which
+none has timing and a corner named twice are refused before any run.
+
+4.3 Limits and placer attributes
+--------------------------------
+
+Each input's max_transition is the largest slew of the index, 1.6 ns. Each output's
+max_capacitance is the least load at which its transition reaches 1.6 ns at any input slew, along
+the straight lines between the table's points and rounded down to a whole fF. Where no transition
+reaches 1.6 ns it is the largest load of the index, so an output at its limit never leaves the
+tables. The values of the run of ``make lib`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Output
+     - Typical (pF)
+     - Slow (pF)
+   * - elmw_hv_inv_1 Y
+     - 0.176
+     - 0.145
+   * - elmw_hv_buf_1 X
+     - 0.176
+     - 0.151
+
+Every cell carries a cell_footprint, which is inv, buf, tie, tap or fill. elmw_hv_tap_1 and
+elmw_hv_fill_1 carry area and supply pins, dont_use and dont_touch, and is_tap_cell or
+is_filler_cell. The kit's standard-cell Liberty marks its fill cells the same way, and its IO
+Liberty states is_tap_cell for each of its filler cells.
+
+4.4 Independent checks
+----------------------
+
+Each kind of figure is compared once with a hand calculation or a deck that is built apart from
+the characteriser, with one instance, its own windows and its own leakage. The comparisons are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 48 10 24
+
+   * - Figure
+     - Compared with
+     - Bound
+     - Test
+   * - Delay
+     - RC estimate of each edge, and rise over fall against Wn Idsat,n over Wp Idsat,p
+     - 0.7 to 1.5, 20 %
+     - test_delays_match_the_rc_estimate, test_rise_over_fall_matches_the_rc_estimate
+   * - Delay
+     - tests/cases/one_edge.sp, inverter, typical, 1.6 ns, 0.001 pF, both edges
+     - 2 %
+     - test_delay_matches_a_second_deck
+   * - Slew
+     - tests/cases/one_edge.sp, inverter, slow, 0.05 ns, 0.001 pF, both edges
+     - 2 %
+     - test_slew_matches_a_second_deck
+   * - Energy
+     - tests/cases/one_edge.sp over 80 ns, less the mean current of its last 10 ns, both cells and
+       edges at 0.176 pF, slow at 0.02 ns and typical at 1.6 ns
+     - 10 %
+     - test_energy_at_the_largest_load_matches_a_supply_charge_deck
+   * - Leakage
+     - tests/cases/dc_supply.sp, a DC operating point of each state, both corners
+     - 1 % or 1 fW
+     - test_each_leakage_state_matches_a_dc_operating_point
+   * - Capacitance
+     - tests/cases/pin_charge.sp, every cell with inputs, both corners
+     - 3 %
+     - test_pin_capacitance_matches_an_independent_deck
+   * - max_capacitance
+     - The transition tables at max_capacitance, against max_transition and the slew index
+     - none over
+     - test_outputs_at_max_capacitance_stay_within_max_transition
 
 5. Routed block
 ===============
@@ -278,8 +443,12 @@ ngspice could not measure stops the run with an error.
 5.1 Platform
 ------------
 
-platform/elmw_hv holds the flow's settings for rows of elmw_hv_site. ``make block`` completes it
-in build/platform/elmw_hv with the parts below, then runs the flow of $FLOW_HOME in build/block.
+``make platform`` writes build/platform/elmw_hv, the folder that a design's PLATFORM_DIR names.
+The folder is complete in itself. Its config.mk names files of the folder through
+$(PLATFORM_DIR) and the kit's files through $(PDK_ROOT), and nothing of the repository, so a copy
+of the folder serves as well. platform/elmw_hv holds the settings from which the folder is
+written. Its config.mk stops a flow pointed at the source folder with a one-line message to run
+``make platform``, and the writer leaves that line out. The folder holds the parts below.
 
 .. list-table::
    :header-rows: 1
@@ -287,29 +456,45 @@ in build/platform/elmw_hv with the parts below, then runs the flow of $FLOW_HOME
 
    * - Part
      - Source
+   * - config.mk and the Tcl steps
+     - platform/elmw_hv: tap, power grid, router layers, wire RC and the clock kept after global route
    * - make_tracks.tcl
      - Metal1 and Metal2 from elmwatch/template.py (y pitch 0.42, x pitch 0.48 at offset 0.24), upper layers from the kit's technology LEF
    * - elmw_hv.lef
-     - the site LEF and every cell's LEF from lef/, in one file
+     - lef/elm_watch_site.lef first, then the MACRO of every cell LEF in lef/
+   * - lib/
+     - lib/elmw_hv_typ_3p30V_25C.lib as TYP_LIB_FILES and the default LIB_FILES, lib/elmw_hv_slow_3p00V_125C.lib as SLOW_LIB_FILES
+   * - gds/
+     - the GDS of every cell from build/gds
+   * - cdl/elmw_hv.cdl
+     - the schematics cells/CELL/CELL.spice of every cell, as CDL_FILE
    * - sg13g2.lyt
      - the kit's KLayout technology, with the kit's layer map named by its full path
-   * - Liberty and GDS
-     - lib/elmw_hv_typ_3p30V_25C.lib and build/gds
+   * - drc/elmw_hv.drc
+     - KLAYOUT_DRC_FILE, the kit's sg13g2_maximal.drc read under the flow's names for the layout and the report
+   * - RCX_RULES
+     - the kit's OpenRCX rules for this metal stack, IHP_rcx_patterns.rules, named in $PDK_ROOT and not copied
 
-The power grid follows the 0.48 um Metal1 rails and adds Metal4 straps of 1.2 um every 19.2 um.
-elmw_hv_tap_1 caps both ends of every row, elmw_hv_fill_1 fills every empty site, and
-elmw_hv_buf_1 and elmw_hv_tie_1 serve the clock tree, port buffering and tie repair. The core
-margin of 3.36 um is a whole number of Metal1 and Metal2 pitches, so the cells' pin crossings lie
-on the tracks.
+A design that sets ``CORNERS = typ slow`` is timed at both corners, and otherwise at the typical
+one. The flow's global route step writes a reference SDC and in doing so redefines every clock
+with its period alone, which moves the falling edge to half the period. keep_clock.tcl runs after
+that step and reads back the constraints that the step loaded, so the later steps and the final
+report keep the rated 3 ns high phase. The power grid follows the 0.48 um Metal1 rails and adds
+Metal4 straps of 1.2 um every 19.2 um. elmw_hv_tap_1 caps both ends of every row, elmw_hv_fill_1
+fills every empty site, and elmw_hv_buf_1 and elmw_hv_tie_1 serve the clock tree, port buffering
+and tie repair. The core margin of 3.36 um is a whole number of Metal1 and Metal2 pitches, so the
+cells' pin crossings lie on the tracks.
 
 5.2 elmw_rows
 -------------
 
 block/elmw_rows is a structural design of buffers, inverters and a tie cell, with a clock that
-feeds a buffer chain. Timing-driven placement is off, because it first removes buffers, and the
-buffer chains are the design. The clock tree step runs but finds no clock sink, since no flop is
-drawn yet. The result of ``make block`` and ``signoff run signoff/elm_watch.toml`` in .ci/run is
-given below.
+feeds a buffer chain. Its SDC gives the clock the rated 3 ns high phase in a 100 ns period and
+every port a budget of 10 ns. ``make block`` writes the platform and runs the flow in build/block
+with PLATFORM_DIR at build/platform/elmw_hv and ``CORNERS = typ slow``. Timing-driven placement
+is off, because it first removes buffers, and the buffer chains are the design. The clock tree step
+runs but finds no clock sink, since no flop is drawn yet. The result of ``make block CORES=4`` and
+``signoff run signoff/elm_watch.toml --only routed`` is given below.
 
 .. list-table::
    :header-rows: 1
@@ -324,11 +509,47 @@ given below.
    * - Cell area and utilisation
      - 382 um2, 56 %
    * - Flow run time
-     - 45 s on eight cores
+     - 46 to 56 s on four cores, over five runs
    * - signoff routed, KLayout DRC
      - no violation
    * - signoff routed, LVS
      - 106 devices match
 
-tests/test_block.py checks placement rule 3 on the placed database with elmwatch.rows, and that
-the platform's tracks, site and rail width are the template's.
+After detailed routing the flow extracts the block with OpenRCX and the kit's rules and times it
+on that extraction. The rules hold one model, so both corners read the same parasitics with their
+own Liberty. block/elmw_rows/corner_report.tcl then writes the worst slack of each check at each
+corner, with its path, to build/block/reports/elmw_hv/elmw_rows/base/6_corners.rpt. The third
+check takes only the paths that the falling clock edge launches, which the high phase times. The
+figures of ``make block CORES=4`` from that report are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Check
+     - Path
+     - typ, 3.30 V, 25 C
+     - slow, 3.00 V, 125 C
+   * - Setup, worst slack
+     - a[3] to y[3]
+     - 79.36 ns
+     - 79.04 ns
+   * - Hold, worst slack
+     - clk to clk_out
+     - 10.71 ns
+     - 11.06 ns
+   * - Setup from the falling edge, worst slack
+     - clk to clk_out
+     - 86.31 ns
+     - 85.96 ns
+
+Every path runs from port to port with a budget of 10 ns at each end. A setup path launched by the
+rising edge has 90 ns to its required time, less its delay, and one launched by the falling edge
+has 3 ns less. A hold path has 10 ns plus its delay. The slack therefore follows the path delays
+of 0.6 to 1.1 ns. The flow's final report, build/block/reports/elmw_hv/elmw_rows/base/6_finish.rpt,
+gives the worst setup slack over both corners, 79.04 ns.
+
+tests/test_block.py checks placement rule 3 on the placed database with elmwatch.rows, that the
+final timing reads the extraction and the 3 ns high phase, and each corner's slack against a
+sum of the Liberty delays along its path. tests/test_platform.py copies the written folder away
+from the repository and floorplans the two-cell design of tests/cases/two_cells from the copy.

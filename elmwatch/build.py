@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import generators, magic, site
+from . import cellfile, generators, magic, site
 
 
 def main(argv=None):
@@ -21,9 +21,16 @@ def main(argv=None):
     unknown = [name for name in names if name not in generators.ALL]
     if unknown:
         parser.error(f"unknown cells: {' '.join(unknown)}")
+    for name in names:
+        try:
+            sites = cellfile.read(name)["sites"]
+        except cellfile.CellFileError as error:
+            sys.exit(f"build: {error}")
+        if sites != generators.ALL[name]().sites:
+            sys.exit(f"build: {name}: cell.toml gives {sites} sites and the generator draws {generators.ALL[name]().sites}")
 
     build = Path(args.build)
-    site.write(build / "lef" / "elmw_hv_site.lef")
+    site.write(build / "lef" / site.FILE_NAME)
     with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
         jobs = {name: pool.submit(magic.run, generators.ALL[name](), build) for name in names}
     failed = 0

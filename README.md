@@ -34,12 +34,25 @@ Two commands build and check the library.
     make          # every view in build/: layouts, GDS, LEF, extracted netlists, Liberty, routed block
     make check    # the tests, then sign-off, then the list of open items
 
-Both need Python 3.11 with the packages of `.ci/requirements.txt`, Magic, KLayout, ngspice,
-OpenROAD with the flow scripts in $FLOW_HOME, $PDK_ROOT with ihp-sg13g2, and `signoff`, the
-sign-off command that this project relies on. Only
+`make` first makes a Python environment in build/venv from `python3` (or BASE_PYTHON), which
+must be Python 3.11 but needs no package, and installs the pinned packages of
+`.ci/requirements.txt` into it. Every Python step of the Makefile runs in that environment. Both
+commands also need Magic, KLayout, ngspice, OpenROAD with the flow scripts in $FLOW_HOME,
+$PDK_ROOT with ihp-sg13g2, and `signoff`, the sign-off command that this project relies on. Only
 a run of `signoff run signoff/elm_watch.toml` whose last line is SIGNOFF PASS is signed off. A
 last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending, which
 `make check` prints.
+
+## Using the library in a flow
+
+`make platform` writes build/platform/elmw_hv, a complete platform folder for the flow in
+$FLOW_HOME. A design sets PLATFORM to elmw_hv and points PLATFORM_DIR at that folder or at a copy
+of it. The folder holds the library LEF with the site first, the Liberty of both corners, the GDS,
+a library CDL, the track, tap and power-grid scripts, the KLayout technology and a DRC file that
+runs the kit's deck. Outside the folder, its config.mk names only the kit's technology LEF and
+OpenRCX rules under $PDK_ROOT. The flow reads the typical Liberty unless the design sets
+`CORNERS = typ slow`. The committed platform/elmw_hv is only the source of the written folder,
+and a flow pointed at it stops at once with a message to run `make platform`.
 
 ## Layout of the repository
 
@@ -49,7 +62,7 @@ last line of SIGNOFF OPEN means that everything that failed stands in signoff/pe
 | cells/CELL/  | schematic (CDL), Verilog model, cell.toml with pins and the node spacing rule |
 | lef/         | LEF written by Magic and the site LEF, committed and compared with each build |
 | lib/         | Liberty at both corners from the characteriser, committed and compared with each build |
-| platform/    | the flow's platform for rows of elmw_hv_site, completed in build/platform by elmwatch.platform |
+| platform/    | the source of the flow platform that `make platform` writes to build/platform/elmw_hv |
 | block/       | structural Verilog, SDC and flow settings of the routed block elmw_rows |
 | benches/     | ngspice decks for sizing and estimates |
 | signoff/     | sign-off configuration, locked limits, open items |
