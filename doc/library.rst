@@ -414,11 +414,11 @@ listed below.
    * - Delay
      - tests/cases/one_edge.sp, inverter, typical, 1.6 ns, 0.001 pF, both edges
      - 2 %
-     - test_delay_matches_a_second_deck
+     - test_timing_matches_a_second_deck
    * - Slew
      - tests/cases/one_edge.sp, inverter, slow, 0.05 ns, 0.001 pF, both edges
      - 2 %
-     - test_slew_matches_a_second_deck
+     - test_timing_matches_a_second_deck
    * - Energy
      - tests/cases/one_edge.sp over 80 ns, less the mean current of its last 10 ns, both cells and
        edges at 0.176 pF, slow at 0.02 ns and typical at 1.6 ns

@@ -119,6 +119,8 @@ def summary(text):
     """[(corner, check, worst slack)] from the head of the corner report, in its order."""
     found = [(corner, check, float(slack)) for corner, check, slack in
              re.findall(r"^(\w+)\s+(setup|hold|setup_fall)\s+worst slack (-?[\d.]+) ns$", text, re.M)]
+    if not found:
+        raise ValueError("the corner report holds no worst slack")
     if len({(corner, check) for corner, check, _ in found}) != len(found):
         raise ValueError("a corner and check are reported twice")
     return found
@@ -128,14 +130,16 @@ def paths(text):
     """Each reported path as (corner, path type, stages, slack); a stage is (cap, slew, delay, edge, pin, kind)."""
     found = []
     for block in text.split("Startpoint: ")[1:]:
-        corner = re.search(r"^Corner: (\w+)$", block, re.M)[1]
-        kind = re.search(r"^Path Type: (max|min)$", block, re.M)[1]
+        corner = re.search(r"^Corner: (\w+)$", block, re.M)
+        kind = re.search(r"^Path Type: (max|min)$", block, re.M)
+        slack = re.search(r"^ +(-?[\d.]+)   slack \((?:MET|VIOLATED)\)$", block, re.M)
+        if not (corner and kind and slack):
+            raise ValueError(f"a reported path lacks its corner, type or slack: {block[:60]!r}")
         arrival = block.split("data arrival time")[0]
         stages = [(float(cap) if cap else None, float(slew), float(delay), edge, pin, cell)
                   for cap, slew, delay, edge, pin, cell in
                   re.findall(r"^ {0,3}(?:([\d.]+) +)? +([\d.]+) +(-?[\d.]+) +-?[\d.]+ ([\^v]) (\S+) \((\S+)\)$", arrival, re.M)]
-        slack = float(re.search(r"^ +(-?[\d.]+)   slack \((?:MET|VIOLATED)\)$", block, re.M)[1])
-        found.append((corner, kind, stages, slack))
+        found.append((corner[1], kind[1], stages, float(slack[1])))
     return found
 
 
@@ -203,6 +207,7 @@ def test_corner_slack_agrees_with_a_hand_calculation():
 def test_a_garbled_corner_report_fails():
     with pytest.raises(ValueError, match="reported twice"):
         summary("typ    setup worst slack 1.000 ns\ntyp    setup worst slack 2.000 ns\n")
-    assert summary("no figures here\n") == []
-    with pytest.raises(TypeError):
+    with pytest.raises(ValueError, match="no worst slack"):
+        summary("no figures here\n")
+    with pytest.raises(ValueError, match="lacks its corner"):
         paths("Startpoint: x\nPath Type: max\n")

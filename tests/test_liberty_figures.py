@@ -34,8 +34,8 @@ def built(corner):
     return liberty.read(BUILD / "lib" / f"elmw_hv_{corner.name}.lib")
 
 
-def deck(case, corner, cell, **fields):
-    path = (BUILD / "extracted" / f"{cell}.spice").resolve()
+def deck(case, corner, cell, netlist_path=None, **fields):
+    path = netlist_path or (BUILD / "extracted" / f"{cell}.spice").resolve()
     return (CASES / case).read_text().format(models=spice.pdk_root() / spice.MODELS / "cornerMOShv.lib",
                                               section=corner.section, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
                                               netlist=path, cell=cell, **fields)
@@ -88,24 +88,18 @@ def test_energy_at_the_largest_load_matches_a_supply_charge_deck(name, corner, s
 
 # ---- delay and slew -------------------------------------------------------------
 
-@pytest.mark.parametrize("input_rises", [True, False], ids=["input_rising", "input_falling"])
-def test_delay_matches_a_second_deck(input_rises, tmp_path):
-    slew, load = 1.6, 0.001
-    found = one_edge("elmw_hv_inv_1", TYPICAL, slew, load, input_rises, tmp_path)
-    timing = output(built(TYPICAL).get_group("cell", "elmw_hv_inv_1")).get_group("timing")
-    kind = f"cell_{found['output']}"
-    stated = specify.at_point(timing.get_group(kind), slew, load)
-    assert near(stated, found["delay"], TIMING), f"{kind}: {stated:.4f} ns, the deck {found['delay']:.4f} ns"
+TIMING_POINTS = [("delay", TYPICAL, 1.6, "cell_{}"), ("slew", SLOW, 0.05, "{}_transition")]
 
 
+@pytest.mark.parametrize("figure, corner, slew, table", TIMING_POINTS, ids=["delay", "slew"])
 @pytest.mark.parametrize("input_rises", [True, False], ids=["input_rising", "input_falling"])
-def test_slew_matches_a_second_deck(input_rises, tmp_path):
-    slew, load = 0.05, 0.001
-    found = one_edge("elmw_hv_inv_1", SLOW, slew, load, input_rises, tmp_path)
-    timing = output(built(SLOW).get_group("cell", "elmw_hv_inv_1")).get_group("timing")
-    kind = f"{found['output']}_transition"
+def test_timing_matches_a_second_deck(figure, corner, slew, table, input_rises, tmp_path):
+    load = 0.001
+    found = one_edge("elmw_hv_inv_1", corner, slew, load, input_rises, tmp_path)
+    timing = output(built(corner).get_group("cell", "elmw_hv_inv_1")).get_group("timing")
+    kind = table.format(found["output"])
     stated = specify.at_point(timing.get_group(kind), slew, load)
-    assert near(stated, found["slew"], TIMING), f"{kind}: {stated:.4f} ns, the deck {found['slew']:.4f} ns"
+    assert near(stated, found[figure], TIMING), f"{kind}: {stated:.4f} ns, the deck {found[figure]:.4f} ns"
 
 
 # ---- leakage -------------------------------------------------------------------
@@ -269,10 +263,7 @@ def test_negative_fall_energy_is_charge_that_the_pmos_returns(tmp_path):
     name, slew, load, stop = "elmw_hv_inv_1", 0.02, 0.001, 60
     path = tmp_path / f"{name}_split.spice"
     path.write_text(split_supply((BUILD / "extracted" / f"{name}.spice").read_text(), name))
-    text = (CASES / "supply_split.sp").read_text().format(
-        models=spice.pdk_root() / spice.MODELS / "cornerMOShv.lib", section=TYPICAL.section, temp=f"{TYPICAL.temp:g}",
-        vdd=f"{TYPICAL.vdd:g}", netlist=path, cell=f"{name}_split", ramp_end=f"{1 + slew / 0.6:.6g}", load=f"{load:g}",
-        stop=stop)
+    text = deck("supply_split.sp", TYPICAL, f"{name}_split", path, ramp_end=f"{1 + slew / 0.6:.6g}", load=f"{load:g}", stop=stop)
     found = spice.run(text, tmp_path, "supply_split", ["qsource", "qwell", "qwiring", "qramp"])
     energy = {key: -TYPICAL.vdd * found[key] * 1e12 for key in found}
     pin = output(built(TYPICAL).get_group("cell", name))

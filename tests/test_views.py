@@ -3,11 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import re
-import tomllib
 
 import pytest
 
-from elmwatch import generators, magic
+from elmwatch import cellfile, generators, magic
 
 from conftest import ROOT
 
@@ -15,14 +14,11 @@ CELLS = list(generators.ALL)
 
 
 def description(name):
-    return tomllib.loads((ROOT / "cells" / name / "cell.toml").read_text())
+    return cellfile.read(name)
 
 
 def subckt_ports(name):
-    text = (ROOT / "cells" / name / f"{name}.spice").read_text()
-    found = re.findall(rf"^\.SUBCKT {name} (.*)$", text, re.M | re.I)
-    assert len(found) == 1, f"{name}.spice needs one .SUBCKT {name} line"
-    return found[0].split()
+    return cellfile.schematic(name)[0]
 
 
 def module_ports(name):

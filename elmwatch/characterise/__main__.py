@@ -11,7 +11,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import CharacteriseError, cells, corners, liberty, measure, netlist
+from . import CharacteriseError, cells, command, corners, liberty, measure, netlist
 
 LIBRARY = "elmw_hv_{corner}"
 
@@ -154,8 +154,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except CharacteriseError as error:
-        print(f"characterise: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(command(main, "characterise"))

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import CharacteriseError, liberty
+from . import CharacteriseError, command, liberty
 
 TYPICAL = Path("lib") / "elmw_hv_typ_3p30V_25C.lib"
 CELLS   = Path("cells")
@@ -90,8 +90,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except CharacteriseError as error:
-        print(f"specify: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(command(main, "specify"))
