@@ -60,7 +60,7 @@ def outputs(function):
 def function_faults(name, function):
     if name in cells.AREA_ONLY:
         return [] if function == "none" else [f"function {function!r} where the cell has no logic and needs 'none'"]
-    spec = cells.SPECS.get(name)
+    spec = cells.SPECS.get(name) or cells.SEQUENTIAL.get(name)
     if spec is None:
         return [f"the characteriser describes no cell {name} to hold its function against"]
     try:
@@ -71,8 +71,9 @@ def function_faults(name, function):
         return [f"function {function!r} names the outputs {sorted(stated)}, not {sorted(spec.outputs)}"]
     found = []
     for output, expression in stated.items():
-        for levels in itertools.product((0, 1), repeat=len(spec.inputs)):
-            state = dict(zip(spec.inputs, levels))
+        names = spec.inputs + spec.storage
+        for levels in itertools.product((0, 1), repeat=len(names)):
+            state = dict(zip(names, levels))
             try:
                 differs = cells.evaluate(expression, state) != cells.evaluate(spec.outputs[output], state)
             except CharacteriseError as error:

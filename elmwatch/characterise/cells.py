@@ -34,6 +34,8 @@ class Spec:
     states:    tuple = ()
     footprint: str = ""
     marker:    str = ""
+    storage:   tuple = ()
+    clocks:    tuple = ()
 
     @property
     def ports(self):
@@ -54,6 +56,15 @@ PHYSICAL = {spec.name: spec for spec in (
 )}
 
 AREA_ONLY = tuple(PHYSICAL)
+
+# ---- sequential cells drawn ahead of their characterisation -------------------
+
+# Outputs are functions of the stored states IQ (main flop), IE (error flop) and
+# IT (TD dynamic node), as their Liberty ff and latch groups will name them.
+SEQUENTIAL = {spec.name: spec for spec in (
+    Spec("elmw_hv_settoff_1", ("D", "CLK"), {"Q": "IQ", "Error_SET": "IE", "Error_SEU_bar": "IT"},
+         footprint="settoff", storage=("IQ", "IE", "IT"), clocks=("CLK",)),
+)}
 
 
 # ---- functions and states --------------------------------------------------

@@ -1,0 +1,51 @@
+// ----------------------------------------------------------------------------
+// elmw_hv_settoff_1.v    behavioural model of the SETTOFF flop
+// ----------------------------------------------------------------------------
+
+`timescale 1ns/10ps
+`celldefine
+module elmw_hv_settoff_1 (D, CLK, Q, Error_SET, Error_SEU_bar);
+  input  D;
+  input  CLK;
+  output Q;
+  output Error_SET;
+  output Error_SEU_bar;
+
+  reg N;
+  reg td;
+  reg error;
+
+  // The dynamic node is discharged at power-up. N and the error flop stay x until the
+  // first rising and falling edges, as in a plain flop.
+  initial td = 1'b0;
+
+  // ---- main flop
+  always @(posedge CLK)
+    N <= !D;
+
+  // ---- TD part
+  always @(CLK)
+    if (CLK)
+      td <= 1'b1;
+
+  // Only a move of N while the clock is low discharges the node. A capture moves N after
+  // the rising edge, while the node is held precharged.
+  always @(N)
+    if (!CLK)
+      td <= 1'b0;
+
+  xor (Q, td, N);
+  buf (Error_SEU_bar, td);
+
+  // ---- TRD part
+  always @(negedge CLK)
+    error <= D ^ !N;
+
+  buf (Error_SET, error);
+
+  // ---- written by elmwatch.characterise.specify from lib/elmw_hv_typ_3p30V_25C.lib, slew 0.1 ns, load 0.011 pF
+  specify
+  endspecify
+  // ---- end of written lines
+endmodule
+`endcelldefine
