@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from .layout import Cell, Port, Rect
+from .settoff import settoff_1
 from .template import TEMPLATE, snap
 
 T = TEMPLATE
@@ -225,4 +226,4 @@ def tap_1():
     return Cell("elmw_hv_tap_1", 2, shapes, [], "CORE WELLTAP", psd)
 
 
-ALL = {f"elmw_hv_{make.__name__}": make for make in (inv_1, tap_1, fill_1, buf_1, tie_1)}
+ALL = {f"elmw_hv_{make.__name__}": make for make in (inv_1, tap_1, fill_1, buf_1, tie_1, settoff_1)}

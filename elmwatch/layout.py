@@ -77,6 +77,7 @@ class Cell:
     ports: list
     lef_class: str = "CORE"
     psd: list = None
+    labels: list = None
 
     @property
     def width(self):
@@ -172,6 +173,17 @@ def faults(cell, t=TEMPLATE):
     for rect in cell.psd or []:
         if rect.y1 < t.psd_band[0] - 1e-9 or rect.y2 > t.psd_band[1] + 1e-9:
             found.append(f"pSD hint {rect.text()}: outside the pSD band")
+
+    metal1 = [rect for kind, rect in cell.shapes if kind in METAL1] + [port.rect for port in cell.ports]
+    outline = Rect(0, 0, width, t.height)
+    for net, rect in cell.labels or []:
+        where = f"label {net!r} {rect.text()}"
+        if not isinstance(net, str) or not net.isidentifier() or net in names or net in ("VDD", "VSS"):
+            found.append(f"{where}: no internal net name")
+        if not outline.covers(rect):
+            found.append(f"{where}: outside the cell")
+        elif not any(shape.covers(rect) for shape in metal1):
+            found.append(f"{where}: not on one Metal1 shape")
     return found
 
 

@@ -76,6 +76,11 @@ def script(cell, outputs, t=TEMPLATE):
                   f"port use {port.use}",
                   f"port class {port.direction}"]
 
+    if cell.labels:
+        lines += ["", "# ---- internal nets"]
+        for net, rect in cell.labels:
+            lines += [f"box {rect.microns()}", f"label {net} c metal1"]
+
     lines += ["", "# ---- properties",
               f"property FIXED_BBOX \"0 0 {width:.3f} {t.height:.3f}\"",
               f"property MASKHINTS_THKOX \"{hints([Rect.of(*t.thkox(width))])}\"",

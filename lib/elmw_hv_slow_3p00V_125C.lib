@@ -380,6 +380,45 @@ library (elmw_hv_slow_3p00V_125C) {
       related_ground_pin : VSS;
     }
   }
+  cell (elmw_hv_settoff_1) {
+    area : 191.1168;
+    cell_footprint : "settoff";
+    dont_use : true;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (Error_SET) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (Error_SEU_bar) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
   cell (elmw_hv_tap_1) {
     area : 4.8384;
     cell_footprint : "tap";

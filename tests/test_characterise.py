@@ -295,7 +295,7 @@ def test_specify_refuses_a_liberty_that_lacks_a_part(change, words, tmp_path):
 def test_specify_writes_every_block_from_a_whole_liberty(tmp_path):
     done, before = specify_case(tmp_path, lambda library: None)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.count("wrote the specify block") == 3
+    assert done.stdout.count("wrote the specify block") == 4
 
 
 # ---- specify blocks ------------------------------------------------------------

@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from elmwatch.characterise import corners, liberty, netlist, spice, specify
+from elmwatch.characterise import cells, corners, liberty, netlist, spice, specify
 
 from conftest import BUILD, CASES
 
@@ -145,9 +145,12 @@ def test_each_leakage_state_matches_a_dc_operating_point(name, corner, tmp_path)
 
 def test_every_cell_with_inputs_is_compared():
     for corner in (TYPICAL, SLOW):
-        found = {cell.args[0] for cell in built(corner).get_groups("cell")
-                 if any(liberty.text(pin["direction"]) == "input" for pin in cell.get_groups("pin"))}
-        assert found == set(OUTPUTS), f"cells with inputs at {corner.name}: {sorted(found)}"
+        inputs = {cell.args[0]: [pin for pin in cell.get_groups("pin") if liberty.text(pin["direction"]) == "input"]
+                  for cell in built(corner).get_groups("cell")}
+        stated = {name for name, pins in inputs.items() if any("capacitance" in pin for pin in pins)}
+        bare = {name for name, pins in inputs.items() if pins and name not in stated}
+        assert stated == set(OUTPUTS), f"cells with input capacitance at {corner.name}: {sorted(stated)}"
+        assert bare <= set(cells.SEQUENTIAL), f"cells with inputs but no capacitance at {corner.name}: {sorted(bare)}"
 
 
 @pytest.mark.parametrize("corner", [TYPICAL, SLOW], ids=["typical", "slow"])
@@ -226,13 +229,15 @@ def test_tap_and_fill_are_marked_and_kept_from_synthesis(corner):
         name = cell.args[0]
         found = {key: liberty.text(cell[key]) for key in ("dont_use", "dont_touch", *MARKERS.values()) if cell[key] is not None}
         expected = {"dont_use": "true", "dont_touch": "true", MARKERS[name]: "true"} if name in MARKERS else {}
+        if name in cells.SEQUENTIAL:
+            expected = {"dont_use": "true"}
         assert found == expected, f"{name} at {corner.name}"
 
 
 @pytest.mark.parametrize("corner", [TYPICAL, SLOW], ids=["typical", "slow"])
 def test_every_cell_has_a_footprint(corner):
     expected = {"elmw_hv_inv_1": "inv", "elmw_hv_buf_1": "buf", "elmw_hv_tie_1": "tie", "elmw_hv_tap_1": "tap",
-                "elmw_hv_fill_1": "fill"}
+                "elmw_hv_fill_1": "fill", "elmw_hv_settoff_1": "settoff"}
     found = {cell.args[0]: liberty.text(cell["cell_footprint"]) for cell in built(corner).get_groups("cell")}
     assert found == expected
 

@@ -35,7 +35,8 @@ def test_site_lef_follows_a_changed_template():
 
 # ---- the committed LEF as a reader sees it -----------------------------------------
 
-WARNINGS = re.compile(r"ODB-0186|LEFPARS-\d+")
+WARNINGS     = re.compile(r"ODB-0186|LEFPARS-\d+")
+CELL_FOLDERS = [path for path in (ROOT / "cells").iterdir() if path.is_dir()]
 
 
 def read_warnings(files, tmp_path):
@@ -54,7 +55,7 @@ def read_warnings(files, tmp_path):
 
 def test_committed_lef_reads_in_name_order_without_warnings(tmp_path):
     files = sorted((ROOT / "lef").glob("*.lef"))
-    assert files[0].name == site.FILE_NAME and len(files) == 6
+    assert files[0].name == site.FILE_NAME and len(files) == len(CELL_FOLDERS) + 1
     assert read_warnings(files, tmp_path) == []
 
 
@@ -68,7 +69,7 @@ def test_site_file_sorts_first_in_c_and_locale_order():
 def test_a_site_read_after_its_cells_is_seen(tmp_path):
     files = sorted((ROOT / "lef").glob("*.lef"))
     found = read_warnings(files[1:] + files[:1], tmp_path)
-    assert len(found) == 5 and all("ODB-0186" in line for line in found), found
+    assert len(found) == len(CELL_FOLDERS) and all("ODB-0186" in line for line in found), found
 
 
 def test_an_obsolete_statement_is_seen(tmp_path):

@@ -35,7 +35,7 @@ def test_pins_agree(name):
     layout_ports = [(port.name, port.direction, port.use) for port in cell.ports + magic.rail_ports(cell)]
     assert [(pin["name"], pin["direction"], pin["use"]) for pin in pins] == layout_ports
     assert subckt_ports(name) == [pin["name"] for pin in pins]
-    assert module_ports(name) == [pin["name"] for pin in pins if pin["use"] == "signal"]
+    assert module_ports(name) == [pin["name"] for pin in pins if pin["use"] not in ("power", "ground")]
 
 
 @pytest.mark.parametrize("name", CELLS)

@@ -84,6 +84,31 @@ def test_script_carries_the_template_hints():
     assert re.findall(r"^label (\S+) c metal1$", text, re.M) == ["A", "Y", "VDD", "VSS"]
 
 
+STUB = layout.Rect(0.20, 2.70, 0.40, 2.90)
+
+
+def test_an_internal_net_label_is_written_without_a_port():
+    cell = case("inverter_sketch")
+    cell.shapes.append(("metal1", STUB))
+    cell.labels = [("mid", layout.Rect(0.25, 2.75, 0.35, 2.85))]
+    text = magic.script(cell, {"mag": "m", "gds": "g", "lef": "l"})
+    block = text[text.index("# ---- internal nets"):text.index("# ---- properties")]
+    assert "label mid c metal1" in block and "port" not in block
+
+
+@pytest.mark.parametrize("rect, words", [
+    ((0.30, 2.85, 0.40, 2.95), "not on one Metal1 shape"),
+    ((-0.10, 2.70, 0.05, 2.80), "outside the cell"),
+])
+def test_a_label_off_metal1_or_outside_the_cell_is_refused(rect, words):
+    cell = case("inverter_sketch")
+    cell.shapes.append(("metal1", STUB))
+    cell.labels = [("mid", layout.Rect(*rect))]
+    assert any(words in line for line in layout.faults(cell)), layout.faults(cell)
+    with pytest.raises(DescriptionError, match=words):
+        magic.script(cell, {"mag": "m", "gds": "g", "lef": "l"})
+
+
 def test_a_missing_magic_binary_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("MAGIC", "magic-not-installed")
     with pytest.raises(magic.MagicError, match="no Magic binary"):

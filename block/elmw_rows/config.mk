@@ -13,7 +13,8 @@ export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/corner_report.tcl
 
 export CORNERS              = typ slow
 export CORE_UTILIZATION     = 30
-export CORE_ASPECT_RATIO    = 1
+# A square core at this utilisation is narrower than the SETTOFF flop.
+export CORE_ASPECT_RATIO    = 0.4
 export OR_SEED              = 7
 
 # Timing-driven placement removes buffers first, and the chains here are the design.

@@ -2,11 +2,15 @@
 // elmw_rows.v    first routed block of the row cells
 // ----------------------------------------------------------------------------
 
-module elmw_rows (clk, a, clk_out, y, hi, lo);
+module elmw_rows (clk, a, d, clk_out, y, q, error_set, error_seu_bar, hi, lo);
   input        clk;
   input  [3:0] a;
+  input        d;
   output       clk_out;
   output [3:0] y;
+  output       q;
+  output       error_set;
+  output       error_seu_bar;
   output       hi;
   output       lo;
 
@@ -44,6 +48,10 @@ module elmw_rows (clk, a, clk_out, y, hi, lo);
   elmw_hv_buf_1 u_mid3 (.A(a_n[3]),  .X(a_b[3]));
   elmw_hv_buf_1 u_bf3  (.A(a_b[3]),  .X(a_bb[3]));
   elmw_hv_inv_1 u_out3 (.A(a_bb[3]), .Y(y[3]));
+
+  // ---- SETTOFF flop
+
+  elmw_hv_settoff_1 u_flop (.D(d), .CLK(clk_tap[1]), .Q(q), .Error_SET(error_set), .Error_SEU_bar(error_seu_bar));
 
   // ---- constants
 

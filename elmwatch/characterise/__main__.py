@@ -26,10 +26,11 @@ def area(name, lef_folder):
 
 def chosen_cells(names):
     """The cells to characterise, refused before any run if one is unknown or none has timing."""
-    names = names or [*cells.SPECS, *cells.AREA_ONLY]
-    if unknown := [name for name in names if name not in cells.SPECS and name not in cells.AREA_ONLY]:
+    known = [*cells.SPECS, *cells.SEQUENTIAL, *cells.AREA_ONLY]
+    names = names or known
+    if unknown := [name for name in names if name not in known]:
         raise CharacteriseError(f"{', '.join(unknown)} is no cell of the library, which has "
-                                f"{', '.join([*cells.SPECS, *cells.AREA_ONLY])}")
+                                f"{', '.join(known)}")
     if len(set(names)) != len(names):
         raise CharacteriseError(f"--cells names a cell twice: {' '.join(names)}")
     if not any(name in cells.SPECS and cells.SPECS[name].arcs for name in names):
@@ -141,6 +142,8 @@ def main(argv=None):
             if name in cells.SPECS:
                 spec = cells.SPECS[name]
                 group = liberty.cell_group(spec, area(name, build / "lef"), assemble(spec, corner, done[(corner.name, name)]))
+            elif name in cells.SEQUENTIAL:
+                group = liberty.pin_group(cells.SEQUENTIAL[name], area(name, build / "lef"))
             else:
                 group = liberty.cell_group(cells.PHYSICAL[name], area(name, build / "lef"))
             library.groups.append(group)

@@ -165,6 +165,30 @@ def cell_group(spec, area, result=None):
     return cell
 
 
+def pin_group(spec, area):
+    """Area, supplies and pin directions of a cell drawn ahead of its characterisation.
+
+    It carries dont_use so that synthesis never picks it, and no function or arc, so timing
+    tools see no path through it until its own characterisation replaces this group."""
+    cell = cell_group(spec, area)
+    cell["dont_use"] = "true"
+    for pin in spec.inputs:
+        group = Group("pin", [pin])
+        group["direction"] = "input"
+        if pin in spec.clocks:
+            group["clock"] = "true"
+        group["related_power_pin"] = "VDD"
+        group["related_ground_pin"] = "VSS"
+        cell.groups.append(group)
+    for pin in spec.outputs:
+        group = Group("pin", [pin])
+        group["direction"] = "output"
+        group["related_power_pin"] = "VDD"
+        group["related_ground_pin"] = "VSS"
+        cell.groups.append(group)
+    return cell
+
+
 def text(value):
     if isinstance(value, list):
         return "".join(text(part) for part in value)
