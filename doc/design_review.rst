@@ -21,10 +21,11 @@ Every row gives the severity, the failing case, the fix and the test or run. Whe
 the row names that part and says "not built yet". The names in ``release:`` and ``elm_watch:`` form
 are the rows of signoff/pending that stand for the missing parts.
 
-Five row cells are drawn so far. They are elmw_hv_inv_1, elmw_hv_tap_1, elmw_hv_fill_1,
-elmw_hv_buf_1 and elmw_hv_tie_1. ``signoff run signoff/elm_watch.toml`` runs the checks drc,
-abutment, lvs, pex, lef, original and rebuilt on each of them, and .ci/run prints the stage times
-and signoff/pending after every run. Section 7 gives the meaning of the status words.
+Six cells are drawn so far. They are elmw_hv_inv_1, elmw_hv_tap_1, elmw_hv_fill_1,
+elmw_hv_buf_1, elmw_hv_tie_1 and the SETTOFF flop elmw_hv_settoff_1. ``signoff run
+signoff/elm_watch.toml`` runs the checks drc, abutment, lvs, pex, lef, original and rebuilt on each
+of them, and .ci/run prints the stage times and signoff/pending after every run. Table 6 holds the
+findings FS-1 to FS-4 of the flop's own study. Section 8 gives the meaning of the status words.
 
 2. Findings of the first review
 ===============================
@@ -133,9 +134,9 @@ below. The fixes are part of "elm-watch architecture".
        per-cell rule never pairs nodes of different cells.
      - The TD node keeps at least 1.0 um from every cell edge. The spacing measurement also runs
        on a 2 by 2 array of flops in every flip.
-     - The spacing bench on the array, with the worst margin in the node_spacing row. Carried by
-       the spacing bench and elmw_hv_settoff_1, not built yet (elm_watch:spec:node_spacing,
-       release:bench:spacing).
+     - elmwatch.spacing, run by signoff as the bench spacing, measures the flop's pairs and the TD
+       nodes of different bits in 2 by 2 arrays of the flop in every flip. The worst margin is
+       0.00 um and the node_spacing row passes. Covered now.
    * - DR-10
      - medium
      - With a high phase shorter than clock-to-N plus the TD chain delay, the TD is enabled while N
@@ -143,8 +144,10 @@ below. The fixes are part of "elm-watch architecture".
        inverts, and nothing in Liberty refuses such a clock.
      - CLK carries min_pulse_width_high from the measured relation, and the arcs check of signoff
        simulates it again.
-     - A flop bench with the high phase stepped down at the slow corner. Carried by
-       elmw_hv_settoff_1 and its characterisation, not built yet (release:elmw_hv_settoff_1).
+     - The min_high bench of benches/settoff steps the high phase down with D toggling every
+       cycle. The flop's schematic needs 1.51 ns at the slow corner and 1.01 ns at typical. The
+       Liberty attribute waits for the flop's characterisation, which is open
+       (elm_watch:arcs:elmw_hv_settoff_1/*).
    * - DR-11
      - medium
      - About 52 transistors in 26 thick-oxide columns need at least 45 sites and probably about 66
@@ -152,8 +155,9 @@ below. The fixes are part of "elm-watch architecture".
        comparison built on the earlier estimates was out by a factor of two.
      - The estimates are revised, and the area of a register bit is stated against TMR of kit flops
        (177.8 um2) and of thick-oxide flops (about 230 um2).
-     - The flop area figure from signoff lvs once elmw_hv_settoff_1 is drawn. Not built yet
-       (release:elmw_hv_settoff_1).
+     - signoff lvs gives elmw_hv_settoff_1 191.12 um2 (79 sites), under the 201 um2 of a
+       thick-oxide TMR bit. With an eighth of the planned checker a bit comes to about 103 sites,
+       1.24 times TMR, and the measured per-bit figure waits for elmw_reg8 (release:elmw_reg8).
    * - DR-12
      - low
      - The main-flop SEU class had no outcome for a strike without lasting effect. A strike on a
@@ -319,10 +323,12 @@ carry the test of each.
      - Both outputs get functions of real state. Error_SEU_bar follows the TD dynamic node, set by
        the high clock and low at power-up (signoff's start key). Error_TD_final is !CLK and a
        parity change since the falling edge. Their arcs are characterised.
-     - signoff logic, liberty and arcs on both cells with their constraints simulated. Carried by
-       elmw_hv_settoff_1, elmw_hv_selfchk8_1 and their characterisation.
-     - not built yet (release:elmw_hv_settoff_1, release:elmw_hv_selfchk8_1,
-       release:bench:error_arcs)
+     - signoff logic, liberty and arcs on both cells with their constraints simulated. The flop's
+       Verilog model already lets Error_SEU_bar follow a TD state that the high clock sets and
+       that is 0 at power-up, which tests/test_settoff_model.py drives. Its Liberty functions wait
+       for its characterisation, and the checker is not built yet.
+     - open (elm_watch:logic:elmw_hv_settoff_1/*, elm_watch:liberty:elmw_hv_settoff_1/*,
+       release:elmw_hv_selfchk8_1, release:bench:error_arcs)
    * - CR-5
      - medium
      - At 60 transistors a SETTOFF bit with an eighth of the checker takes 212 um2, over the
@@ -330,9 +336,11 @@ carry the test of each.
      - The target is at most 55 transistors for the flop and an unpadded bit no larger than
        thick-oxide TMR. The case against TMR is stated as coverage, self-checking and clock load as
        well as area.
-     - The transistor count and the lvs area of elmw_hv_settoff_1, and the area per bit of
-       elmw_reg8. Carried by the flop and the register block.
-     - not built yet (release:elmw_hv_settoff_1, release:elmw_reg8)
+     - The flop has 56 devices, one above the target, for the nmos half of the TD keeper
+       ("elm-watch cell library", section 3.4). Its lvs area is 191.12 um2, under a thick-oxide
+       TMR bit, but a bit with its share of the checker is about 1.24 times TMR. The area per bit
+       of elmw_reg8 is not built yet.
+     - open (release:elmw_reg8)
 
 5. Findings of the schematic probes
 ===================================
@@ -361,18 +369,21 @@ self-checker now, and are listed below with the part that will carry the test of
      - The TD window overlaps the TRD part's last capture instant, through longer chain devices
        (L = 1.5 um closed it in the probe) or a foot of the dynamic node enabled shortly before the
        falling edge.
-     - Strikes on master, slave and N in 50 ps steps from 1.2 ns before to 0.4 ns after the falling
-       edge at both corners, with the width of any silent window reported. Carried by
-       elmw_hv_settoff_1 and the silent_window bench.
-     - not built yet (release:elmw_hv_settoff_1, release:bench:silent_window)
+     - The strike_scan bench of benches/settoff strikes master, master_bar, N and N_bar with
+       300 fC in 50 ps steps from 1.2 ns before to 0.4 ns after the falling edge, both stored
+       values, both corners. The flop's TD chain keeps each branch open for about 1 ns, and no
+       silent window remains at either corner. The scan runs with the study, outside CI.
+     - shown
    * - PR-2
      - medium
      - A 135 fC strike on N at D = 1 lifts it to about 1.7 V, which fires the TD while the slave
        recovers, so the correction XOR inverts a correct N and Q stays wrong for the low phase.
      - The TD's input threshold lies at or above the slave latch's trip point.
-     - A charge sweep on N around its critical charge with Q and Error_SEU_bar observed. Carried by
-       elmw_hv_settoff_1 and the td_threshold bench.
-     - not built yet (release:elmw_hv_settoff_1, release:bench:td_threshold)
+     - The charge_sweep bench of benches/settoff strikes N with 10 to 300 fC in the low phase and
+       refines in 2 fC steps. The TD fires exactly at the critical charge (20 and 24 fC at the
+       slow corner, 24 and 30 fC at typical), and no charge leaves Q wrong. Both branches are
+       gated by inverter outputs that follow N_bar. The sweep runs with the study, outside CI.
+     - shown
    * - PR-3
      - medium
      - The first-cut eight-bit checker needs a high phase of 2.49 to 2.57 ns at the slow corner on
@@ -553,12 +564,68 @@ fix and the test that now fails on the old code or the statement that answers th
      - test_tap_and_fill_are_marked_and_kept_from_synthesis and test_every_cell_has_a_footprint.
      - fixed
 
-7. Status words
+7. Findings of the flop's own study
+===================================
+
+The circuit of elmw_hv_settoff_1 was tuned on the schematic before its study was written, and
+the study then ran as benches/settoff. The findings below changed the circuit or remain against
+it.
+
+.. list-table:: Table 6. Findings FS-1 to FS-4
+   :header-rows: 1
+   :widths: 5 7 26 22 24 16
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - FS-1
+     - high
+     - A branch of the TD gated by the output of the long-channel stage conducted too little while
+       its partner was still open, so td_node only dipped and recovered. A strike that lifted N in
+       the low phase at the slow corner was left uncorrected.
+     - Each branch pairs a copy of N with sharp edges (N_bar or N_fresh) with a delayed copy
+       through the long stage.
+     - The strike_scan bench, whose low-phase strikes on N are corrected at both stored values and
+       both corners.
+     - shown
+   * - FS-2
+     - high
+     - With the correction XOR passing N, the Q load, still at the level of the correction
+       glitch, was switched onto N, which only a weak inverter holds in the low phase. It pulled
+       the latch back, and Q ended wrong with Error_SEU_bar low.
+     - The correction XOR passes N_fresh, an inverter output that follows N_bar.
+     - The strike_scan and glitch benches, in which every low-phase upset of N is corrected.
+     - shown
+   * - FS-3
+     - medium
+     - With a pmos keeper alone, a discharge that a branch left partway was pulled back to VDD by
+       the keeper, which undid the correction and left Q wrong with no flag.
+     - A full keeper, whose nmos half is the flop's 56th device.
+     - The strike_scan and droop benches.
+     - shown
+   * - FS-4
+     - medium
+     - A 300 fC strike on N_bar late in the high phase is rewritten by the transparent slave, but
+       N follows it briefly and the long TD chain still carries the swing when the falling edge
+       enables the TD. The TD fires and the correction XOR inverts a correct N, so Q ends wrong
+       with Error_SEU_bar low. The window is 0.45 ns wide at the slow corner and 0.35 ns at
+       typical.
+     - None yet. The upset is not silent, since Error_SEU_bar falls and a register's
+       self-checker sees the low-phase change of Q. A shorter chain would reopen the silent window
+       of PR-1.
+     - The strike_scan bench reports the window as miscorrected. The main_seu bench of the
+       injection runner will judge it with the checker attached.
+     - open (release:bench:main_seu)
+
+8. Status words
 ===============
 
 The words used for the state of a row are listed below.
 
-.. list-table:: Table 6. Status words
+.. list-table:: Table 7. Status words
    :header-rows: 1
    :widths: 20 80
 
@@ -566,6 +633,9 @@ The words used for the state of a row are listed below.
      - Meaning
    * - fixed
      - The fix is in a drawn cell, and a test in tests/ checks it on every run of .ci/run.
+   * - shown
+     - The fix is in a drawn cell, and a study run outside .ci/run, named in the row, shows it. The
+       study is run again by hand after a change of the circuit.
    * - covered now
      - A test in tests/, a signoff check or the .ci/run log covers the row on every run.
    * - open

@@ -153,6 +153,11 @@ The cells drawn so far are listed below. Areas are the figure CELL.area_um2 of t
      - 1.44
      - 7.2576
      - HI = 1 and LO = 0
+   * - elmw_hv_settoff_1
+     - 79
+     - 37.92
+     - 191.1168
+     - SETTOFF flop, rising edge (section 3.4)
 
 The buffer takes five sites. Its two stages share the rail contact, and three contact columns
 with two 0.45 um gates need 2.17 um between the edge clearances, which four sites (1.92 um) can't
@@ -216,12 +221,14 @@ Each cell has the views listed below.
      - cells/CELL/CELL.v, behaviour, with specify lines written by elmwatch.characterise.specify from the typical Liberty,
        which refuses a Liberty that lacks a cell with written lines or a delay table
    * - Pins and spacing
-     - cells/CELL/cell.toml, with the redundant-node spacing rule (none for these five, with the reason)
+     - cells/CELL/cell.toml, with the redundant-node spacing rule (pairs for the flop, none with the
+       reason for the other cells)
    * - LEF
      - lef/CELL.lef from Magic's lef write, lef/elm_watch_site.lef from elmwatch/site.py
    * - Liberty
      - lib/elmw_hv_CORNER.lib from elmwatch.characterise on build/extracted, the netlists of ``signoff extract``,
-       with footprints and the placer's marks of section 4.3
+       with footprints and the placer's marks of section 4.3. The flop has area, pins and dont_use
+       only until its own characterisation.
 
 The cell description cells/CELL/cell.toml gives the sites, the function, the pins and the spacing
 rule. elmwatch.cellfile checks it before ``make layouts`` draws anything, and
@@ -238,13 +245,364 @@ below.
      - the folder's name, and the whole number of sites that the generator draws
    * - function
      - ``OUTPUT = EXPRESSION`` for every output, equal in every input state to the function that
-       the characteriser writes into Liberty, or ``none`` for a cell with no logic
+       the characteriser writes into Liberty, or ``none`` for a cell with no logic. A flop's
+       outputs are functions of its stored states IQ, IE and IT, which are then varied like inputs
    * - pin
      - the ports of the schematic's .SUBCKT in their order, each with a known direction and use
    * - spacing
      - pairs of ``[net, net, least distance in um]`` with nets of the schematic, where the second
        net may be ``edge`` for the cell boundary, or no pair and a reason of at least four words
 
+3.4 SETTOFF flop
+----------------
+
+elmw_hv_settoff_1 is a rising-edge SETTOFF flop with the pins D, CLK, Q, Error_SET and
+Error_SEU_bar. Its main flop is a static transmission-gate master-slave flop with local clock
+inverters. D drives the master's transmission gate directly, so that the slave's second node N_bar
+holds D and drives Q in normal operation, and an input inverter gives the complement of D for the
+detection XOR only. The parts of the circuit and their device counts are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Part
+     - Devices
+     - Circuit
+   * - local clocks
+     - 4
+     - two inverters give clk_bar and clk_buf
+   * - master latch
+     - 6
+     - transmission gate from D, inverter, weak feedback inverter (L = 1 um)
+   * - slave latch
+     - 6
+     - transmission gate from master_bar to N, inverter to N_bar, weak feedback inverter (L = 1 um)
+   * - correction XOR
+     - 4
+     - two transmission gates, N_bar to Q while Error_SEU_bar is high, else N_fresh
+   * - detection XOR
+     - 6
+     - input inverter and two transmission gates, compare = D xor Q on the complements that the
+       flop already has
+   * - error flop
+     - 12
+     - falling-edge master-slave flop of transmission gates and weak feedback inverters
+       (L = 2 um), whose output inverter drives Error_SET
+   * - TD delay chain
+     - 6
+     - N_fresh = !N_bar, then a long-channel inverter (L = 3 um) to N_delayed_bar and an inverter
+       to N_delayed
+   * - TD dynamic node
+     - 10
+     - precharge pmos and foot nmos on clk_bar, one two-device branch for each direction of N,
+       full keeper (L = 1 um), inverter to td_bar
+   * - Error_SEU_bar buffer
+     - 2
+     - inverter from td_bar
+   * - total
+     - 56
+     - 
+
+The flop stores four states. N and N_bar are the main flop's, error_master and error_slave the
+error flop's, and td_node holds whether the TD has seen a transition of N since the clock fell.
+In normal operation Error_SEU_bar is high and Q follows N_bar through the correction XOR. A
+transition of N while CLK is low discharges td_node, Error_SEU_bar falls, and Q takes N_fresh,
+which is the new N buffered, so that Q keeps the value it had before the upset.
+
+Three choices in the TD part carry the findings PR-1 and PR-2 and the flop's own study.
+
+1. Both branches of the dynamic node are gated by inverter outputs that follow N_bar, never by N
+   itself. N_bar moves only when N crosses the slave inverter's trip point, so a strike that lifts
+   N without flipping the latch does not reach the TD (PR-2).
+2. Each branch pairs a fresh copy of N (N_bar or N_fresh, with sharp edges) with a delayed copy
+   through the long-channel stage. A branch therefore stays open for about the long stage's delay
+   after a transition of N, which covers the interval between the error flop's last capture and
+   the enable of the foot at the falling edge (PR-1). A branch gated by the slow output of the long
+   stage conducted too little in that interval and left td_node partly discharged.
+3. The correction XOR passes N_fresh, not N. N is held only by a weak inverter while CLK is low,
+   and Q's load switched onto it can pull the latch back after the correction.
+
+The TD node has a full keeper. Its nmos half is the one device above the target of 55. It holds a
+discharge that a branch left partway, which the pmos half alone pulls back to VDD, undoing the
+correction and leaving Q wrong with no flag.
+
+3.4.1 Area
+~~~~~~~~~~
+
+The flop takes 79 sites, 37.92 um by 5.04 um, which is 191.12 um2 in the lvs figure of
+``signoff run signoff/elm_watch.toml``. The plan estimated 80 sites for the 75 devices of its
+schematic probe and about 83 sites (201 um2) for a bit of triple-redundant thick-oxide flops with
+their voter. The flop alone is therefore 4 sites narrower than such a bit. A register bit also
+carries an eighth of the shared self-checker, which the plan puts at about 190 sites, so a bit
+comes to about 103 sites, 1.24 times a thick-oxide TMR bit. The plan's area table reaches parity
+with thick-oxide TMR only for a flop of about 59 sites, its 83 sites less the checker's share, and
+the drawn flop is 20 sites wider. Its generator puts the contacted columns of six nets that join
+both bands on Metal2 track pitches, so that a Metal2 jumper can join the nmos and pmos sides, and
+narrower placements of the same devices did not route.
+
+3.4.2 Timing study
+~~~~~~~~~~~~~~~~~~
+
+The study runs on the schematic at both corners, with Q loaded by 10 fF, 0.1 ns clock edges and
+straight-ramp inputs. Its benches are in benches/settoff/, one run folder per worker and one
+ngspice thread per run, and the whole study took 47.3 core-minutes. The schematic study of
+elmw_hv_settoff_1 gave the figures below (``build/venv/bin/python -m benches.settoff.study
+--workers 3``), set beside the schematic probe of the plan. Figures marked * differ from the probe
+by more than 20 %. A strike window gives the strike times against the falling edge, in steps of
+50 ps, and its width counts one step for each time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Typical
+     - Slow
+     - Probe typical
+     - Probe slow
+   * - clock to Q, rise (ns)
+     - 0.459
+     - 0.696
+     -
+     -
+   * - clock to Q, fall (ns)
+     - 0.547
+     - 0.853
+     -
+     -
+   * - clock to Q, slower edge (ns)
+     - 0.547
+     - 0.853
+     - 0.55
+     - 0.81
+   * - clock to N, rise (ns)
+     - 0.263
+     - 0.395
+     -
+     -
+   * - clock to N, fall (ns)
+     - 0.212
+     - 0.309
+     -
+     -
+   * - setup of D, rising edge, worse edge (ns)
+     - 0.080
+     - 0.156
+     -
+     -
+   * - hold of D, rising edge, worse edge (ns)
+     - 0.002
+     - 0.002
+     -
+     -
+   * - Dcomp, detection XOR, worst edge (ns)
+     - 0.190
+     - 0.293
+     - 0.19
+     - 0.28
+   * - error flop setup plus Dcomp, at D (ns)
+     - 0.427 *
+     - 0.775 *
+     - 0.23
+     - 0.37
+   * - hold of D against the falling edge (ns)
+     - -0.171 *
+     - -0.319 *
+     - -0.12
+     - -0.21
+   * - correction glitch at Q, upset of N (ns)
+     - 0.547 *
+     - 0.858 *
+     - 0.42
+     - 0.66
+   * - least high phase, toggling data (ns)
+     - 1.011 *
+     - 1.514 *
+     - 0.70
+     - 1.05
+   * - widest SET on D flagged at 3 ns, width (ns)
+     - 2.652
+     - 2.380
+     -
+     -
+   * - the same, past the rising edge (ns)
+     - 2.573
+     - 2.224
+     - 2.80
+     - 2.68
+   * - the same, bound from the error flop setup (ns)
+     - 2.652
+     - 2.380
+     -
+     -
+   * - TD node droop over the low phase (mV)
+     - 1.467
+     - 5.697
+     -
+     -
+   * - lowest Error_SEU_bar over the low phase (V)
+     - 3.299
+     - 2.999
+     -
+     -
+   * - silent window, master (ns)
+     - none
+     - none
+     -
+     -
+   * - silent window, master_bar (ns)
+     - none
+     - none
+     -
+     -
+   * - silent window, N (ns)
+     - none
+     - none
+     -
+     -
+   * - silent window, N_bar (ns)
+     - none
+     - none
+     -
+     -
+   * - widest silent window, any net (ns)
+     - 0.000 *
+     - 0.000 *
+     - 0.50
+     - 0.50
+   * - miscorrected window, master (ns)
+     - none
+     - none
+     -
+     -
+   * - miscorrected window, master_bar (ns)
+     - none
+     - none
+     -
+     -
+   * - miscorrected window, N (ns)
+     - none
+     - none
+     -
+     -
+   * - miscorrected window, N_bar (ns)
+     - 0.35 from -0.65 to -0.35 at D = 0; 0.25 from -0.65 to -0.45 at D = 1; 0.10 from -0.15 to -0.10 at D = 1
+     - 0.45 from -0.85 to -0.45 at D = 0; 0.40 from -0.85 to -0.50 at D = 1; 0.35 from -0.35 to -0.05 at D = 1
+     -
+     -
+   * - critical charge on N, D = 0 (fC)
+     - 24
+     - 20
+     -
+     -
+   * - critical charge on N, D = 1 (fC)
+     - 30
+     - 24
+     -
+     -
+   * - least charge on N that fires the TD, D = 0 (fC)
+     - 24
+     - 20
+     -
+     -
+   * - least charge on N that fires the TD, D = 1 (fC)
+     - 30
+     - 24
+     -
+     -
+   * - charges on N that leave Q wrong, D = 0 (fC)
+     - none
+     - none
+     -
+     -
+   * - charges on N that leave Q wrong, D = 1 (fC)
+     - none
+     - none
+     -
+     -
+
+Five figures differ from the probe by more than 20 %. The error flop's setup at D is twice the
+probe's because a falling D reaches the error master through the input inverter and two
+transmission gates and must overcome its weak keeper. The same slow write makes the hold of D
+against the falling edge more negative, and it narrows the widest flagged SET to 2.22 ns past the
+rising edge at the slow corner, which still covers the correction glitch. The correction glitch is
+longer since the correction passes td_node, td_bar and Error_SEU_bar before the correction XOR
+switches to N_fresh. The least high phase grows with the long TD chain, which must settle after a
+legal change of N before the falling edge enables the TD. The silent window of the probe is gone.
+At the rated 3 ns with data toggling every cycle, Error_SET stays below 0.02 V and Error_SEU_bar
+above 2.9 V at the slow corner.
+
+3.4.3 Strike scans
+~~~~~~~~~~~~~~~~~~
+
+A strike in the study is a double-exponential current of 300 fC with time constants of 10 ps
+and 50 ps, chosen for the study, between the struck net and the rail that flips it. The injection
+benches of a later step take theirs from a cited source. The scan strikes master, master_bar, N and
+N_bar from 1.2 ns before to 0.4 ns after the falling edge in 50 ps steps, with both stored values,
+at both corners, and classifies each run at the end of the low phase. No run left Q wrong with
+Error_SET low and Error_SEU_bar high, so the flop has no silent window (PR-1).
+
+Strikes on N_bar late in the high phase leave Q wrong with Error_SEU_bar low, listed as
+miscorrected windows in the table. The transparent slave rewrites N_bar, but N follows it briefly,
+and the long chain still carries that swing when the falling edge enables the TD. The TD fires and
+the correction XOR inverts a correct N. A register's self-checker sees the low-phase change of Q,
+so the upset is flagged, yet the flop alone ends wrong. The window is 0.45 ns wide at the slow
+corner and stands as finding FS-4 of "elm-watch design review findings".
+
+The charge sweep strikes N in the low phase with 10 to 300 fC and refines in 2 fC steps where the
+outcome changes. The TD fires at exactly the critical charge at both corners and both stored
+values, and no charge leaves Q wrong, so the TD's threshold lies at the slave's trip point (PR-2).
+The critical charge of N is 20 fC at the slow corner with D = 0, at the bound of the qcrit_flop
+stretch row.
+
+3.4.4 Layout and node spacing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+elmwatch/settoff.py draws the flop from its schematic. It reads every device's size and nets from
+cells/elmw_hv_settoff_1/elmw_hv_settoff_1.spice, places the devices in a fixed order of columns,
+and routes the nets on the Metal1 tracks with Metal2 jumpers on every other Metal2 track only, so
+that half of the Metal2 tracks cross the cell free. Every internal net that has Metal1 carries a
+label, which is how the spacing measurement finds N, td_node, master and error_master.
+
+The spacing rules of cells/elmw_hv_settoff_1/cell.toml are measured on the built GDS by
+elmwatch.spacing, which traces each net from its Metal1 label through the contacts to the
+diffusion it reaches. The TD node's edge rule is also measured between the TD nodes of different
+bits in 2 by 2 arrays of the flop in every flip, where it becomes twice the edge clearance. The
+results of ``build/venv/bin/python -m elmwatch.spacing elmw_hv_settoff_1`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Pair
+     - Distance (um)
+     - Rule (um)
+     - Margin (um)
+   * - N and td_node
+     - 13.71
+     - 2.0
+     - 11.71
+   * - N and error_master
+     - 8.43
+     - 2.0
+     - 6.43
+   * - master and N
+     - 2.72
+     - 1.5
+     - 1.22
+   * - td_node and the bottom edge
+     - 1.00
+     - 1.0
+     - 0.00
+   * - td_node of two bits in an array
+     - 2.00
+     - 2.0
+     - 0.00
+
+The worst margin is 0.00 um, which the node_spacing row of the specification accepts. The TD
+node's nmos sits at the top of the nmos band and its pmos at the bottom of the pmos band, so both
+edge distances are exactly the rule.
 4. Characterisation
 ===================
 

@@ -13,13 +13,14 @@ triple modular redundancy built from sg13g2_stdcell flops.
 The library grows cell by cell on one fixed template of 0.48 by 5.04 um sites (elmw_hv_site).
 The cells drawn so far are listed below.
 
-| Cell           | Sites | Function |
-|----------------|-------|----------|
-| elmw_hv_inv_1  | 3     | Y = !A |
-| elmw_hv_tap_1  | 2     | row end cap with full-height tie columns |
-| elmw_hv_fill_1 | 1     | fills a site |
-| elmw_hv_buf_1  | 5     | X = A |
-| elmw_hv_tie_1  | 3     | HI = 1, LO = 0 |
+| Cell              | Sites | Function |
+|-------------------|-------|----------|
+| elmw_hv_inv_1     | 3     | Y = !A |
+| elmw_hv_tap_1     | 2     | row end cap with full-height tie columns |
+| elmw_hv_fill_1    | 1     | fills a site |
+| elmw_hv_buf_1     | 5     | X = A |
+| elmw_hv_tie_1     | 3     | HI = 1, LO = 0 |
+| elmw_hv_settoff_1 | 79    | SETTOFF flop with Error_SET and Error_SEU_bar, drawn ahead of its characterisation |
 
 doc/library.rst gives the template and the cells as a datasheet. doc/reports/first-cells.rst
 compares the first cells with the kit's, and doc/design_review.rst lists the review findings
@@ -58,13 +59,13 @@ and a flow pointed at it stops at once with a message to run `make platform`.
 
 | Path         | Contents |
 |--------------|----------|
-| elmwatch/    | template, cell descriptions, Magic Tcl writer, cell generators, site LEF writer, characteriser |
+| elmwatch/    | template, cell descriptions, Magic Tcl writer, cell generators, site LEF writer, characteriser, node spacing measurement |
 | cells/CELL/  | schematic (CDL), Verilog model, cell.toml with pins and the node spacing rule |
 | lef/         | LEF written by Magic and the site LEF, committed and compared with each build |
 | lib/         | Liberty at both corners from the characteriser, committed and compared with each build |
 | platform/    | the source of the flow platform that `make platform` writes to build/platform/elmw_hv |
 | block/       | structural Verilog, SDC and flow settings of the routed block elmw_rows |
-| benches/     | ngspice decks for sizing and estimates |
+| benches/     | ngspice decks for sizing and estimates, and the SETTOFF flop's timing study (benches/settoff) |
 | signoff/     | sign-off configuration, locked limits, open items |
 | tests/       | pytest, with own inputs in tests/cases/ |
 | doc/         | datasheet of the library and the review table |
