@@ -304,17 +304,18 @@ detection XOR only. The parts of the circuit and their device counts are listed 
      - 56
      - 
 
-The flop stores four states. N and N_bar are the main flop's, error_master and error_slave the
-error flop's, and td_node holds whether the TD has seen a transition of N since the clock fell.
+The flop holds five latch states. master and N belong to the main flop, error_master and
+error_slave to the error flop, and td_node records whether the TD has seen a transition of N since
+the clock fell.
 In normal operation Error_SEU_bar is high and Q follows N_bar through the correction XOR. A
 transition of N while CLK is low discharges td_node, Error_SEU_bar falls, and Q takes N_fresh,
 which is the new N buffered, so that Q keeps the value it had before the upset.
 
 Three choices in the TD part carry the findings PR-1 and PR-2 and the flop's own study.
 
-1. Both branches of the dynamic node are gated by inverter outputs that follow N_bar, never by N
-   itself. N_bar moves only when N crosses the slave inverter's trip point, so a strike that lifts
-   N without flipping the latch does not reach the TD (PR-2).
+1. Both branches of the dynamic node are gated by N_bar and the chain after it, all inverter
+   outputs, never by N itself. N_bar moves only when N crosses the slave inverter's trip point, so
+   a strike that lifts N without flipping the latch does not reach the TD (PR-2).
 2. Each branch pairs a fresh copy of N (N_bar or N_fresh, with sharp edges) with a delayed copy
    through the long-channel stage. A branch therefore stays open for about the long stage's delay
    after a transition of N, which covers the interval between the error flop's last capture and
