@@ -347,7 +347,7 @@ narrower placements of the same devices did not route.
 
 The study runs on the schematic at both corners, with Q loaded by 10 fF, 0.1 ns clock edges and
 straight-ramp inputs. Its benches are in benches/settoff/, one run folder per worker and one
-ngspice thread per run, and the whole study took 47.3 core-minutes. The schematic study of
+ngspice thread per run, and the whole study took 48.0 core-minutes. The schematic study of
 elmw_hv_settoff_1 gave the figures below (``build/venv/bin/python -m benches.settoff.study
 --workers 3``), set beside the schematic probe of the plan. Figures marked * differ from the probe
 by more than 20 %. A strike window gives the strike times against the falling edge, in steps of
@@ -412,6 +412,16 @@ by more than 20 %. A strike window gives the strike times against the falling ed
      - -0.319 *
      - -0.12
      - -0.21
+   * - D moved 0 to 1 ns after the falling edge, rising D disturbs at (ns)
+     - none
+     - none
+     -
+     -
+   * - the same, falling D disturbs at (ns)
+     - none
+     - none
+     -
+     -
    * - correction glitch at Q, upset of N (ns)
      - 0.547 *
      - 0.858 *
@@ -533,6 +543,11 @@ switches to N_fresh. The least high phase grows with the long TD chain, which mu
 legal change of N before the falling edge enables the TD. The silent window of the probe is gone.
 At the rated 3 ns with data toggling every cycle, Error_SET stays below 0.02 V and Error_SEU_bar
 above 2.9 V at the slow corner.
+
+D moved at the falling edge or up to 1 ns after it, as a lockup latch delivers the next data,
+neither discharges td_node nor raises Error_SET, on either edge of D at either corner. These two
+rows come from ``build/venv/bin/python -m benches.settoff.study --only late_data --workers 3``,
+which adds its bench to the same record.
 
 3.4.3 Strike scans
 ~~~~~~~~~~~~~~~~~~

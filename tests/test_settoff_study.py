@@ -194,6 +194,28 @@ def test_the_critical_charge_is_the_least_that_flips_n(order):
 
 # ---- decks ----------------------------------------------------------------------
 
+
+# ---- late data ---------------------------------------------------------------------
+
+CALM = {"q_end": 3.0, "flag_most": 0.0, "seu_bar_least": 3.0}
+
+
+@pytest.mark.parametrize("changed, disturbed", [
+    ({},                         False),
+    ({"seu_bar_least": 2.701},   False),
+    ({"seu_bar_least": 2.699},   True),
+    ({"flag_most": 0.299},       False),
+    ({"flag_most": 0.301},       True),
+    ({"q_end": 0.0},             True),
+])
+def test_a_late_d_change_disturbs_past_each_band(changed, disturbed):
+    assert benches.late_disturbed(CALM | changed, 1, 3.0) is disturbed
+
+
+def test_a_late_d_change_with_a_missing_level_fails():
+    with pytest.raises(StudyError, match="Error_SEU_bar"):
+        benches.late_disturbed(CALM | {"seu_bar_least": None}, 1, 3.0)
+
 def test_every_device_of_the_schematic_becomes_an_x_card():
     text = deck.netlist_text()
     assert len([line for line in text.splitlines() if line.startswith("XM")]) == 56

@@ -219,6 +219,40 @@ def error_flop(study, corner):
     return result
 
 
+# ---- 4a. next data just after the falling edge -------------------------------------
+
+LATE_OFFSETS = (0.0, 0.05, 0.1, 0.2, 0.3, 0.5, 1.0)
+
+
+def late_disturbed(found, old, vdd):
+    """A late D change disturbs the flop if Q loses the captured value, Error_SET rises or Error_SEU_bar falls."""
+    return (level(found["q_end"], vdd, "Q") != old or level(found["flag_most"], vdd, "Error_SET") != 0
+            or level(found["seu_bar_least"], vdd, "Error_SEU_bar") != 1)
+
+
+def late_data(study, corner):
+    """D moves at the falling edge or just after it, as through a lockup latch, on both edges of D."""
+    high, vdd = deck.rated(corner).high_ns, corner.vdd
+    first, second = FIRST, FIRST + high + LOW
+    fall = second + high
+    check = fall + SETTLE
+    jobs = []
+    for edge, (old, new) in EDGES.items():
+        for offset in LATE_OFFSETS:
+            measures = (Measures().at("q_end", "q", check)
+                        .extreme("flag_most", "max", "error_set", fall, check)
+                        .extreme("seu_bar_least", "min", "error_seu_bar", fall, check))
+            jobs.append(study.job("late_data", corner, f"late_{edge}_{offset:+.2f}", f"D {edge} {offset} ns after the falling edge",
+                                  deck.clock([first, second], high), [(fall + offset, new)], old, check + 0.05, measures))
+    disturbed = {edge: [] for edge in EDGES}
+    for job, found in zip(jobs, study.pool.run(jobs, CHAIN)):
+        edge, offset = job.name.split("_")[1], float(job.name.split("_")[2])
+        if late_disturbed(found, EDGES[edge][0], vdd):
+            disturbed[edge].append(offset)
+    return {"late_offsets": list(LATE_OFFSETS), "late_disturbed_rise": disturbed["rise"],
+            "late_disturbed_fall": disturbed["fall"]}
+
+
 # ---- strikes -----------------------------------------------------------------------
 
 def strike_job(study, corner, bench, name, net, stored, start, charge, check, measures=None):
@@ -482,6 +516,7 @@ BENCHES = {
     "setup_hold":    setup_hold,
     "dcomp":         dcomp,
     "error_flop":    error_flop,
+    "late_data":     late_data,
     "glitch":        glitch,
     "min_high":      min_high,
     "widest_set":    widest_set,

@@ -47,6 +47,10 @@ def charges(stored):
     return text
 
 
+def offsets(edge):
+    return lambda result: ", ".join(f"{offset:g}" for offset in result[f"late_disturbed_{edge}"]) or "none"
+
+
 def millivolts(key):
     return lambda result: result[key] * 1e3
 
@@ -67,6 +71,8 @@ ROWS = [
     ("Dcomp, detection XOR, worst edge (ns)",         "dcomp",        "dcomp",                0.19,  0.28),
     ("error flop setup plus Dcomp, at D (ns)",        "error_flop",   "error_setup",          0.23,  0.37),
     ("hold of D against the falling edge (ns)",       "error_flop",   "error_hold",          -0.12, -0.21),
+    ("D moved 0 to 1 ns after the falling edge, rising D disturbs at (ns)", "late_data", offsets("rise"), None, None),
+    ("the same, falling D disturbs at (ns)",           "late_data",    offsets("fall"),        None,  None),
     ("correction glitch at Q, upset of N (ns)",       "glitch",       "glitch",               0.42,  0.66),
     ("least high phase, toggling data (ns)",          "min_high",     "min_high",             0.70,  1.05),
     ("widest SET on D flagged at 3 ns, width (ns)",   "widest_set",   "widest_set",           None,  None),
