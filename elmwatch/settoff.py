@@ -8,12 +8,12 @@ import functools
 import heapq
 import itertools
 import math
-import re
 from pathlib import Path
 
 import klayout.db as db
 
 from . import cellfile
+from .characterise import CharacteriseError, netlist
 from .layout import Cell, Port, Rect
 from .template import TEMPLATE, snap
 
@@ -97,14 +97,12 @@ class Device:
         return (self.drain, self.source)
 
 
-UNITS = {"u": 1.0, "n": 1e-3, "": 1e6}
-
-
 def value(text):
-    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([un]?)", text.lower())
-    if not match:
-        raise DrawError(f"size {text!r} is not a number in u or n")
-    return snap(float(match[1]) * UNITS[match[2]])
+    """A SPICE size in um."""
+    try:
+        return snap(netlist.number(text) * 1e6)
+    except CharacteriseError as error:
+        raise DrawError(f"size {text!r} is not a number: {error}") from error
 
 
 def read_schematic(path=SCHEMATIC):

@@ -13,7 +13,6 @@ from conftest import CASES, ROOT
 
 MODEL   = ROOT / "cells" / "elmw_hv_settoff_1" / "elmw_hv_settoff_1.v"
 BENCH   = CASES / "settoff_model_bench.v"
-WRONG   = CASES / "settoff_model_wrong_bench.v"
 VERDICT = re.compile(r"^VERDICT (PASS|FAIL) (\S+) (.*)$", re.M)
 MISS    = re.compile(r"^MISMATCH .*$", re.M)
 
@@ -84,9 +83,9 @@ def test_bench_case_passes(name, checks, tmp_path):
 # ---- the benches can fail ----------------------------------------------------
 
 def test_wrong_expectation_reports_fail(tmp_path):
-    text = simulate(WRONG, tmp_path)
+    text = simulate(BENCH, tmp_path, "+case=wrong_expectation")
     word, case, detail = verdict(text)
-    assert (word, case, detail) == ("FAIL", "wrong", "1 of 2 checks missed"), text
+    assert (word, case, detail) == ("FAIL", "wrong_expectation", "1 of 5 checks missed"), text
     assert [line.split(" at ")[0] for line in MISS.findall(text)] == ["MISMATCH clean low phase: Error_SET"], text
 
 

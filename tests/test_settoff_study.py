@@ -236,9 +236,9 @@ def test_a_wave_with_overlapping_or_empty_changes_is_refused(changes, words):
 
 def test_the_rated_clock_comes_from_the_limits_file(tmp_path):
     assert deck.rated(TYPICAL) == deck.Clock(3.0, 100.0)
-    (tmp_path / "bare.toml").write_text("[[corner]]\nname = 'typ_3p30V_25C'\nprocess = 'tt'\n")
+    (tmp_path / "bare.toml").write_text("[[corner]]\nname = 'typ_3p30V_25C'\nprocess = 'tt'\nvdd = 3.3\ntemp = 25\n")
     with pytest.raises(StudyError, match="lacks thigh_ns"):
-        deck.rated(TYPICAL, tmp_path / "bare.toml")
+        deck.rated(corners.read(tmp_path / "bare.toml")[0])
 
 
 # ---- pool and runner ------------------------------------------------------------

@@ -4,10 +4,9 @@
 
 import dataclasses
 import re
-import tomllib
 from pathlib import Path
 
-from elmwatch.characterise import corners, spice
+from elmwatch.characterise import spice
 
 from .judge import StudyError
 
@@ -76,19 +75,11 @@ class Clock:
     period_ns: float
 
 
-def rated(corner, path=corners.LIMITS):
-    """The rated high phase and period of a corner from the limits file."""
-    try:
-        entries = tomllib.loads(Path(path).read_text()).get("corner", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"limits: {error}") from error
-    for entry in entries:
-        if entry.get("name") == corner.name:
-            params = entry.get("params", {})
-            if "thigh_ns" not in params or "tclk_ns" not in params:
-                raise StudyError(f"corner {corner.name} in {path} lacks thigh_ns or tclk_ns")
-            return Clock(float(params["thigh_ns"]), float(params["tclk_ns"]))
-    raise StudyError(f"no corner {corner.name} in {path}")
+def rated(corner):
+    """The rated high phase and period of a corner, from its parameters in the limits file."""
+    if "thigh_ns" not in corner.params or "tclk_ns" not in corner.params:
+        raise StudyError(f"corner {corner.name} lacks thigh_ns or tclk_ns")
+    return Clock(float(corner.params["thigh_ns"]), float(corner.params["tclk_ns"]))
 
 
 # ---- straight-ramp sources -------------------------------------------------

@@ -17,6 +17,7 @@ class Corner:
     process: str
     vdd:     float
     temp:    float
+    params:  dict = dataclasses.field(default_factory=dict, compare=False, hash=False)
 
     @property
     def section(self):
@@ -31,7 +32,8 @@ def read(path=LIMITS):
     if not entries:
         raise CharacteriseError(f"corners: {path} holds no [[corner]]")
     try:
-        return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])) for entry in entries]
+        return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), dict(entry.get("params", {})))
+                for entry in entries]
     except (KeyError, TypeError, ValueError) as error:
         raise CharacteriseError(f"corners: garbled [[corner]] in {path}: {error!r}") from error
 

@@ -125,6 +125,13 @@ module settoff_model_bench;
     @(negedge CLK) #2 outputs("high upset, clean low phase", value, 1'b0, 1'b1);
   endtask
 
+  // A clean cycle taken for a timing error, so the bench must report FAIL.
+  task wrong_expectation;
+    D = 1'b1;
+    @(posedge CLK) #2 check("clean high phase: Q", Q, 1'b1);
+    @(negedge CLK) #2 check("clean low phase: Error_SET", Error_SET, 1'b1);
+  endtask
+
   // ---- run
   initial begin
     D = 1'b0;
@@ -154,6 +161,8 @@ module settoff_model_bench;
       high_upset(1'b1);
       high_upset(1'b0);
     end
+    else if (name == "wrong_expectation")
+      wrong_expectation;
     else begin
       misses = misses + 1;
       $display("MISMATCH no case %s", name);
