@@ -2,6 +2,7 @@
 # test_cellfile.py    cell descriptions against schematic and characteriser
 # ----------------------------------------------------------------------------
 
+import re
 import shutil
 import subprocess
 import sys
@@ -94,25 +95,26 @@ def test_an_area_only_cell_needs_no_function(tmp_path):
 
 
 FLOP     = "elmw_hv_settoff_1"
-FLOP_ALL = 'function = "Q = IQ, Error_SET = IE, Error_SEU_bar = IT"'
+FLOP_ALL = 'function = "Q = !(IQ ^ IT), Error_SET = IE, Error_SEU_bar = IT"'
 
 
 def test_a_flop_function_in_another_form_holds(tmp_path):
-    other = 'function = "Error_SEU_bar = !!IT, Q = IQ & (IE | !IE), Error_SET = IE"'
+    other = 'function = "Error_SEU_bar = !!IT, Q = (IQ & IT) | (!IQ & !IT), Error_SET = IE"'
     folder = copied(tmp_path, FLOP, FLOP_ALL, other)
     assert cellfile.read(FLOP, folder)["function"] == other.split('"')[1]
 
 
 @pytest.mark.parametrize("new, words", [
-    ('function = "Q = IE, Error_SET = IQ, Error_SEU_bar = IT"', "differs from Q = IQ"),
-    ('function = "Q = IQ, Error_SET = IE, Error_SEU_bar = !IT"', "differs from Error_SEU_bar = IT"),
-    ('function = "Q = D, Error_SET = IE, Error_SEU_bar = IT"',  "differs from Q = IQ"),
-    ('function = "Q = IQ, Error_SET = IE"',                     "names the outputs"),
-    ('function = "Q = IQ, Error_SET = IE, Error_SEU_bar = IX"', "no input"),
+    ('function = "Q = IQ, Error_SET = IE, Error_SEU_bar = IT"',        "differs from Q = !(IQ ^ IT)"),
+    ('function = "Q = IQ ^ IT, Error_SET = IE, Error_SEU_bar = IT"',   "differs from Q = !(IQ ^ IT)"),
+    ('function = "Q = !(IQ ^ IT), Error_SET = IE, Error_SEU_bar = !IT"', "differs from Error_SEU_bar = IT"),
+    ('function = "Q = !(D ^ IT), Error_SET = IE, Error_SEU_bar = IT"', "differs from Q = !(IQ ^ IT)"),
+    ('function = "Q = !(IQ ^ IT), Error_SET = IE"',                     "names the outputs"),
+    ('function = "Q = !(IQ ^ IT), Error_SET = IE, Error_SEU_bar = IX"', "no input"),
 ])
 def test_a_wrong_flop_function_fails(new, words, tmp_path):
     folder = copied(tmp_path, FLOP, FLOP_ALL, new)
-    with pytest.raises(cellfile.CellFileError, match=words):
+    with pytest.raises(cellfile.CellFileError, match=re.escape(words)):
         cellfile.read(FLOP, folder)
 
 

@@ -284,7 +284,7 @@ def without_cell_rise(library):
     timing.groups = [group for group in timing.groups if group.group_name != "cell_rise"]
 
 
-@pytest.mark.parametrize("change, words", [(without_inverter, "no cell elmw_hv_inv_1"), (without_cell_rise, "0 cell_rise")])
+@pytest.mark.parametrize("change, words", [(without_inverter, "no cell elmw_hv_inv_1"), (without_cell_rise, "holds 1 of cell_rise and cell_fall")])
 def test_specify_refuses_a_liberty_that_lacks_a_part(change, words, tmp_path):
     done, before = specify_case(tmp_path, change)
     assert done.returncode != 0

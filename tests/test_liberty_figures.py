@@ -143,14 +143,16 @@ def test_each_leakage_state_matches_a_dc_operating_point(name, corner, tmp_path)
 
 # ---- pin capacitance --------------------------------------------------------------
 
-def test_every_cell_with_inputs_is_compared():
+# The flop's pin capacitance is simulated again by signoff's arcs check, so only the row
+# cells are compared with the deck below.
+def test_every_cell_with_inputs_states_its_capacitance():
     for corner in (TYPICAL, SLOW):
         inputs = {cell.args[0]: [pin for pin in cell.get_groups("pin") if liberty.text(pin["direction"]) == "input"]
                   for cell in built(corner).get_groups("cell")}
         stated = {name for name, pins in inputs.items() if any("capacitance" in pin for pin in pins)}
         bare = {name for name, pins in inputs.items() if pins and name not in stated}
-        assert stated == set(OUTPUTS), f"cells with input capacitance at {corner.name}: {sorted(stated)}"
-        assert bare <= set(cells.SEQUENTIAL), f"cells with inputs but no capacitance at {corner.name}: {sorted(bare)}"
+        assert stated == set(OUTPUTS) | set(cells.SEQUENTIAL), f"cells with input capacitance at {corner.name}: {sorted(stated)}"
+        assert not bare, f"cells with inputs but no capacitance at {corner.name}: {sorted(bare)}"
 
 
 @pytest.mark.parametrize("corner", [TYPICAL, SLOW], ids=["typical", "slow"])
@@ -177,7 +179,7 @@ def overshoots(library):
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             timings = pin.get_groups("timing")
-            if not timings:
+            if not timings or liberty.text(pin["direction"]) != "output":
                 continue
             where = f"{cell.args[0]} pin {pin.args[0]}"
             if pin["max_capacitance"] is None:
@@ -185,7 +187,11 @@ def overshoots(library):
                 continue
             load = float(liberty.text(pin["max_capacitance"]))
             for timing in timings:
-                for kind in ("rise_transition", "fall_transition"):
+                # the precharge arc of Error_SEU_bar rises only
+                kinds = [kind for kind in ("rise_transition", "fall_transition") if timing.get_groups(kind)]
+                if not kinds:
+                    found.append(f"{where} has an arc with no transition table")
+                for kind in kinds:
                     slews, loads, values = liberty.read_table(timing.get_group(kind), f"{where} {kind}")
                     if load > max(loads):
                         found.append(f"{where}: max_capacitance {load:g} pF lies beyond the load index")

@@ -11,7 +11,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import CharacteriseError, cells, command, corners, liberty, measure, netlist
+from . import CharacteriseError, cells, command, corners, flop, liberty, measure, netlist
 
 LIBRARY = "elmw_hv_{corner}"
 
@@ -134,24 +134,44 @@ def main(argv=None):
     for place, found in run_all(second, args.workers).items():
         done[place].update(found)
 
+    # ---- the SETTOFF flop, both corners at once ----
+    flops = [name for name in names if name in cells.SEQUENTIAL]
+    runner = flop.Runner(args.workers)
+    sequential = {}
+    if flops:
+        for name in flops:
+            nets[name] = netlist.read(name, cells.SEQUENTIAL[name].ports, build / "extracted")
+        work = [(corner, name) for corner in chosen for name in flops]
+        with ThreadPoolExecutor(len(work)) as threads:
+            futures = {(corner.name, name): threads.submit(flop.characterise, corner, nets[name],
+                                                           build / "characterise" / corner.name / name, runner)
+                       for corner, name in work}
+        sequential = {key: future.result() for key, future in futures.items()}
+
     for corner in chosen:
         slews = sorted({slew for name in timed for slew in cells.SPECS[name].slews})
         loads = sorted({load for name in timed for load in cells.SPECS[name].loads})
         library = liberty.header(LIBRARY.format(corner=corner.name), corner, slews, loads)
+        if flops:
+            library.groups += liberty.flop_templates(flop.CONSTRAINT_SLEWS, flop.ERROR_SLEWS, flop.ERROR_LOADS)
         for name in names:
             if name in cells.SPECS:
                 spec = cells.SPECS[name]
                 group = liberty.cell_group(spec, area(name, build / "lef"), assemble(spec, corner, done[(corner.name, name)]))
             elif name in cells.SEQUENTIAL:
-                group = liberty.pin_group(cells.SEQUENTIAL[name], area(name, build / "lef"))
+                group = liberty.flop_group(cells.SEQUENTIAL[name], area(name, build / "lef"), sequential[(corner.name, name)],
+                                           cells.SLEWS_X1, cells.LOADS_X1, flop.CONSTRAINT_SLEWS, flop.ERROR_SLEWS,
+                                           flop.ERROR_LOADS)
             else:
                 group = liberty.cell_group(cells.PHYSICAL[name], area(name, build / "lef"))
             library.groups.append(group)
         path = liberty.write(build / "lib" / f"{LIBRARY.format(corner=corner.name)}.lib", library)
         print(f"wrote {path}")
 
+    for kind, (runs, seconds) in sorted(runner.spent.items()):
+        print(f"  flop {kind:<10} {runs:5d} runs {seconds / 60:8.2f} run-minutes")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"characterisation: {len(first) + len(second)} ngspice runs, {time.time() - start:.1f} s, "
+    print(f"characterisation: {len(first) + len(second) + runner.count} ngspice runs, {time.time() - start:.1f} s, "
           f"{(used.ru_utime + used.ru_stime) / 60:.2f} core-minutes")
     return 0
 

@@ -57,12 +57,13 @@ PHYSICAL = {spec.name: spec for spec in (
 
 AREA_ONLY = tuple(PHYSICAL)
 
-# ---- sequential cells drawn ahead of their characterisation -------------------
+# ---- sequential cells ------------------------------------------------------------
 
-# Outputs are functions of the stored states IQ (main flop), IE (error flop) and
-# IT (TD dynamic node), as their Liberty ff and latch groups will name them.
+# Outputs are functions of the stored states IQ (main flop), IE (error flop) and IT (TD
+# dynamic node), as their Liberty ff and latch groups name them. Q is IQ once the TD node
+# is precharged, and its inverse while the node is discharged at power-up or after an upset.
 SEQUENTIAL = {spec.name: spec for spec in (
-    Spec("elmw_hv_settoff_1", ("D", "CLK"), {"Q": "IQ", "Error_SET": "IE", "Error_SEU_bar": "IT"},
+    Spec("elmw_hv_settoff_1", ("D", "CLK"), {"Q": "!(IQ ^ IT)", "Error_SET": "IE", "Error_SEU_bar": "IT"},
          footprint="settoff", storage=("IQ", "IE", "IT"), clocks=("CLK",)),
 )}
 

@@ -99,8 +99,8 @@ def load_limit(loads, tables, limit, where="output"):
     if least <= loads[0]:
         raise CharacteriseError(f"{where}: the transition exceeds {limit:g} ns at the smallest load, {loads[0]:g} pF")
 
-    # rounded down to a whole fF
-    return math.floor(least * 1e3) / 1e3
+    # rounded down to a whole fF; the nudge keeps a load that is a whole fF, less round-off, whole
+    return math.floor(least * 1e3 + 1e-6) / 1e3
 
 
 def cell_group(spec, area, result=None):
@@ -165,26 +165,144 @@ def cell_group(spec, area, result=None):
     return cell
 
 
-def pin_group(spec, area):
-    """Area, supplies and pin directions of a cell drawn ahead of its characterisation.
+# ---- the SETTOFF flop ----------------------------------------------------------
 
-    It carries dont_use so that synthesis never picks it, and no function or arc, so timing
-    tools see no path through it until its own characterisation replaces this group."""
+CONSTRAINT = "constraint_{n}x{n}"
+ERROR      = "delay_{n}x{m}"
+
+
+def template(kind, name, variables, indices):
+    group = Group(kind, [name])
+    for k, (variable, index) in enumerate(zip(variables, indices), start=1):
+        group[f"variable_{k}"] = variable
+    for k, index in enumerate(indices, start=1):
+        group[f"index_{k}"] = [quoted(row(index))]
+    return group
+
+
+def flop_templates(constraint_slews, error_slews, error_loads):
+    """Table templates of the flop's constraints and error outputs, for the library header."""
+    n = len(constraint_slews)
+    return [template("lu_table_template", CONSTRAINT.format(n=n), ("constrained_pin_transition", "related_pin_transition"),
+                     (constraint_slews, constraint_slews)),
+            template("lu_table_template", ERROR.format(n=len(error_slews), m=len(error_loads)),
+                     ("input_net_transition", "total_output_net_capacitance"), (error_slews, error_loads))]
+
+
+def scalar(kind, value):
+    group = Group(kind, ["scalar"])
+    group["values"] = [quoted(f"{value:.6g}")]
+    return group
+
+
+def pin_head(name, direction):
+    group = Group("pin", [name])
+    group["direction"] = direction
+    group["related_power_pin"] = "VDD"
+    group["related_ground_pin"] = "VSS"
+    return group
+
+
+def edge_arc(related, kind, tables, template, slews, loads, edges=("rise", "fall")):
+    timing = Group("timing", [])
+    timing["related_pin"] = quoted(related)
+    timing["timing_type"] = kind
+    for edge in edges:
+        timing.groups.append(table(f"cell_{edge}", template, slews, loads, tables[edge]["delay"]))
+        timing.groups.append(table(f"{edge}_transition", template, slews, loads, tables[edge]["slew"]))
+    return timing
+
+
+def constraint(kind, values, slews):
+    timing = Group("timing", [])
+    timing["related_pin"] = quoted("CLK")
+    timing["timing_type"] = kind
+    name = CONSTRAINT.format(n=len(slews))
+    for edge in ("rise", "fall"):
+        group = Group(f"{edge}_constraint", [name])
+        group["index_1"] = [quoted(row(slews))]
+        group["index_2"] = [quoted(row(slews))]
+        group["values"] = [quoted(row(line)) for line in np.atleast_2d(values[edge])]
+        timing.groups.append(group)
+    return timing
+
+
+def flop_group(spec, area, result, slews, loads, constraint_slews, error_slews, error_loads):
+    """The SETTOFF flop: its three stored states, arcs, constraints, energies and leakage.
+
+    Q is the main flop's state while the TD node is precharged and its inverse before, as the
+    correction XOR passes N_fresh while Error_SEU_bar is low. The TD node is a latch that the
+    high clock sets; it starts low at power-up and falls again only after an upset."""
     cell = cell_group(spec, area)
     cell["dont_use"] = "true"
+    states = result["leakage"]
+    cell["cell_leakage_power"] = f"{np.mean([item.watts for item in states]) * 1e12:.6g}"
+    for item in states:
+        group = Group("leakage_power", [])
+        group["value"] = f"{item.watts * 1e12:.6g}"
+        group["when"] = quoted(cells.when(item.state))
+        group["related_pg_pin"] = "VDD"
+        cell.groups.append(group)
+    for kind, names, keys in (("ff", ("IQ", "IQN"), {"clocked_on": "CLK", "next_state": "D"}),
+                              ("ff", ("IE", "IEN"), {"clocked_on": "!CLK", "next_state": "D ^ IQ"}),
+                              ("latch", ("IT", "ITN"), {"enable": "CLK", "data_in": "1"})):
+        group = Group(kind, list(names))
+        for key, value in keys.items():
+            group[key] = quoted(value)
+        cell.groups.append(group)
+
+    pins = result["pins"]
+    constraints = result["constraints"]
     for pin in spec.inputs:
-        group = Group("pin", [pin])
-        group["direction"] = "input"
+        group = pin_head(pin, "input")
         if pin in spec.clocks:
             group["clock"] = "true"
-        group["related_power_pin"] = "VDD"
-        group["related_ground_pin"] = "VSS"
+        charges = {edge: max(entry["capacitance"] for entry in pins[pin][edge]) for edge in ("rise", "fall")}
+        group["capacitance"] = f"{(charges['rise'] + charges['fall']) / 2:.6g}"
+        group["rise_capacitance"] = f"{charges['rise']:.6g}"
+        group["fall_capacitance"] = f"{charges['fall']:.6g}"
+        group["max_transition"] = f"{max(slews):g}"
+        power = Group("internal_power", [])
+        power["related_pg_pin"] = "VDD"
+        for edge in ("rise", "fall"):
+            # D moves in the low phase in normal use; its energy is the mean over the stored values then
+            used = [entry["energy"] for entry in pins[pin][edge] if entry["clock"] in (None, 0)]
+            power.groups.append(scalar(f"{edge}_power", float(np.mean(used))))
+        group.groups.append(power)
+        if pin == "D":
+            for kind, name in (("setup", "setup_rising"), ("hold", "hold_rising"), ("falling", "hold_falling")):
+                group.groups.append(constraint(name, constraints[kind], constraint_slews))
+        else:
+            timing = Group("timing", [])
+            timing["related_pin"] = quoted("CLK")
+            timing["timing_type"] = "min_pulse_width"
+            timing.groups.append(scalar("rise_constraint", result["pulse"]["high"]))
+            timing.groups.append(scalar("fall_constraint", result["pulse"]["low"]))
+            group.groups.append(timing)
         cell.groups.append(group)
-    for pin in spec.outputs:
-        group = Group("pin", [pin])
-        group["direction"] = "output"
-        group["related_power_pin"] = "VDD"
-        group["related_ground_pin"] = "VSS"
+
+    found = result["tables"]
+    q = pin_head("Q", "output")
+    q["function"] = quoted(spec.outputs["Q"])
+    transitions = [found["Q"][edge]["slew"] for edge in ("rise", "fall")]
+    q["max_capacitance"] = f"{load_limit(loads, transitions, max(slews), f'{spec.name} pin Q'):g}"
+    q.groups.append(edge_arc("CLK", "rising_edge", found["Q"], TABLE, slews, loads))
+    power = Group("internal_power", [])
+    power["related_pin"] = quoted("CLK")
+    power["related_pg_pin"] = "VDD"
+    for edge in ("rise", "fall"):
+        power.groups.append(table(f"{edge}_power", POWER, slews, loads, found["Q"][edge]["energy"]))
+    q.groups.append(power)
+    cell.groups.append(q)
+
+    name = ERROR.format(n=len(error_slews), m=len(error_loads))
+    for pin, kind, tables, edges in (("Error_SET", "falling_edge", found["Error_SET"], ("rise", "fall")),
+                                     ("Error_SEU_bar", "rising_edge", {"rise": found["Error_SEU_bar"]}, ("rise",))):
+        group = pin_head(pin, "output")
+        group["function"] = quoted(spec.outputs[pin])
+        transitions = [tables[edge]["slew"] for edge in edges]
+        group["max_capacitance"] = f"{load_limit(error_loads, transitions, max(slews), f'{spec.name} pin {pin}'):g}"
+        group.groups.append(edge_arc("CLK", kind, tables, name, error_slews, error_loads, edges=edges))
         cell.groups.append(group)
     return cell
 

@@ -33,16 +33,89 @@ def only(parent, kind, where):
     return found[0]
 
 
+EDGES  = {"rising_edge": "posedge", "falling_edge": "negedge"}
+CHECKS = {"setup_rising": "setup", "hold_rising": "hold", "hold_falling": "hold"}
+
+
+def nearest(group, where, slew=SLEW):
+    """A constraint table's entry at the grid point nearest slew on each index, or a scalar's value."""
+    lines = group["values"]
+    if not lines:
+        raise CharacteriseError(f"{where} has no values")
+    values = [liberty.numbers(line, f"{where} values") for line in (lines if isinstance(lines, list) else [lines])]
+    if not group["index_1"]:
+        if len(values) != 1 or len(values[0]) != 1:
+            raise CharacteriseError(f"{where} has no index but more than one value")
+        return values[0][0]
+    if group["index_2"]:
+        rows, columns, values = liberty.read_table(group, where)
+    else:
+        rows, columns = liberty.numbers(group["index_1"], f"{where} index_1"), [slew]
+        values = [[value] for value in values[0]]
+    pick = lambda index: int(np.argmin([abs(value - slew) for value in index]))
+    return values[pick(rows)][pick(columns)]
+
+
+def path_line(cell, pin, timing):
+    related = liberty.text(timing["related_pin"])
+    where = f"{cell.args[0]} pin {pin.args[0]}, arc from {related}"
+    kind = liberty.text(timing["timing_type"]) if timing["timing_type"] else "combinational"
+    edges = [edge for edge in ("rise", "fall") if timing.get_groups(f"cell_{edge}")]
+    delays = [at_point(only(timing, f"cell_{edge}", where)) for edge in edges]
+    if kind == "combinational":
+        if len(delays) != 2:
+            raise CharacteriseError(f"{where} holds {len(delays)} of cell_rise and cell_fall")
+        return f"    ({related} => {pin.args[0]}) = ({delays[0]:.4f}, {delays[1]:.4f});"
+    if kind not in EDGES or not delays:
+        raise CharacteriseError(f"{where} is a {kind} arc with no delay that a specify path can state")
+    values = ", ".join(f"{delay:.4f}" for delay in delays)
+    return f"    ({EDGES[kind]} {related} => ({pin.args[0]} +: {source(cell, pin)})) = ({values});"
+
+
+def source(cell, pin):
+    """The data source of an edge path: a latch's constant data, else the cell's data inputs."""
+    function = liberty.text(pin["function"]) if pin["function"] else ""
+    for latch in cell.get_groups("latch"):
+        data = liberty.text(latch["data_in"])
+        if set(re.findall(r"\w+", function)) == {latch.args[0]} and data in ("0", "1"):
+            return f"1'b{data}"
+    inputs = [group.args[0] for group in cell.get_groups("pin")
+              if liberty.text(group["direction"]) == "input" and liberty.text(group["clock"] or "") != "true"]
+    if not inputs:
+        raise CharacteriseError(f"{cell.args[0]} pin {pin.args[0]} has an edge arc but the cell has no data input")
+    return " ^ ".join(inputs)
+
+
+def check_lines(cell, pin, timing):
+    related = liberty.text(timing["related_pin"])
+    kind = liberty.text(timing["timing_type"])
+    where = f"{cell.args[0]} pin {pin.args[0]}, {kind} against {related}"
+    if kind == "min_pulse_width":
+        high, low = (nearest(only(timing, f"{edge}_constraint", where), where) for edge in ("rise", "fall"))
+        return [f"    $width(posedge {related}, {high:.4f});", f"    $width(negedge {related}, {low:.4f});"]
+    if kind not in CHECKS:
+        raise CharacteriseError(f"{where} is no check that the specify block knows")
+    limit = max(nearest(only(timing, f"{edge}_constraint", where), where) for edge in ("rise", "fall"))
+    edge = "negedge" if kind.endswith("falling") else "posedge"
+    if limit < 0:
+        raise CharacteriseError(f"{where} is {limit:.4f} ns, and a Verilog {CHECKS[kind]} check takes no negative limit")
+    if CHECKS[kind] == "setup":
+        return [f"    $setup({pin.args[0]}, {edge} {related}, {limit:.4f});"]
+    return [f"    $hold({edge} {related}, {pin.args[0]}, {limit:.4f});"]
+
+
 def block(cell, lib):
-    """The specify lines of one Liberty cell group."""
+    """The specify lines of one Liberty cell group: paths, then timing checks."""
     lines = [BEGIN.format(lib=lib.as_posix(), slew=SLEW, load=LOAD), "  specify"]
+    checks = []
     for pin in cell.get_groups("pin"):
         for timing in pin.get_groups("timing"):
-            related = liberty.text(timing["related_pin"])
-            where = f"{cell.args[0]} pin {pin.args[0]}, arc from {related}"
-            rise, fall = (at_point(only(timing, f"cell_{edge}", where)) for edge in ("rise", "fall"))
-            lines.append(f"    ({related} => {pin.args[0]}) = ({rise:.4f}, {fall:.4f});")
-    return lines + ["  endspecify", END]
+            kind = liberty.text(timing["timing_type"]) if timing["timing_type"] else "combinational"
+            if kind in CHECKS or kind == "min_pulse_width":
+                checks += check_lines(cell, pin, timing)
+            else:
+                lines.append(path_line(cell, pin, timing))
+    return lines + checks + ["  endspecify", END]
 
 
 def written(text):
