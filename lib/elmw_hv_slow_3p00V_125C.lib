@@ -55,6 +55,26 @@ library (elmw_hv_slow_3p00V_125C) {
       "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
     );
   }
+  lu_table_template (constraint_2x2) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ( \
+      "0.05, 1.6" \
+    );
+    index_2 ( \
+      "0.05, 1.6" \
+    );
+  }
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ( \
+      "0.02, 0.1, 1.6" \
+    );
+    index_2 ( \
+      "0.001, 0.011, 0.176" \
+    );
+  }
   cell (elmw_hv_inv_1) {
     area : 7.2576;
     cell_footprint : "inv";
@@ -384,6 +404,7 @@ library (elmw_hv_slow_3p00V_125C) {
     area : 191.1168;
     cell_footprint : "settoff";
     dont_use : true;
+    cell_leakage_power : 673.011;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -392,31 +413,457 @@ library (elmw_hv_slow_3p00V_125C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
+    leakage_power () {
+      value : 627.583;
+      when : "!D&!CLK&!Q&!Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 662.191;
+      when : "!D&!CLK&!Q&Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 682.159;
+      when : "!D&!CLK&Q&!Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 633.785;
+      when : "!D&!CLK&Q&Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 605.067;
+      when : "!D&CLK&!Q&!Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 618.097;
+      when : "!D&CLK&!Q&Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 709.793;
+      when : "!D&CLK&Q&!Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 650.851;
+      when : "!D&CLK&Q&Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 779.893;
+      when : "D&!CLK&!Q&!Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 731.519;
+      when : "D&!CLK&!Q&Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 687.123;
+      when : "D&!CLK&Q&!Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 721.73;
+      when : "D&!CLK&Q&Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 687.898;
+      when : "D&CLK&!Q&!Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 628.955;
+      when : "D&CLK&!Q&Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 664.254;
+      when : "D&CLK&Q&!Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 677.285;
+      when : "D&CLK&Q&Error_SET";
+      related_pg_pin : VDD;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    ff (IE, IEN) {
+      clocked_on : "!CLK";
+      next_state : "D ^ IQ";
+    }
+    latch (IT, ITN) {
+      enable : "CLK";
+      data_in : "1";
+    }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      capacitance : 0.020708;
+      rise_capacitance : 0.0221138;
+      fall_capacitance : 0.0193021;
+      max_transition : 1.6;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (scalar) {
+          values ( \
+            "-0.00237314" \
+          );
+        }
+        fall_power (scalar) {
+          values ( \
+            "0.152841" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ( \
+            "0.05, 1.6" \
+          );
+          index_2 ( \
+            "0.05, 1.6" \
+          );
+          values ( \
+            "0.0715332, -0.107467", \
+            "0.848443, 0.830943" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ( \
+            "0.05, 1.6" \
+          );
+          index_2 ( \
+            "0.05, 1.6" \
+          );
+          values ( \
+            "-0.020752, -0.272252", \
+            "0.410248, 0.347748" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ( \
+            "0.05, 1.6" \
+          );
+          index_2 ( \
+            "0.05, 1.6" \
+          );
+          values ( \
+            "0.0437012, 0.285701", \
+            "-0.346799, -0.344799" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ( \
+            "0.05, 1.6" \
+          );
+          index_2 ( \
+            "0.05, 1.6" \
+          );
+          values ( \
+            "0.0883789, 0.270879", \
+            "-0.7666, -0.7411" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_2x2) {
+          index_1 ( \
+            "0.05, 1.6" \
+          );
+          index_2 ( \
+            "0.05, 1.6" \
+          );
+          values ( \
+            "0.0806641, 0.506664", \
+            "-0.0478359, 0.223164" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ( \
+            "0.05, 1.6" \
+          );
+          index_2 ( \
+            "0.05, 1.6" \
+          );
+          values ( \
+            "0.325, 0.7935", \
+            "-0.0564844, 0.367516" \
+          );
+        }
+      }
     }
     pin (CLK) {
       direction : input;
-      clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00327783;
+      rise_capacitance : 0.0032772;
+      fall_capacitance : 0.00327845;
+      max_transition : 1.6;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (scalar) {
+          values ( \
+            "0.162" \
+          );
+        }
+        fall_power (scalar) {
+          values ( \
+            "0.176997" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ( \
+            "2.83652" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "0.987305" \
+          );
+        }
+      }
     }
     pin (Q) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      function : "!(IQ ^ IT)";
+      max_capacitance : 0.057;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
+          );
+          values ( \
+            "1.01272, 1.07839, 1.1715, 1.33023, 1.62467, 2.18231, 3.2506", \
+            "1.0209, 1.08652, 1.17966, 1.33841, 1.63283, 2.19053, 3.25891", \
+            "1.0351, 1.10075, 1.19385, 1.35258, 1.64699, 2.20477, 3.27335", \
+            "1.06486, 1.13047, 1.22361, 1.38232, 1.67673, 2.23462, 3.3035", \
+            "1.12676, 1.19235, 1.28542, 1.44402, 1.73836, 2.29645, 3.36597", \
+            "1.24114, 1.30666, 1.39957, 1.55795, 1.8521, 2.41037, 3.48086", \
+            "1.39739, 1.46279, 1.55546, 1.71348, 2.00727, 2.56549, 3.63705" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
+          );
+          values ( \
+            "0.433606, 0.513764, 0.637737, 0.864665, 1.31934, 2.26571, 4.22347", \
+            "0.433681, 0.513763, 0.637711, 0.864657, 1.31934, 2.26574, 4.22349", \
+            "0.433607, 0.513765, 0.637738, 0.864652, 1.31934, 2.26574, 4.22347", \
+            "0.433674, 0.513771, 0.637741, 0.864656, 1.31934, 2.26574, 4.22347", \
+            "0.433605, 0.513764, 0.637749, 0.864727, 1.31935, 2.26573, 4.22346", \
+            "0.433603, 0.513827, 0.637744, 0.864765, 1.31935, 2.26572, 4.22345", \
+            "0.433969, 0.514118, 0.637921, 0.864841, 1.31937, 2.2657, 4.22341" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
+          );
+          values ( \
+            "1.71235, 1.75502, 1.81033, 1.90573, 2.10131, 2.5172, 3.37767", \
+            "1.72056, 1.76323, 1.81851, 1.91392, 2.10951, 2.52539, 3.38587", \
+            "1.73473, 1.77741, 1.83269, 1.92815, 2.12374, 2.53963, 3.40007", \
+            "1.76459, 1.80726, 1.86254, 1.95796, 2.15354, 2.56943, 3.4299", \
+            "1.82688, 1.86955, 1.92482, 2.02026, 2.21584, 2.63174, 3.4922", \
+            "1.9492, 1.99189, 2.04718, 2.14264, 2.33823, 2.75413, 3.61458", \
+            "2.14598, 2.18863, 2.24392, 2.33933, 2.53492, 2.95084, 3.81132" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
+          );
+          values ( \
+            "0.165838, 0.222504, 0.304042, 0.459972, 0.79023, 1.48134, 2.87735", \
+            "0.165855, 0.222505, 0.304047, 0.460037, 0.790225, 1.48133, 2.87735", \
+            "0.165844, 0.222526, 0.30388, 0.460057, 0.790234, 1.48132, 2.87734", \
+            "0.165854, 0.222617, 0.304167, 0.46004, 0.790233, 1.48133, 2.87735", \
+            "0.165702, 0.222627, 0.303991, 0.460019, 0.790238, 1.48133, 2.87736", \
+            "0.165845, 0.2225, 0.303981, 0.460057, 0.790229, 1.48133, 2.87734", \
+            "0.165863, 0.222519, 0.304063, 0.459988, 0.790224, 1.48133, 2.87735" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
+          );
+          values ( \
+            "0.604741, 0.636576, 0.662169, 0.687089, 0.715783, 0.754756, 0.802739", \
+            "0.605839, 0.637338, 0.662211, 0.68696, 0.715519, 0.754513, 0.802538", \
+            "0.607948, 0.63882, 0.66255, 0.686963, 0.715348, 0.754375, 0.802487", \
+            "0.61272, 0.64197, 0.663903, 0.687689, 0.715699, 0.754762, 0.803095", \
+            "0.623871, 0.648804, 0.668178, 0.690845, 0.718167, 0.757297, 0.806014", \
+            "0.647934, 0.664316, 0.680504, 0.701038, 0.726852, 0.765864, 0.816187", \
+            "0.685685, 0.696041, 0.708451, 0.725032, 0.74774, 0.785393, 0.841332" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
+          );
+          values ( \
+            "0.720055, 0.75076, 0.772881, 0.793839, 0.816622, 0.84686, 0.891012", \
+            "0.720868, 0.751141, 0.772767, 0.793581, 0.816337, 0.846533, 0.890667", \
+            "0.722506, 0.751974, 0.77286, 0.793473, 0.816148, 0.846281, 0.890379", \
+            "0.7264, 0.754005, 0.773742, 0.793958, 0.816487, 0.846515, 0.890547", \
+            "0.735954, 0.7593, 0.777519, 0.797027, 0.819337, 0.849127, 0.892958", \
+            "0.758217, 0.774861, 0.7913, 0.809708, 0.831691, 0.861106, 0.904472", \
+            "0.798569, 0.811571, 0.825611, 0.842581, 0.864333, 0.89358, 0.936343" \
+          );
+        }
+      }
     }
     pin (Error_SET) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      function : "IE";
+      max_capacitance : 0.061;
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_rise (delay_3x3) {
+          index_1 ( \
+            "0.02, 0.1, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.011, 0.176" \
+          );
+          values ( \
+            "0.7902, 0.969849, 3.64841", \
+            "0.814065, 0.993697, 3.67221", \
+            "1.27046, 1.44795, 4.12707" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ( \
+            "0.02, 0.1, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.011, 0.176" \
+          );
+          values ( \
+            "0.248442, 0.466743, 4.15736", \
+            "0.248408, 0.466726, 4.15737", \
+            "0.250716, 0.46765, 4.15737" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ( \
+            "0.02, 0.1, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.011, 0.176" \
+          );
+          values ( \
+            "1.35911, 1.64463, 5.19326", \
+            "1.3827, 1.66812, 5.21689", \
+            "1.86924, 2.15385, 5.70109" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ( \
+            "0.02, 0.1, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.011, 0.176" \
+          );
+          values ( \
+            "0.396902, 0.603272, 3.53439", \
+            "0.396925, 0.60315, 3.53438", \
+            "0.397093, 0.603224, 3.53439" \
+          );
+        }
+      }
     }
     pin (Error_SEU_bar) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      function : "IT";
+      max_capacitance : 0.078;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          index_1 ( \
+            "0.02, 0.1, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.011, 0.176" \
+          );
+          values ( \
+            "1.64797, 1.78806, 3.85997", \
+            "1.67035, 1.81045, 3.88235", \
+            "2.08159, 2.22162, 4.29347" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ( \
+            "0.02, 0.1, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.011, 0.176" \
+          );
+          values ( \
+            "0.23918, 0.399148, 3.32118", \
+            "0.239123, 0.399181, 3.3212", \
+            "0.239172, 0.399144, 3.32119" \
+          );
+        }
+      }
     }
   }
   cell (elmw_hv_tap_1) {

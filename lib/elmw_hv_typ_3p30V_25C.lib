@@ -55,6 +55,26 @@ library (elmw_hv_typ_3p30V_25C) {
       "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
     );
   }
+  lu_table_template (constraint_2x2) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ( \
+      "0.05, 1.6" \
+    );
+    index_2 ( \
+      "0.05, 1.6" \
+    );
+  }
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ( \
+      "0.02, 0.1, 1.6" \
+    );
+    index_2 ( \
+      "0.001, 0.011, 0.176" \
+    );
+  }
   cell (elmw_hv_inv_1) {
     area : 7.2576;
     cell_footprint : "inv";
@@ -384,6 +404,7 @@ library (elmw_hv_typ_3p30V_25C) {
     area : 191.1168;
     cell_footprint : "settoff";
     dont_use : true;
+    cell_leakage_power : 5.42651;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -392,31 +413,457 @@ library (elmw_hv_typ_3p30V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
+    leakage_power () {
+      value : 4.98213;
+      when : "!D&!CLK&!Q&!Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 5.254;
+      when : "!D&!CLK&!Q&Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 5.96312;
+      when : "!D&!CLK&Q&!Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 5.46499;
+      when : "!D&!CLK&Q&Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 4.65446;
+      when : "!D&CLK&!Q&!Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 4.94566;
+      when : "!D&CLK&!Q&Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 5.6874;
+      when : "!D&CLK&Q&!Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 5.25611;
+      when : "!D&CLK&Q&Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 6.29522;
+      when : "D&!CLK&!Q&!Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 5.7972;
+      when : "D&!CLK&!Q&Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 5.69517;
+      when : "D&!CLK&Q&!Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 5.96708;
+      when : "D&!CLK&Q&Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 5.60683;
+      when : "D&CLK&!Q&!Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 5.17556;
+      when : "D&CLK&!Q&Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 4.89412;
+      when : "D&CLK&Q&!Error_SET";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 5.1851;
+      when : "D&CLK&Q&Error_SET";
+      related_pg_pin : VDD;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    ff (IE, IEN) {
+      clocked_on : "!CLK";
+      next_state : "D ^ IQ";
+    }
+    latch (IT, ITN) {
+      enable : "CLK";
+      data_in : "1";
+    }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      capacitance : 0.0210307;
+      rise_capacitance : 0.022341;
+      fall_capacitance : 0.0197203;
+      max_transition : 1.6;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (scalar) {
+          values ( \
+            "-0.00676823" \
+          );
+        }
+        fall_power (scalar) {
+          values ( \
+            "0.175515" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ( \
+            "0.05, 1.6" \
+          );
+          index_2 ( \
+            "0.05, 1.6" \
+          );
+          values ( \
+            "0.0202637, -0.0937363", \
+            "0.626764, 0.815264" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ( \
+            "0.05, 1.6" \
+          );
+          index_2 ( \
+            "0.05, 1.6" \
+          );
+          values ( \
+            "-0.020752, -0.178252", \
+            "0.353248, 0.402748" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          index_1 ( \
+            "0.05, 1.6" \
+          );
+          index_2 ( \
+            "0.05, 1.6" \
+          );
+          values ( \
+            "0.0356445, 0.186145", \
+            "-0.305855, -0.404355" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ( \
+            "0.05, 1.6" \
+          );
+          index_2 ( \
+            "0.05, 1.6" \
+          );
+          values ( \
+            "0.0766602, 0.19416", \
+            "-0.600872, -0.801972" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_2x2) {
+          index_1 ( \
+            "0.05, 1.6" \
+          );
+          index_2 ( \
+            "0.05, 1.6" \
+          );
+          values ( \
+            "0.0305664, 0.463066", \
+            "-0.115, 0.213" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          index_1 ( \
+            "0.05, 1.6" \
+          );
+          index_2 ( \
+            "0.05, 1.6" \
+          );
+          values ( \
+            "0.208984, 0.654484", \
+            "-0.0951425, 0.304357" \
+          );
+        }
+      }
     }
     pin (CLK) {
       direction : input;
-      clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00339958;
+      rise_capacitance : 0.00339961;
+      fall_capacitance : 0.00339955;
+      max_transition : 1.6;
+      internal_power () {
+        related_pg_pin : VDD;
+        rise_power (scalar) {
+          values ( \
+            "0.19513" \
+          );
+        }
+        fall_power (scalar) {
+          values ( \
+            "0.217294" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ( \
+            "1.8438" \
+          );
+        }
+        fall_constraint (scalar) {
+          values ( \
+            "0.580383" \
+          );
+        }
+      }
     }
     pin (Q) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      function : "!(IQ ^ IT)";
+      max_capacitance : 0.102;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
+          );
+          values ( \
+            "0.666741, 0.706116, 0.762917, 0.861424, 1.04545, 1.39454, 2.06298", \
+            "0.673643, 0.713027, 0.769801, 0.868312, 1.05236, 1.40146, 2.06995", \
+            "0.68604, 0.725419, 0.782225, 0.880716, 1.06476, 1.41385, 2.08241", \
+            "0.712538, 0.751944, 0.808707, 0.907145, 1.09117, 1.44028, 2.10902", \
+            "0.766184, 0.805537, 0.86224, 0.960605, 1.14451, 1.49362, 2.16264", \
+            "0.8461, 0.885384, 0.941974, 1.04013, 1.22381, 1.57286, 2.24224", \
+            "0.938182, 0.977382, 1.03383, 1.13175, 1.31513, 1.66396, 2.33356" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
+          );
+          values ( \
+            "0.27961, 0.328796, 0.404718, 0.544893, 0.823844, 1.4039, 2.60836", \
+            "0.27961, 0.328797, 0.404654, 0.544924, 0.823861, 1.40392, 2.60836", \
+            "0.279612, 0.328805, 0.404713, 0.544886, 0.823844, 1.40392, 2.60836", \
+            "0.27961, 0.328809, 0.404662, 0.544846, 0.823847, 1.40393, 2.60838", \
+            "0.279626, 0.328817, 0.404694, 0.544964, 0.823824, 1.40392, 2.60837", \
+            "0.279635, 0.328869, 0.404812, 0.544938, 0.823842, 1.40394, 2.60835", \
+            "0.279906, 0.329157, 0.405166, 0.545079, 0.823896, 1.40395, 2.60835" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
+          );
+          values ( \
+            "1.10379, 1.13126, 1.16673, 1.22782, 1.35312, 1.62161, 2.17971", \
+            "1.1107, 1.13818, 1.17364, 1.23474, 1.36003, 1.62853, 2.18662", \
+            "1.12317, 1.15059, 1.18608, 1.24716, 1.37244, 1.64092, 2.19903", \
+            "1.14967, 1.17709, 1.21254, 1.27365, 1.39894, 1.66743, 2.22554", \
+            "1.20485, 1.23227, 1.26775, 1.32884, 1.45413, 1.72263, 2.28074", \
+            "1.30131, 1.32872, 1.36418, 1.42526, 1.55064, 1.81912, 2.37717", \
+            "1.43095, 1.45837, 1.49385, 1.55498, 1.68026, 1.94874, 2.50682" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
+          );
+          values ( \
+            "0.104351, 0.140689, 0.193189, 0.293122, 0.504488, 0.947716, 1.84407", \
+            "0.104374, 0.140883, 0.193156, 0.293121, 0.504435, 0.947724, 1.84408", \
+            "0.104592, 0.140722, 0.193088, 0.293125, 0.504436, 0.947715, 1.84408", \
+            "0.104571, 0.140772, 0.193131, 0.293116, 0.504437, 0.947715, 1.84408", \
+            "0.104588, 0.140715, 0.193072, 0.293095, 0.504437, 0.947686, 1.84408", \
+            "0.10457, 0.140646, 0.193078, 0.293105, 0.504446, 0.947695, 1.84408", \
+            "0.104534, 0.140705, 0.193062, 0.293055, 0.504432, 0.947706, 1.84408" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (energy_7x7) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
+          );
+          values ( \
+            "0.830075, 0.840764, 0.8547, 0.875939, 0.90979, 0.955043, 1.0083", \
+            "0.830032, 0.840645, 0.854512, 0.875665, 0.909513, 0.954743, 1.00807", \
+            "0.830676, 0.841173, 0.854911, 0.875952, 0.909698, 0.954987, 1.00839", \
+            "0.833623, 0.843939, 0.857436, 0.878226, 0.911813, 0.957129, 1.01075", \
+            "0.844315, 0.854188, 0.867217, 0.887446, 0.92068, 0.966273, 1.02034", \
+            "0.871164, 0.880176, 0.892109, 0.911028, 0.94317, 0.990822, 1.04659", \
+            "0.930102, 0.937876, 0.948255, 0.965092, 0.994914, 1.04564, 1.10605" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
+          );
+          values ( \
+            "0.942751, 0.957053, 0.973879, 0.99694, 1.03063, 1.08091, 1.1609", \
+            "0.942477, 0.956762, 0.973599, 0.996649, 1.03033, 1.08058, 1.16053", \
+            "0.94281, 0.957089, 0.973893, 0.996933, 1.03057, 1.08078, 1.16065", \
+            "0.945169, 0.959386, 0.976206, 0.999273, 1.03288, 1.08298, 1.16267", \
+            "0.956244, 0.97048, 0.987353, 1.01051, 1.04411, 1.094, 1.17329", \
+            "0.988637, 1.00293, 1.01997, 1.04341, 1.07718, 1.12687, 1.20568", \
+            "1.05984, 1.07426, 1.09158, 1.11552, 1.14984, 1.19971, 1.27814" \
+          );
+        }
+      }
     }
     pin (Error_SET) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      function : "IE";
+      max_capacitance : 0.103;
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_rise (delay_3x3) {
+          index_1 ( \
+            "0.02, 0.1, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.011, 0.176" \
+          );
+          values ( \
+            "0.507896, 0.621812, 2.32422", \
+            "0.532672, 0.646622, 2.34904", \
+            "0.961962, 1.07317, 2.77538" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ( \
+            "0.02, 0.1, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.011, 0.176" \
+          );
+          values ( \
+            "0.161228, 0.298583, 2.61231", \
+            "0.161234, 0.298588, 2.61231", \
+            "0.164343, 0.299756, 2.61233" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ( \
+            "0.02, 0.1, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.011, 0.176" \
+          );
+          values ( \
+            "0.812887, 0.983973, 3.20842", \
+            "0.837647, 1.00881, 3.23319", \
+            "1.31282, 1.48387, 3.70652" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ( \
+            "0.02, 0.1, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.011, 0.176" \
+          );
+          values ( \
+            "0.242568, 0.37745, 2.35322", \
+            "0.242564, 0.377462, 2.35322", \
+            "0.244466, 0.378742, 2.3532" \
+          );
+        }
+      }
     }
     pin (Error_SEU_bar) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      function : "IT";
+      max_capacitance : 0.131;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          index_1 ( \
+            "0.02, 0.1, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.011, 0.176" \
+          );
+          values ( \
+            "1.06671, 1.15517, 2.47009", \
+            "1.08605, 1.17445, 2.48939", \
+            "1.39384, 1.48222, 2.79703" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ( \
+            "0.02, 0.1, 1.6" \
+          );
+          index_2 ( \
+            "0.001, 0.011, 0.176" \
+          );
+          values ( \
+            "0.15435, 0.254236, 2.09182", \
+            "0.15439, 0.254236, 2.09182", \
+            "0.154406, 0.254249, 2.0918" \
+          );
+        }
+      }
     }
   }
   cell (elmw_hv_tap_1) {

@@ -45,6 +45,14 @@ module elmw_hv_settoff_1 (D, CLK, Q, Error_SET, Error_SEU_bar);
 
   // ---- written by elmwatch.characterise.specify from lib/elmw_hv_typ_3p30V_25C.lib, slew 0.1 ns, load 0.011 pF
   specify
+    (posedge CLK => (Q +: D)) = (0.7822, 1.1861);
+    (negedge CLK => (Error_SET +: D)) = (0.6466, 1.0088);
+    (posedge CLK => (Error_SEU_bar +: 1'b1)) = (1.1744);
+    $setup(D, posedge CLK, 0.0203);
+    $hold(posedge CLK, D, 0.0767);
+    $hold(negedge CLK, D, 0.2090);
+    $width(posedge CLK, 1.8438);
+    $width(negedge CLK, 0.5804);
   endspecify
   // ---- end of written lines
 endmodule
