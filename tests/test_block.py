@@ -10,6 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from elmwatch import platform, rows, site
+from elmwatch.characterise import corners
 from elmwatch.template import TEMPLATE
 
 from conftest import BUILD, CASES, ROOT
@@ -126,8 +127,19 @@ def summary(text):
     return found
 
 
+STAGE = re.compile(r"^ {0,3}(?:([\d.]+) +)? +([\d.]+) +(-?[\d.]+) +-?[\d.]+ ([\^v]) (\S+) \((\S+)\)$", re.M)
+
+
+def stages_of(text):
+    return [(float(cap) if cap else None, float(slew), float(delay), edge, pin, cell)
+            for cap, slew, delay, edge, pin, cell in STAGE.findall(text)]
+
+
 def paths(text):
-    """Each reported path as (corner, path type, stages, slack); a stage is (cap, slew, delay, edge, pin, kind)."""
+    """Each reported path as (corner, path type, stages, slack, capture); a stage is (cap, slew, delay, edge, pin, kind).
+
+    capture holds the clock stages, minimum delay, hold and required time of a path that ends at a
+    register, and is None for a path that ends at a port."""
     found = []
     for block in text.split("Startpoint: ")[1:]:
         corner = re.search(r"^Corner: (\w+)$", block, re.M)
@@ -135,18 +147,25 @@ def paths(text):
         slack = re.search(r"^ +(-?[\d.]+)   slack \((?:MET|VIOLATED)\)$", block, re.M)
         if not (corner and kind and slack):
             raise ValueError(f"a reported path lacks its corner, type or slack: {block[:60]!r}")
-        arrival = block.split("data arrival time")[0]
-        stages = [(float(cap) if cap else None, float(slew), float(delay), edge, pin, cell)
-                  for cap, slew, delay, edge, pin, cell in
-                  re.findall(r"^ {0,3}(?:([\d.]+) +)? +([\d.]+) +(-?[\d.]+) +-?[\d.]+ ([\^v]) (\S+) \((\S+)\)$", arrival, re.M)]
-        found.append((corner[1], kind[1], stages, float(slack[1])))
+        arrival, after = block.split("data arrival time", 1)
+        capture = None
+        if re.search(r"^Endpoint: \S+ \((?:rising|falling) edge-triggered flip-flop", block, re.M):
+            limit = re.search(r"^ +(-?[\d.]+) +-?[\d.]+   min_delay$", after, re.M)
+            hold = re.search(r"^ +(-?[\d.]+) +(-?[\d.]+)   library hold time$", after, re.M)
+            if not (limit and hold):
+                raise ValueError(f"a path into a register lacks its min_delay or library hold time: {block[:60]!r}")
+            capture = {"stages": stages_of(after.split("library hold time")[0]), "min_delay": float(limit[1]),
+                       "hold": float(hold[1]), "required": float(hold[2])}
+        found.append((corner[1], kind[1], stages_of(arrival), float(slack[1]), capture))
     return found
 
 
 def constraints(text):
     clock = re.search(r"create_clock -name \S+ -period (\S+) -waveform \{(\S+) (\S+)\}", text)
+    limit = re.search(r"^set_min_delay +(\S+) ", text, re.M)
     return {"period": float(clock[1]), "rise": float(clock[2]), "fall": float(clock[3]),
-            "input": float(re.search(r"set_input_delay +(\S+)", text)[1]), "output": float(re.search(r"set_output_delay +(\S+)", text)[1])}
+            "input": float(re.search(r"set_input_delay +(\S+)", text)[1]), "output": float(re.search(r"set_output_delay +(\S+)", text)[1]),
+            "min_delay": float(limit[1]) if limit else None}
 
 
 def liberty_delay(library, cell, related, output, edge, slew, load):
@@ -160,8 +179,36 @@ def liberty_delay(library, cell, related, output, edge, slew, load):
     return float(np.interp(slew, slews, by_load))
 
 
-def hand_slack(stages, check, sdc, libraries, corner):
-    """Slack from the SDC and the Liberty tables, with the report's port and wire increments."""
+def liberty_hold(library, cell, pin, related, kind, edge, data_slew, clock_slew):
+    """Bilinear interpolation in one hold table of a register's data pin, D slew by CLK slew."""
+    group = next(group for group in library.get_groups("cell") if group.args[0] == cell)
+    arc = next(timing for timing in group.get_group("pin", pin).get_groups("timing")
+               if str(timing["related_pin"]).strip('"') == related and str(timing["timing_type"]) == kind)
+    table = arc.get_group("rise_constraint" if edge == "^" else "fall_constraint")
+    data, clock, values = table.get_array("index_1")[0], table.get_array("index_2")[0], table.get_array("values")
+    by_clock = [np.interp(clock_slew, clock, row) for row in values]
+    return float(np.interp(data_slew, data, by_clock))
+
+
+def clock_latency(stages, libraries, corner):
+    """Sum of the capture clock's stage delays, each cell's from its Liberty table; (latency, cells)."""
+    latency, cells = stages[0][2], []
+    for before, stage in zip(stages, stages[1:]):
+        cap, slew, delay, edge, pin, kind = stage
+        if cap is None:
+            latency += delay
+            continue
+        table = liberty_delay(libraries[corner], kind, before[4].split("/")[1], pin.split("/")[1], edge, before[1], cap)
+        cells.append((pin, table, delay))
+        latency += table
+    return latency, cells
+
+
+def hand_slack(stages, check, sdc, libraries, corner, capture=None):
+    """Slack from the SDC and the Liberty tables, with the report's port and wire increments.
+
+    A minimum-delay path into the flop's D is held against the SDC's set_min_delay plus the
+    capture clock's latency plus the hold of the falling-edge check that OpenSTA adds to it."""
     first = stages[0]
     if first[5] != "in":
         raise ValueError(f"the path starts at {first[4]}, not at a port")
@@ -179,6 +226,13 @@ def hand_slack(stages, check, sdc, libraries, corner):
         table = liberty_delay(libraries[corner], kind, related, output, edge, before[1], cap)
         cells.append((pin, table, delay))
         arrival += table
+    if capture is not None:
+        latency, clock_cells = clock_latency(capture["stages"], libraries, corner)
+        end = capture["stages"][-1]
+        data = stages[-1]
+        hold = liberty_hold(libraries[corner], end[5], data[4].split("/")[1], "CLK", "hold_falling", data[3], data[1], end[1])
+        required = sdc["min_delay"] + latency + hold
+        return arrival - required, cells + clock_cells + [(f"{end[4]} hold", hold, capture["hold"])]
     required = sdc["period"] - sdc["output"] if check == "setup" else -sdc["output"]
     return (required - arrival if check == "setup" else arrival - required), cells
 
@@ -192,16 +246,24 @@ def test_corner_slack_agrees_with_a_hand_calculation():
     reported = paths(text)
     assert [(corner, check) for corner, check, _ in worst] == [(corner, check) for corner in ("typ", "slow") for check in ("setup", "hold", "setup_fall")]
     assert len(reported) == len(worst)
-    for (corner, check, slack), (path_corner, kind, stages, path_slack) in zip(worst, reported):
+    for (corner, check, slack), (path_corner, kind, stages, path_slack, capture) in zip(worst, reported):
         assert (path_corner, kind) == (corner, "min" if check == "hold" else "max")
         assert path_slack == pytest.approx(slack, abs=0.001)
         if check == "setup_fall":
             assert stages[0][4] == "clk" and stages[0][3] == "v"
-        by_hand, cells = hand_slack(stages, "hold" if check == "hold" else "setup", sdc, libraries, corner)
+        by_hand, cells = hand_slack(stages, "hold" if check == "hold" else "setup", sdc, libraries, corner, capture)
         assert len(cells) >= 4
         for pin, table, delay in cells:
             assert table == pytest.approx(delay, rel=0.10), f"{corner} {check} {pin}: Liberty {table:.3f} ns, report {delay:.3f} ns"
         assert by_hand == pytest.approx(slack, abs=0.02), f"{corner} {check}: by hand {by_hand:.3f} ns, report {slack:.3f} ns"
+
+
+def test_the_minimum_delay_into_the_flop_is_the_rated_high_phase():
+    sdc = constraints((ROOT / "block" / "elmw_rows" / "elmw_rows.sdc").read_text())
+    assert sdc["min_delay"] == pytest.approx(corners.read()[0].params["thigh_ns"])
+    assert {float(corner.params["thigh_ns"]) for corner in corners.read()} == {sdc["fall"] - sdc["rise"]}
+    held = [capture for _, kind, _, _, capture in paths(routed(CORNERS)) if capture]
+    assert held and all(capture["min_delay"] == sdc["min_delay"] for capture in held)
 
 
 def test_a_garbled_corner_report_fails():
@@ -211,3 +273,6 @@ def test_a_garbled_corner_report_fails():
         summary("no figures here\n")
     with pytest.raises(ValueError, match="lacks its corner"):
         paths("Startpoint: x\nPath Type: max\n")
+    with pytest.raises(ValueError, match="lacks its min_delay"):
+        paths("Startpoint: d\nEndpoint: u_flop (falling edge-triggered flip-flop clocked by clk)\nPath Type: min\n"
+              "Corner: typ\n   10.0   data arrival time\n                              5.636   slack (MET)\n")
