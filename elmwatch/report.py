@@ -10,6 +10,8 @@ import os
 import sys
 from pathlib import Path
 
+from liberty.types import WithUnit
+
 from elmwatch.characterise import CharacteriseError, liberty
 
 SLEW      = 0.1
@@ -88,6 +90,9 @@ def text(value):
 def number(value, where):
     if value is None:
         fail(f"{where} is missing")
+    # the parser reads 7.2x as 7.2 with a unit
+    if isinstance(value, WithUnit):
+        fail(f"{where} is {str(value)!r}, not a number")
     try:
         found = float(getattr(value, "value", value))
     except (TypeError, ValueError):
@@ -266,14 +271,14 @@ def cells_section(typical, slow):
                         "significant figures, and ratios to three."))
 
 
-def sources_section(pairs):
+def sources_section(pairs, last=5):
     rows = [["Corner", "Cells", "Supply and temperature", "File", "SHA-256, first 12", "Made by"]]
     for corner, own, kit in pairs:
         for side, found in (("elm-watch", own), ("kit", kit)):
             rows.append([corner.name, side, f"{volts(found.vdd)} V, {found.temp:g} C", found.shown,
                          f"``{found.digest}``", found.run])
     return (heading("2. Sources")
-            + paragraph("The table names the file and the run behind every figure of sections 3 to 5.")
+            + paragraph(f"The table names the file and the run behind every figure of sections 3 to {last}.")
             + list_table([10, 10, 14, 30, 12, 24], rows))
 
 
@@ -339,7 +344,9 @@ def main(argv=None):
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     OUTPUT.write_text(document(sources()))
     print(f"wrote {OUTPUT}")
-    return 0
+    # flop_report reads this module's helpers, so it is imported only here
+    from elmwatch import flop_report
+    return flop_report.main()
 
 
 if __name__ == "__main__":
