@@ -25,7 +25,7 @@ Six cells are drawn so far. They are elmw_hv_inv_1, elmw_hv_tap_1, elmw_hv_fill_
 elmw_hv_buf_1, elmw_hv_tie_1 and the SETTOFF flop elmw_hv_settoff_1. ``signoff run
 signoff/elm_watch.toml`` runs the checks drc, abutment, lvs, pex, lef, original and rebuilt on each
 of them, and .ci/run prints the stage times and signoff/pending after every run. Table 6 holds the
-findings FS-1 to FS-4 of the flop's own study. Section 8 gives the meaning of the status words.
+findings FS-1 to FS-7 of the flop's own study and characterisation. Section 8 gives the meaning of the status words.
 
 2. Findings of the first review
 ===============================
@@ -74,10 +74,11 @@ below. The fixes are part of "elm-watch architecture".
        bracket, and the arcs check of signoff fails.
      - The characteriser bisects these constraints on the error output that reacts. The hold keeps
        Error_SET below 10 % of VDD, and the A setup and hold keep Error_TD_final low.
-     - A transient sweep of D across the falling edge at the slow corner, compared with the Liberty
-       hold, where a case 30 % inside the hold raises Error_SET. The characteriser exists, and
-       the bisection on error outputs comes with elmw_hv_settoff_1, not built yet
-       (release:elmw_hv_settoff_1).
+     - elmwatch.characterise bisects the flop's falling-edge hold on Error_SET in both directions
+       and keeps the later, and signoff's arcs check simulates it again. test_settoff_liberty.py
+       sweeps D across the falling edge at the slow corner, where a case 30 % inside the Liberty
+       hold is disturbed and one 30 % outside is not. Covered now. The self-checker's A
+       constraints come with elmw_hv_selfchk8_1, not built yet (release:elmw_hv_selfchk8_1).
    * - DR-4
      - medium
      - The clock tree step of the flow stops when the library holds no buffer, and tie repair
@@ -106,9 +107,12 @@ below. The fixes are part of "elm-watch architecture".
        6-minute stage.
      - The A pins carry scalar constraints, each bisection starts from its neighbour's result, and
        characterisation has a budget of 40 core-minutes for both corners.
-     - The characterise stage time that .ci/run prints in core-minutes, against 40. The
-       characteriser exists and runs on the five row cells. The scalar constraints and the
-       neighbour start come with elmw_hv_settoff_1 and elmw_hv_selfchk8_1, not built yet.
+     - The characterise stage time that .ci/run prints in core-minutes, against 40. The flop's
+       constraints are 2 by 2 tables and scalars, each entry after the first started from its
+       neighbour, and the characteriser prints its runs and run-minutes by kind. The whole run
+       for five cells and the flop took 35.8 core-minutes. Covered now for the flop. The
+       checker's scalar constraints come with elmw_hv_selfchk8_1, not built yet
+       (release:elmw_hv_selfchk8_1).
    * - DR-7
      - high
      - A single command bench holding every injection figure takes about 50 minutes a corner,
@@ -144,10 +148,11 @@ below. The fixes are part of "elm-watch architecture".
        inverts, and nothing in Liberty refuses such a clock.
      - CLK carries min_pulse_width_high from the measured relation, and the arcs check of signoff
        simulates it again.
-     - The min_high bench of benches/settoff steps the high phase down with D toggling every
-       cycle. The flop's schematic needs 1.51 ns at the slow corner and 1.01 ns at typical. The
-       Liberty attribute waits for the flop's characterisation, which is open
-       (elm_watch:arcs:elmw_hv_settoff_1/*).
+     - CLK carries min_pulse_width with a high phase of 2.84 ns at the slow corner and 1.84 ns at
+       typical on the extracted flop, against 1.51 and 1.01 ns on the schematic, and signoff's
+       arcs check simulates it again. test_settoff_liberty.py steps the high phase from 0.7 to
+       1.3 times the Liberty figure at the slow corner. Covered now. The margin to the rated 3 ns
+       is the finding FS-5.
    * - DR-11
      - medium
      - About 52 transistors in 26 thick-oxide columns need at least 45 sites and probably about 66
@@ -214,10 +219,10 @@ of CR-4, and SR-4 the fix of CR-1, after the change of the rated clock in sectio
        characterised, the clear from rising CLK included, and the datasheet states that the delay
        and setup of the capture path add to W.
      - signoff logic, liberty and arcs on elmw_hv_settoff_1 and elmw_hv_selfchk8_1 with their
-       constraints simulated, and the error_arcs bench. Carried by the characteriser and both
-       cells, not built yet.
-     - not built yet (release:elmw_hv_settoff_1, release:elmw_hv_selfchk8_1,
-       release:bench:error_arcs)
+       constraints simulated, and the error_arcs bench. The flop's Error_SET and Error_SEU_bar
+       have functions of state and characterised arcs, which signoff passes. The checker and the
+       bench are not built yet.
+     - not built yet (release:elmw_hv_selfchk8_1, release:bench:error_arcs)
    * - SR-3
      - high
      - After a low-phase upset of N that the flop corrects, the XOR pulse of the TD-checker lasts
@@ -324,11 +329,10 @@ carry the test of each.
        the high clock and low at power-up (signoff's start key). Error_TD_final is !CLK and a
        parity change since the falling edge. Their arcs are characterised.
      - signoff logic, liberty and arcs on both cells with their constraints simulated. The flop's
-       Verilog model already lets Error_SEU_bar follow a TD state that the high clock sets and
-       that is 0 at power-up, which tests/test_settoff_model.py drives. Its Liberty functions wait
-       for its characterisation, and the checker is not built yet.
-     - open (elm_watch:logic:elmw_hv_settoff_1/*, elm_watch:liberty:elmw_hv_settoff_1/*,
-       release:elmw_hv_selfchk8_1, release:bench:error_arcs)
+       Liberty gives Error_SEU_bar the latch state IT and Error_SET the ff state IE, its signoff
+       configuration starts td_node low, and logic, liberty and arcs pass with no constraint noted
+       as not simulated. The checker is not built yet.
+     - open (release:elmw_hv_selfchk8_1, release:bench:error_arcs)
    * - CR-5
      - medium
      - At 60 transistors a SETTOFF bit with an eighth of the checker takes 212 um2, over the
@@ -568,10 +572,10 @@ fix and the test that now fails on the old code or the statement that answers th
 ===================================
 
 The circuit of elmw_hv_settoff_1 was tuned on the schematic before its study was written, and
-the study then ran as benches/settoff. The findings below changed the circuit or remain against
-it.
+the study then ran as benches/settoff. The characterisation of the extracted flop found FS-5 to
+FS-7. The findings below changed the circuit or its views, or remain against it.
 
-.. list-table:: Table 6. Findings FS-1 to FS-4
+.. list-table:: Table 6. Findings FS-1 to FS-7
    :header-rows: 1
    :widths: 5 7 26 22 24 16
 
@@ -619,6 +623,41 @@ it.
      - The strike_scan bench reports the window as miscorrected. The main_seu bench of the
        injection runner will judge it with the checker attached.
      - open (release:bench:main_seu)
+   * - FS-5
+     - high
+     - The extracted flop needs a high phase of 2.84 ns at the slow corner with toggling data,
+       against 1.51 ns on its schematic. The long-channel stage drives 6.8 fF of wiring on
+       N_delayed_bar, which doubles the chain delay, and a shorter high phase lets the TD fire on
+       a legal capture. The rated 3 ns keeps 0.16 ns.
+     - CLK's min_pulse_width states the figure, so that timing refuses a shorter high phase. The
+       layout fix, a shorter N_delayed_bar with the stage beside its loads, is not made, and any
+       change of the chain needs the strike scan of PR-1 again.
+     - The characteriser's least high phase, test_settoff_liberty.py's stepped high phase and
+       signoff's arcs check.
+     - open (release:fix:td_chain_margin)
+   * - FS-6
+     - medium
+     - The first capture after power-up or after a corrected upset waits for the TD node's
+       precharge, which the keeper's nmos half resists. Q shows the inverse of the new data until
+       Error_SEU_bar rises, 1.19 ns after the clock at typical and 1.83 ns at the slow corner
+       with 11 fF on Q, 0.29 and 0.43 ns later than a normal capture.
+     - Q's fall tables hold the first capture, since signoff takes the slowest side state. A wider
+       precharge pmos is not tried yet. The self-checker's A setup plus the flop's clock to Q
+       must be judged with this capture (CR-3).
+     - signoff's arcs check from its start state, in which td_node is low.
+     - open (release:fix:td_precharge)
+   * - FS-7
+     - medium
+     - The falling-edge hold has two directions. D that leaves Q after the edge must not raise
+       Error_SET. D that left Q in the high phase and comes back must still raise it, and that
+       needs D held up to 0.79 ns after the edge at the slow corner with a 1.6 ns CLK slew. The
+       second direction is the later at every entry of both corners, and a return within it loses
+       the flag of a late path.
+     - hold_falling is the later direction at every entry, and the block's set_min_delay, to which
+       OpenSTA adds hold_falling, holds every D change past it.
+     - test_settoff_liberty.py sweeps both directions at the slow corner, and test_block.py checks
+       the minimum-delay path into the flop by hand.
+     - fixed
 
 8. Status words
 ===============

@@ -619,6 +619,129 @@ results of ``build/venv/bin/python -m elmwatch.spacing elmw_hv_settoff_1`` are l
 The worst margin is 0.00 um, which the node_spacing row of the specification accepts. The TD
 node's nmos sits at the top of the nmos band and its pmos at the bottom of the pmos band, so both
 edge distances are exactly the rule.
+3.4.5 Liberty and timing
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flop's Liberty names three stored states. IQ is the main flop, an ff group clocked on CLK
+with next state D. IE is the error flop, an ff group clocked on !CLK with next state D ^ IQ. IT is
+the TD dynamic node, a latch that CLK enables with the constant 1 as its data. Error_SET is IE,
+Error_SEU_bar is IT, and Q is !(IQ ^ IT), which is IQ once the node is precharged and the
+inverse of IQ while it is discharged, as the correction XOR passes N_fresh then. IT is 0 at
+power-up. The signoff configuration gives the flop the start state n at VDD, error_master at 0
+and td_node at 0, which is Liberty's state 0 of all three, so that Error_SEU_bar shows both levels
+in the logic check. The cell carries dont_use, since a register must wire its error outputs to a
+self-checker and synthesis must not map a plain flop onto it.
+
+The characteriser works on the extracted netlist with the rated 3 ns high phase wherever a
+constraint depends on it. Q has 7 by 7 tables of clock to Q and of energy per capture. Error_SET
+has 3 by 3 tables from the falling edge, and Error_SEU_bar a 3 by 3 table of its rise from the
+rising edge, over CLK slews of 0.02, 0.1 and 1.6 ns and loads of 0.001, 0.011 and 0.176 pF. Every
+table point is a deck of its own with one flop, since ngspice slows with every copy in a deck. The
+setup and hold of D against both edges are 2 by 2 tables over D and CLK slews of 0.05 and 1.6 ns,
+each entry bisected to 1 ps, and each entry after the first started from its neighbour's result.
+The pulse widths are scalars at a CLK slew of 0.05 ns. The figures of the run of ``make lib``
+that wrote the committed Liberty are listed below, at a CLK slew of 0.1 ns and a load of 0.011 pF
+for delays and at slews of 0.05 ns for constraints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - Typical
+     - Slow
+     - Bisected on
+   * - clock to Q, rise (ns)
+     - 0.782
+     - 1.194
+     -
+   * - clock to Q, fall, a capture after a capture (ns)
+     - 0.900
+     - 1.403
+     -
+   * - clock to Q, fall, the first capture after power-up (ns)
+     - 1.186
+     - 1.833
+     -
+   * - falling CLK to Error_SET, rise and fall (ns)
+     - 0.647 and 1.009
+     - 0.994 and 1.668
+     -
+   * - rising CLK to Error_SEU_bar after power-up (ns)
+     - 1.174
+     - 1.810
+     -
+   * - setup of D, D rising and falling (ns)
+     - 0.020 and -0.021
+     - 0.072 and -0.021
+     - Q
+   * - hold of D against the rising edge, D rising and falling (ns)
+     - 0.036 and 0.077
+     - 0.044 and 0.088
+     - Q
+   * - hold of D against the falling edge, D rising and falling (ns)
+     - 0.031 and 0.209
+     - 0.081 and 0.325
+     - Error_SET
+   * - least high phase, min_pulse_width rise_constraint (ns)
+     - 1.844
+     - 2.837
+     - Q, Error_SET, Error_SEU_bar
+   * - least low phase, min_pulse_width fall_constraint (ns)
+     - 0.580
+     - 0.987
+     - Q, Error_SET
+   * - pin capacitance, D and CLK (fF)
+     - 21.0 and 3.40
+     - 20.7 and 3.28
+     -
+   * - energy of a CLK pulse with no output change (fJ)
+     - 412
+     - 339
+     -
+   * - cell leakage, mean of 16 states (pW)
+     - 5.43
+     - 673
+     -
+
+A setup or a rising-edge hold passes where Q takes the value that D held at the edge within 1.1
+times its clock to Q with D settled long before, and stays there. The falling-edge hold is the
+later of two directions. In the match direction, D equals the captured Q and then moves, and
+Error_SET must stay below 10 % of VDD. In the mismatch direction, D moved away from Q early in the
+high phase and comes back, and Error_SET must still rise above 90 %. The mismatch direction set
+every entry at both corners, since D reaches the compare node through a transmission gate while
+the error flop's input gate closes one clock buffer after CLK. Its largest entry is 0.794 ns at
+the slow corner with a 1.6 ns CLK slew. A change of D that comes back within it loses the flag of
+the cycle, so that a SET or a late path that ends just after the falling edge is not reported.
+The match direction, which guards against false flags, stays negative as in the study.
+
+min_pulse_width high is the later of two bounds. With toggling D, every high phase must leave
+N and its delayed copy equal before the falling edge enables the TD, or the TD fires on a legal
+capture and Q inverts (DR-10). One high phase after power-up must also precharge the TD node.
+The first bound set the figure at both corners. The extracted flop needs 2.84 ns at the slow
+corner against 1.51 ns on the schematic, because the long-channel stage drives 6.8 fF of wiring
+on N_delayed_bar, and the rated 3 ns high phase keeps a margin of 0.16 ns. min_pulse_width low is
+the least low phase that lets the master take D and the error flop's slave take a new mismatch
+and clear an old one.
+
+The first capture after power-up, and after any corrected upset, waits for the TD node's precharge,
+which the full keeper's nmos half resists. Until then Q shows N_fresh, the inverse of the new
+data, so that Q falls only when Error_SEU_bar rises. signoff's arcs check takes the slowest side
+state of an arc, and Q's fall tables hold this first capture, 0.29 ns later than a capture after
+a capture at the typical corner and 0.43 ns at the slow one. The table above gives both.
+
+The run took 874 ngspice runs, 296 s on eight cores and 35.3 core-minutes for all cells at both
+corners, against the budget of 40. The rising-edge setups and holds took 412 runs, the
+falling-edge holds 224, the pulse widths 58 and the tables 116. Verilog's specify block holds the
+delays at 0.1 ns and 0.011 pF and the checks at the grid point nearest 0.1 ns of the typical
+Liberty, with $setup, $hold against both edges and $width of both phases.
+
+Block elmw_rows gives CLK a 3 ns high phase in a 100 ns period and carries set_min_delay 3.0 from
+port d to u_flop/D. OpenSTA adds the capture clock's latency and the flop's hold_falling at the
+path's slews to a minimum delay that ends at a register pin, so the check is the high phase plus
+the falling-edge hold at the flop, and the value in the SDC is the high phase alone. d's input
+delay of 10 ns meets it.
+
 4. Characterisation
 ===================
 
@@ -760,8 +883,17 @@ tables. The values of the run of ``make lib`` are listed below.
    * - elmw_hv_buf_1 X
      - 0.176
      - 0.151
+   * - elmw_hv_settoff_1 Q
+     - 0.102
+     - 0.057
+   * - elmw_hv_settoff_1 Error_SET
+     - 0.103
+     - 0.061
+   * - elmw_hv_settoff_1 Error_SEU_bar
+     - 0.131
+     - 0.078
 
-Every cell carries a cell_footprint, which is inv, buf, tie, tap or fill. elmw_hv_tap_1 and
+Every cell carries a cell_footprint, which is inv, buf, tie, tap, fill or settoff. elmw_hv_tap_1 and
 elmw_hv_fill_1 carry area and supply pins, dont_use and dont_touch, and is_tap_cell or
 is_filler_cell. The kit's standard-cell Liberty marks its fill cells the same way, and its IO
 Liberty states is_tap_cell for each of its filler cells.
@@ -810,6 +942,21 @@ listed below.
      - The transition tables at max_capacitance, against max_transition and the slew index
      - none over
      - test_outputs_at_max_capacitance_stay_within_max_transition
+   * - Falling-edge hold
+     - tests/cases/settoff_bench.sp, D swept across the falling edge of the flop at the slow corner
+       in both directions and for both edges of D
+     - 30 % either side
+     - test_falling_edge_hold_matches_a_sweep_of_d
+   * - Pulse width
+     - tests/cases/settoff_bench.sp, the flop's high phase stepped from 0.7 to 1.3 times
+       min_pulse_width at the slow corner, with toggling D and a precharge from power-up
+     - fails at 0.7, passes from 1.0
+     - test_least_high_phase_matches_a_stepped_high_phase
+   * - Flop energy
+     - tests/cases/settoff_bench.sp, the VDD charge of one rising clock edge that raises Q,
+       typical, 0.1 ns, 0.011 pF
+     - 10 %
+     - test_q_rise_energy_matches_a_supply_charge_deck
 
 5. Routed block
 ===============

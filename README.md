@@ -20,13 +20,14 @@ The cells drawn so far are listed below.
 | elmw_hv_fill_1    | 1     | fills a site |
 | elmw_hv_buf_1     | 5     | X = A |
 | elmw_hv_tie_1     | 3     | HI = 1, LO = 0 |
-| elmw_hv_settoff_1 | 79    | SETTOFF flop with Error_SET and Error_SEU_bar, drawn ahead of its characterisation |
+| elmw_hv_settoff_1 | 79    | SETTOFF flop with Error_SET and Error_SEU_bar, characterised at both corners |
 
 doc/library.rst gives the template and the cells as a datasheet. doc/reports/first-cells.rst
-compares the first cells with the kit's, and doc/design_review.rst lists the review findings
-with the test or run that covers each. `make views` refreshes the committed LEF, Liberty,
-specify lines and report after a change, and `make picture` draws the routed block into
-build/block/elmw_rows.png.
+compares the first cells with the kit's, doc/reports/settoff-against-kit.rst sets the SETTOFF
+flop beside the kit's sg13g2_dfrbpq_1 and a TMR bit of kit flops, and doc/design_review.rst lists
+the review findings with the test or run that covers each. `make views` refreshes the committed
+LEF, Liberty, specify lines and reports after a change, and `make picture` draws the routed block
+into build/block/elmw_rows.png.
 
 ## Set-up
 
