@@ -351,7 +351,7 @@ def test_a_known_boundary_is_found_to_within_a_picosecond(guess, sense):
 
 
 def test_a_bisection_past_its_run_limit_is_refused():
-    # Powers of two keep every midpoint exact: two ends and 38 halvings make the 40 runs allowed.
+    # Powers of two keep every midpoint exact, so two ends and 38 halvings make the 40 runs allowed.
     resolution = 2.0 ** -10
     width = resolution * 2 ** (flop.MOST_RUNS - 2)
     search = flop.Bisection(lambda point: point >= width / 3, "at the limit")

@@ -99,7 +99,7 @@ def load_limit(loads, tables, limit, where="output"):
     if least <= loads[0]:
         raise CharacteriseError(f"{where}: the transition exceeds {limit:g} ns at the smallest load, {loads[0]:g} pF")
 
-    # rounded down to a whole fF; the nudge keeps a load that is a whole fF, less round-off, whole
+    # rounded down to a whole fF, nudged so that a whole fF less its round-off stays whole
     return math.floor(least * 1e3 + 1e-6) / 1e3
 
 
@@ -265,7 +265,7 @@ def flop_group(spec, area, result, slews, loads, constraint_slews, error_slews, 
         power = Group("internal_power", [])
         power["related_pg_pin"] = "VDD"
         for edge in ("rise", "fall"):
-            # D moves in the low phase in normal use; its energy is the mean over the stored values then
+            # D moves in the low phase in normal use, so its energy is the mean of both stored values there
             used = [entry["energy"] for entry in pins[pin][edge] if entry["clock"] in (None, 0)]
             power.groups.append(scalar(f"{edge}_power", float(np.mean(used))))
         group.groups.append(power)
