@@ -386,7 +386,8 @@ def checks_section(section, pairs):
                         "The hold after the falling edge is the worse of rise_constraint and fall_constraint of the "
                         "hold_falling arc of D.",
                         "The high width is rise_constraint and the low width fall_constraint of the min_pulse_width "
-                        f"arc of CLK, each read at a CLK slew of {report.SLEW:g} ns.",
+                        f"arc of CLK, each taken as it stands where it is scalar and read at a CLK slew of "
+                        f"{report.SLEW:g} ns where it is a table.",
                         "The table gives these figures of the SETTOFF flop at both corners.")
             + report.list_table([46, 27, 27], rows))
 
@@ -426,8 +427,7 @@ def tmr_section(section, pairs):
     return (report.heading(f"{section}. TMR of kit flops")
             + paragraph(f"A TMR bit of the kit holds three ``{KIT_FLOP}`` and a majority voter of the kit's logic "
                         "cells, with Q1, Q2 and Q3 the outputs of the three flops and X the voted output.",
-                        "The NAND voter, of two NAND2 and one O21AI, has the least area of any majority voter of "
-                        "two logic levels from the kit's cells, an area that two NOR2 and one A21OI equal.",
+                        "The NAND voter uses two NAND2 and one O21AI, the smaller of the two.",
                         "The AND-OR voter uses an AND2, an OR2 and an A21O.",
                         "The generator checks both against the majority function from the function attributes in "
                         "the kit's Liberty.",

@@ -168,7 +168,7 @@ The table gives the figures of both flops at the slow corner, from the two slow 
 5. Falling edge and pulse widths of the SETTOFF flop
 ====================================================
 
-The SETTOFF flop also samples D at the falling CLK edge, and its checks need a minimum high and a minimum low phase of CLK. The hold after the falling edge is the worse of rise_constraint and fall_constraint of the hold_falling arc of D. The high width is rise_constraint and the low width fall_constraint of the min_pulse_width arc of CLK, each read at a CLK slew of 0.1 ns. The table gives these figures of the SETTOFF flop at both corners.
+The SETTOFF flop also samples D at the falling CLK edge, and its checks need a minimum high and a minimum low phase of CLK. The hold after the falling edge is the worse of rise_constraint and fall_constraint of the hold_falling arc of D. The high width is rise_constraint and the low width fall_constraint of the min_pulse_width arc of CLK, each taken as it stands where it is scalar and read at a CLK slew of 0.1 ns where it is a table. The table gives these figures of the SETTOFF flop at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ The SETTOFF flop also samples D at the falling CLK edge, and its checks need a m
 6. TMR of kit flops
 ===================
 
-A TMR bit of the kit holds three ``sg13g2_dfrbpq_1`` and a majority voter of the kit's logic cells, with Q1, Q2 and Q3 the outputs of the three flops and X the voted output. The NAND voter, of two NAND2 and one O21AI, has the least area of any majority voter of two logic levels from the kit's cells, an area that two NOR2 and one A21OI equal. The AND-OR voter uses an AND2, an OR2 and an A21O. The generator checks both against the majority function from the function attributes in the kit's Liberty. The table gives each voter.
+A TMR bit of the kit holds three ``sg13g2_dfrbpq_1`` and a majority voter of the kit's logic cells, with Q1, Q2 and Q3 the outputs of the three flops and X the voted output. The NAND voter uses two NAND2 and one O21AI, the smaller of the two. The AND-OR voter uses an AND2, an OR2 and an A21O. The generator checks both against the majority function from the function attributes in the kit's Liberty. The table gives each voter.
 
 .. list-table::
    :header-rows: 1

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import CharacteriseError, cells, measure, spice
+from .measure import ramp
 
 CELL = "elmw_hv_settoff_1"
 
@@ -71,10 +72,6 @@ def inner_levels(state):
 
 
 # ---- sources ----------------------------------------------------------------------
-
-def ramp(slew):
-    return measure.ramp(slew)
-
 
 def wave(changes, vdd, slew, start=0):
     """PWL from level start with straight ramps centred on each (ns, level) or (ns, level, slew).

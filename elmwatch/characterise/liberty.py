@@ -103,6 +103,39 @@ def load_limit(loads, tables, limit, where="output"):
     return math.floor(least * 1e3 + 1e-6) / 1e3
 
 
+def pin_head(name, direction, function=None):
+    group = Group("pin", [name])
+    group["direction"] = direction
+    if function is not None:
+        group["function"] = quoted(function)
+    group["related_power_pin"] = "VDD"
+    group["related_ground_pin"] = "VSS"
+    return group
+
+
+def input_pin(name, rise, fall, slews, clock=False):
+    """An input with its capacitance as charge over swing on each edge, and their mean."""
+    group = pin_head(name, "input")
+    if clock:
+        group["clock"] = "true"
+    group["capacitance"] = f"{(rise + fall) / 2:.6g}"
+    group["rise_capacitance"] = f"{rise:.6g}"
+    group["fall_capacitance"] = f"{fall:.6g}"
+    group["max_transition"] = f"{max(slews):g}"
+    return group
+
+
+def leakage(cell, items, states=True):
+    """cell_leakage_power as the mean of the states, and with states a leakage_power group of each."""
+    cell["cell_leakage_power"] = f"{np.mean([item.watts for item in items]) * 1e12:.6g}"
+    for item in items if states else ():
+        group = Group("leakage_power", [])
+        group["value"] = f"{item.watts * 1e12:.6g}"
+        group["when"] = quoted(cells.when(item.state))
+        group["related_pg_pin"] = "VDD"
+        cell.groups.append(group)
+
+
 def cell_group(spec, area, result=None):
     """A cell group: area, footprint and supplies, and with result its pins, arcs, energy and leakage."""
     cell = Group("cell", [spec.name])
@@ -116,30 +149,11 @@ def cell_group(spec, area, result=None):
     supplies(cell)
     if result is None:
         return cell
-    cell["cell_leakage_power"] = f"{np.mean([item.watts for item in result['leakage']]) * 1e12:.6g}"
-    for item in result["leakage"] if spec.inputs else ():
-        group = Group("leakage_power", [])
-        group["value"] = f"{item.watts * 1e12:.6g}"
-        group["when"] = quoted(cells.when(item.state))
-        group["related_pg_pin"] = "VDD"
-        cell.groups.append(group)
+    leakage(cell, result["leakage"], states=bool(spec.inputs))
     for pin in spec.inputs:
-        rise, fall = result["capacitance"][pin]
-        group = Group("pin", [pin])
-        group["direction"] = "input"
-        group["related_power_pin"] = "VDD"
-        group["related_ground_pin"] = "VSS"
-        group["capacitance"] = f"{(rise + fall) / 2:.6g}"
-        group["rise_capacitance"] = f"{rise:.6g}"
-        group["fall_capacitance"] = f"{fall:.6g}"
-        group["max_transition"] = f"{max(spec.slews):g}"
-        cell.groups.append(group)
+        cell.groups.append(input_pin(pin, *result["capacitance"][pin], spec.slews))
     for pin, function in spec.outputs.items():
-        group = Group("pin", [pin])
-        group["direction"] = "output"
-        group["function"] = quoted(function)
-        group["related_power_pin"] = "VDD"
-        group["related_ground_pin"] = "VSS"
+        group = pin_head(pin, "output", function)
         arcs = [arc for arc in spec.arcs if arc.output == pin]
         if arcs:
             transitions = [result["timing"][arc][edge]["slew"] for arc in arcs for edge in ("rise", "fall")]
@@ -195,14 +209,6 @@ def scalar(kind, value):
     return group
 
 
-def pin_head(name, direction):
-    group = Group("pin", [name])
-    group["direction"] = direction
-    group["related_power_pin"] = "VDD"
-    group["related_ground_pin"] = "VSS"
-    return group
-
-
 def edge_arc(related, kind, tables, template, slews, loads, edges=("rise", "fall")):
     timing = Group("timing", [])
     timing["related_pin"] = quoted(related)
@@ -235,14 +241,7 @@ def flop_group(spec, area, result, slews, loads, constraint_slews, error_slews, 
     high clock sets; it starts low at power-up and falls again only after an upset."""
     cell = cell_group(spec, area)
     cell["dont_use"] = "true"
-    states = result["leakage"]
-    cell["cell_leakage_power"] = f"{np.mean([item.watts for item in states]) * 1e12:.6g}"
-    for item in states:
-        group = Group("leakage_power", [])
-        group["value"] = f"{item.watts * 1e12:.6g}"
-        group["when"] = quoted(cells.when(item.state))
-        group["related_pg_pin"] = "VDD"
-        cell.groups.append(group)
+    leakage(cell, result["leakage"])
     for kind, names, keys in (("ff", ("IQ", "IQN"), {"clocked_on": "CLK", "next_state": "D"}),
                               ("ff", ("IE", "IEN"), {"clocked_on": "!CLK", "next_state": "D ^ IQ"}),
                               ("latch", ("IT", "ITN"), {"enable": "CLK", "data_in": "1"})):
@@ -254,14 +253,8 @@ def flop_group(spec, area, result, slews, loads, constraint_slews, error_slews, 
     pins = result["pins"]
     constraints = result["constraints"]
     for pin in spec.inputs:
-        group = pin_head(pin, "input")
-        if pin in spec.clocks:
-            group["clock"] = "true"
-        charges = {edge: max(entry["capacitance"] for entry in pins[pin][edge]) for edge in ("rise", "fall")}
-        group["capacitance"] = f"{(charges['rise'] + charges['fall']) / 2:.6g}"
-        group["rise_capacitance"] = f"{charges['rise']:.6g}"
-        group["fall_capacitance"] = f"{charges['fall']:.6g}"
-        group["max_transition"] = f"{max(slews):g}"
+        charges = [max(entry["capacitance"] for entry in pins[pin][edge]) for edge in ("rise", "fall")]
+        group = input_pin(pin, *charges, slews, clock=pin in spec.clocks)
         power = Group("internal_power", [])
         power["related_pg_pin"] = "VDD"
         for edge in ("rise", "fall"):
