@@ -3,20 +3,26 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cellfile, generators, magic, site
+from .cores import CoresError, cores
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="elmwatch.build")
     parser.add_argument("cells", nargs="*", help="cells to draw (default: all)")
     parser.add_argument("--build", default="build")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, help="cells drawn at a time (default: CORES, else every core)")
     args = parser.parse_args(argv)
+    try:
+        workers = cores() if args.workers is None else args.workers
+    except CoresError as error:
+        parser.error(str(error))
+    if workers < 1:
+        parser.error(f"--workers {workers}: at least one worker is needed")
     names = args.cells or list(generators.ALL)
     unknown = [name for name in names if name not in generators.ALL]
     if unknown:
@@ -31,7 +37,7 @@ def main(argv=None):
 
     build = Path(args.build)
     site.write(build / "lef" / site.FILE_NAME)
-    with ThreadPoolExecutor(max_workers=max(1, args.workers)) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {name: pool.submit(magic.run, generators.ALL[name](), build) for name in names}
     failed = 0
     for name, job in jobs.items():

@@ -11,6 +11,7 @@ import time
 from pathlib import Path
 
 from elmwatch.characterise import command, corners
+from elmwatch.cores import CoresError, cores
 
 from . import benches
 from .judge import StudyError, differs
@@ -18,7 +19,6 @@ from .pool import Pool
 
 ROOT    = Path(__file__).resolve().parents[2]
 FOLDER  = Path("benches") / "settoff"
-WORKERS = 3
 
 # ---- table rows ----------------------------------------------------------------
 
@@ -160,13 +160,18 @@ def parse(argv):
                                      description="schematic timing study of elmw_hv_settoff_1")
     parser.add_argument("--only", action="append", metavar="NAME", help=f"one of {', '.join(benches.BENCHES)}")
     parser.add_argument("--corner", action="append", metavar="NAME", help="a corner of the limits file")
-    parser.add_argument("--workers", type=int, default=WORKERS, metavar="N", help="ngspice runs at a time")
+    parser.add_argument("--workers", type=int, metavar="N", help="ngspice runs at a time (default: CORES, else every core)")
     parser.add_argument("--build", type=Path, default=ROOT / "build", metavar="DIR")
     parser.add_argument("--table", action="store_true", help="print the reStructuredText table of study.json")
     args = parser.parse_args(argv)
     unknown = [name for name in args.only or () if name not in benches.BENCHES]
     if unknown:
         raise StudyError(f"--only {' '.join(unknown)}: the benches are {', '.join(benches.BENCHES)}")
+    if args.workers is None:
+        try:
+            args.workers = cores()
+        except CoresError as error:
+            raise StudyError(str(error)) from error
     if args.workers < 1:
         raise StudyError(f"--workers {args.workers}: at least one worker is needed")
     return args

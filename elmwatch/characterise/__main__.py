@@ -3,14 +3,15 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import os
 import re
 import resource
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from ..cores import CoresError, cores
 from . import CharacteriseError, cells, command, corners, flop, liberty, measure, netlist
 
 LIBRARY = "elmw_hv_{corner}"
@@ -45,6 +46,16 @@ def chosen_corners(names):
     if len(set(names)) != len(names):
         raise CharacteriseError(f"--corner names a corner twice: {' '.join(names)}")
     return [corners.by_name(name) for name in names]
+
+
+def chosen_workers(given):
+    try:
+        workers = cores() if given is None else given
+    except CoresError as error:
+        raise CharacteriseError(str(error)) from error
+    if workers < 1:
+        raise CharacteriseError(f"--workers {workers}: at least one worker is needed")
+    return workers
 
 
 def sizing(spec, corner, net, folder):
@@ -107,13 +118,19 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="corner names (default: every corner of the limits file)")
     parser.add_argument("--cells", nargs="*", help="cells (default: all)")
     parser.add_argument("--build", default="build")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, help="ngspice runs at a time (default: CORES, else every core)")
     args = parser.parse_args(argv)
+    workers = chosen_workers(args.workers)
     build = Path(args.build)
     names = chosen_cells(args.cells)
     chosen = chosen_corners(args.corner)
     timed = [name for name in names if name in cells.SPECS]
     start = time.time()
+
+    # runs of an earlier characterisation would stand beside this one's
+    for corner in chosen:
+        for name in names:
+            shutil.rmtree(build / "characterise" / corner.name / name, ignore_errors=True)
 
     # ---- sizing, capacitance and leakage, then timing ----
     first, nets = [], {}
@@ -123,7 +140,7 @@ def main(argv=None):
             nets[name] = nets.get(name) or netlist.read(name, spec.ports, build / "extracted")
             folder = build / "characterise" / corner.name / name
             first += [(corner.name, name, key, job, facts) for key, job, facts in sizing(spec, corner, nets[name], folder)]
-    done = run_all(first, args.workers)
+    done = run_all(first, workers)
     second = []
     for corner in chosen:
         for name in timed:
@@ -131,12 +148,12 @@ def main(argv=None):
             folder = build / "characterise" / corner.name / name
             second += [(corner.name, name, key, job, facts)
                        for key, job, facts in timing(spec, corner, nets[name], folder, done[(corner.name, name)])]
-    for place, found in run_all(second, args.workers).items():
+    for place, found in run_all(second, workers).items():
         done[place].update(found)
 
     # ---- the SETTOFF flop, both corners at once ----
     flops = [name for name in names if name in cells.SEQUENTIAL]
-    runner = flop.Runner(args.workers)
+    runner = flop.Runner(workers)
     sequential = {}
     if flops:
         for name in flops:

@@ -145,12 +145,11 @@ class Runner:
     def count(self):
         return sum(runs for runs, _ in self.spent.values())
 
-    def run(self, text, folder, expected):
+    def run(self, text, folder, expected, kind):
         with self.slots:
             start = time.time()
             found = spice.run(text, folder, "deck", expected)
             seconds = time.time() - start
-        kind = Path(folder).name.split("_")[0]
         with self.lock:
             runs, total = self.spent.get(kind, (0, 0.0))
             self.spent[kind] = (runs + 1, total + seconds)
@@ -249,8 +248,9 @@ class Bench:
         return float(self.corner.params["thigh_ns"])
 
     def run(self, name, title, items, stop, measures, expected):
+        """Values of one deck, run in the folder name under the corner's folder, which no other run names."""
         text = deck(self.corner, self.netlist, title, items, stop, measures)
-        return self.runner.run(text, self.folder / name, expected)
+        return self.runner.run(text, self.folder / name, expected, name.split("_")[0])
 
 
 def first_rise(slew):
@@ -435,7 +435,7 @@ def rising_check(bench, kind, edge, data_slew, clock_slew, delay, point):
              f"worst0 {extreme} v(q_0) from={check:.6g}n to={stop - 0.01:.6g}n",
              f"end0 find v(q_0) at={stop - 0.01:.6g}n"]
     item = Instance(clock, data, clock_slew, data_slew, data_start=1 - new)
-    name = f"{kind}_{edge}_{data_slew:g}_{clock_slew:g}"
+    name = f"{kind}_{edge}_{data_slew:g}_{clock_slew:g}/at_{point:+.6f}"
     values = bench.run(name, f"{kind} of D {edge} at slews {data_slew:g} and {clock_slew:g} ns, {point:+.4f} ns",
                        [item], stop, lines, ["at0", "worst0", "end0"])
     toward = (lambda volts: volts > bench.half) if new else (lambda volts: volts < bench.half)
@@ -462,7 +462,7 @@ def falling_check(bench, edge, direction, data_slew, clock_slew, point):
     lines = [f"most0 max v(error_set_0) from={rises[1]:.6g}n to={stop - 0.01:.6g}n",
              f"end0 find v(error_set_0) at={stop - 0.01:.6g}n"]
     item = Instance(clock, data, clock_slew, data_slew, data_start=start)
-    name = f"falling_{edge}_{direction}_{data_slew:g}_{clock_slew:g}"
+    name = f"falling_{edge}_{direction}_{data_slew:g}_{clock_slew:g}/at_{point:+.6f}"
     values = bench.run(name, f"hold of D {edge} against the falling edge, {direction}, {point:+.4f} ns",
                        [item], stop, lines, ["most0", "end0"])
     if direction == "match":
@@ -523,7 +523,7 @@ def high_outcomes(bench, width):
               f"seu1 find v(error_seu_bar_1) at={stop:.6g}n",
               f"q1 find v(q_1) at={stop:.6g}n"]
     items = [Instance(clock, data, slew), Instance(clock_edges([rise], [width]), [], slew)]
-    values = bench.run("pulse_high", f"high phases of {width:.4f} ns", items, stop + 0.01, lines,
+    values = bench.run(f"pulse_high/width_{width:.6f}", f"high phases of {width:.4f} ns", items, stop + 0.01, lines,
                        [line.split()[0] for line in lines])
     right = all(level(values[f"q{k}_0"], vdd) == k % 2 for k in range(1, CYCLES + 1))
     toggling = right and level(values["flag0"], vdd) == 0 and level(values["seu0"], vdd) == 1
@@ -543,7 +543,7 @@ def low_check(bench, width):
     check = second + high - 0.1
     lines = [f"{pin}{k} find v({pin}_{k}) at={check:.6g}n" for k in (0, 1) for pin in ("q", "error_set")]
     lines += [f"seu{k} min v(error_seu_bar_{k}) from={setting[1] + high:.6g}n to={check:.6g}n" for k in (0, 1)]
-    values = bench.run("pulse_low", f"low phase of {width:.4f} ns", items, check + 0.01, lines,
+    values = bench.run(f"pulse_low/width_{width:.6f}", f"low phase of {width:.4f} ns", items, check + 0.01, lines,
                        [line.split()[0] for line in lines])
     return (level(values["q0"], vdd) == 1 and level(values["error_set0"], vdd) == 1
             and level(values["q1"], vdd) == 1 and level(values["error_set1"], vdd) == 0
@@ -570,7 +570,7 @@ def leakage(bench):
         prints += [f"print {name}{k}" for name in "pseqt"]
         expected += [f"{name}{k}" for name in "pseqt"]
     lines += [f".option gmin={measure.GMIN:g}", ".control", "op", *prints, ".endc", ".end", ""]
-    values = bench.runner.run("\n".join(lines), bench.folder / "leakage", expected)
+    values = bench.runner.run("\n".join(lines), bench.folder / "leakage", expected, "leakage")
     found = []
     for k, state in enumerate(states):
         held = {"Q": level(values[f"q{k}"], vdd), "Error_SET": level(values[f"e{k}"], vdd),
@@ -667,9 +667,10 @@ def characterise(corner, netlist, folder, runner):
     bench = Bench(corner, netlist, Path(folder), runner)
     states = leakage(bench)
     by_state = {cells.when(item.state): item for item in states}
+    edges = ("rise", "fall")
 
     def rising(kind, edge):
-        delays = {slew: nominal(bench, edge, slew) for slew in CONSTRAINT_SLEWS}
+        delays = {slew: nominals[(edge, slew)].result() for slew in CONSTRAINT_SLEWS}
         return constraint_table(bench, lambda data, clock, point: rising_check(bench, kind, edge, data, clock, delays[clock], point),
                                 RISING_OUTER, +1, f"{kind} of D {edge}")
 
@@ -681,11 +682,14 @@ def characterise(corner, netlist, folder, runner):
              ("pins",): lambda: pins(bench),
              ("high",): lambda: pulse(high_check, HIGH_OUTER, "high"),
              ("low",): lambda: pulse(low_check, LOW_OUTER, "low")}
-    for edge in ("rise", "fall"):
+    for edge in edges:
         calls[("falling", edge)] = lambda edge=edge: falling_table(bench, edge)
         for kind in ("setup", "hold"):
             calls[(kind, edge)] = lambda kind=kind, edge=edge: rising(kind, edge)
-    with ThreadPoolExecutor(len(calls)) as threads:
+
+    # setup and hold of one edge share its settled-data clock to Q, run once
+    with ThreadPoolExecutor(len(calls) + len(edges) * len(CONSTRAINT_SLEWS)) as threads:
+        nominals = {(edge, slew): threads.submit(nominal, bench, edge, slew) for edge in edges for slew in CONSTRAINT_SLEWS}
         futures = {key: threads.submit(call) for key, call in calls.items()}
     found = {key: future.result() for key, future in futures.items()}
     record = {"corner": corner.name, "constraint_slews": list(CONSTRAINT_SLEWS),

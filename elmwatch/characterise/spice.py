@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from . import CharacteriseError
@@ -45,12 +46,34 @@ def init_lines():
     return ["set num_threads=1", "set numdgt=10", *(f"osdi {path}" for path in osdi)]
 
 
-def run(deck, folder, stem, expected):
-    """Run deck in folder; return {name: value} for every name in expected, or raise."""
+# ---- run folders ----------------------------------------------------------
+
+class Folders:
+    """The folders that runs of this process have named, each handed out once."""
+
+    def __init__(self):
+        self.taken = set()
+        self.lock  = threading.Lock()
+
+    def claim(self, folder):
+        key = Path(folder).resolve()
+        with self.lock:
+            if key in self.taken:
+                raise CharacteriseError(f"two runs name the folder {folder}: the second would rewrite the deck "
+                                        f"that the first one's ngspice reads, so every run needs a folder of its own")
+            self.taken.add(key)
+
+
+FOLDERS = Folders()
+
+
+def run(deck, folder, stem, expected, folders=FOLDERS):
+    """Run deck in a folder no other run of this process has named; return {name: value} for expected."""
     binary = shutil.which(os.environ.get("NGSPICE", "ngspice"))
     if not binary:
         raise CharacteriseError("no ngspice on PATH (or in $NGSPICE)")
     folder = Path(folder)
+    folders.claim(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(init_lines()) + "\n")
     path = folder / f"{stem}.sp"
