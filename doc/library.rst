@@ -227,8 +227,11 @@ Each cell has the views listed below.
      - lef/CELL.lef from Magic's lef write, lef/elm_watch_site.lef from elmwatch/site.py
    * - Liberty
      - lib/elmw_hv_CORNER.lib from elmwatch.characterise on build/extracted, the netlists of ``signoff extract``,
-       with footprints and the placer's marks of section 4.3. The flop has area, pins and dont_use
-       only until its own characterisation.
+       with footprints and the placer's marks of section 4.3. The flop is characterised at both
+       corners. Its group holds the stored states, the tables of its outputs and of its setup, hold
+       and pulse-width checks, its pin capacitances, its leakage and dont_use. Section 3.4.5 gives
+       its figures from the run of ``make lib`` that wrote the committed Liberty, among them a rising
+       clock to Q of 0.782 ns at the typical corner and 1.194 ns at the slow one.
 
 The cell description cells/CELL/cell.toml gives the sites, the function, the pins and the spacing
 rule. elmwatch.cellfile checks it before ``make layouts`` draws anything, and
@@ -619,6 +622,7 @@ results of ``build/venv/bin/python -m elmwatch.spacing elmw_hv_settoff_1`` are l
 The worst margin is 0.00 um, which the node_spacing row of the specification accepts. The TD
 node's nmos sits at the top of the nmos band and its pmos at the bottom of the pmos band, so both
 edge distances are exactly the rule.
+
 3.4.5 Liberty and timing
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1009,13 +1013,16 @@ cells' pin crossings lie on the tracks.
 5.2 elmw_rows
 -------------
 
-block/elmw_rows is a structural design of buffers, inverters and a tie cell, with a clock that
-feeds a buffer chain. Its SDC gives the clock the rated 3 ns high phase in a 100 ns period and
-every port a budget of 10 ns. ``make block`` writes the platform and runs the flow in build/block
-with PLATFORM_DIR at build/platform/elmw_hv and ``CORNERS = typ slow``. Timing-driven placement
-is off, because it first removes buffers, and the buffer chains are the design. The clock tree step
-runs but finds no clock sink, since no flop is drawn yet. The result of ``make block CORES=4`` and
-``signoff run signoff/elm_watch.toml --only routed`` is given below.
+block/elmw_rows is a structural design of buffers, inverters, a tie cell and the SETTOFF flop
+u_flop, with a clock that feeds a buffer chain. The flop of 79 sites takes CLK from the second
+buffer of the chain and is the block's one clock sink. Its SDC gives the clock the rated 3 ns high
+phase in a 100 ns period and every port a budget of 10 ns, and holds d against the flop's
+falling-edge check as section 3.4.5 describes. ``make block`` writes the platform and runs the flow
+in build/block with PLATFORM_DIR at build/platform/elmw_hv and ``CORNERS = typ slow``.
+Timing-driven placement is off, because it first removes buffers, and the buffer chains are the
+design. The figures below are those of ``make block CORES=4`` and ``signoff run
+signoff/elm_watch.toml --only routed`` on the block before u_flop joined it, so they hold neither
+the flop nor its paths.
 
 .. list-table::
    :header-rows: 1
@@ -1041,7 +1048,7 @@ on that extraction. The rules hold one model, so both corners read the same para
 own Liberty. block/elmw_rows/corner_report.tcl then writes the worst slack of each check at each
 corner, with its path, to build/block/reports/elmw_hv/elmw_rows/base/6_corners.rpt. The third
 check takes only the paths that the falling clock edge launches, which the high phase times. The
-figures of ``make block CORES=4`` from that report are given below.
+figures of the same run from that report are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1064,11 +1071,12 @@ figures of ``make block CORES=4`` from that report are given below.
      - 86.31 ns
      - 85.96 ns
 
-Every path runs from port to port with a budget of 10 ns at each end. A setup path launched by the
-rising edge has 90 ns to its required time, less its delay, and one launched by the falling edge
-has 3 ns less. A hold path has 10 ns plus its delay. The slack therefore follows the path delays
-of 0.6 to 1.1 ns. The flow's final report, build/block/reports/elmw_hv/elmw_rows/base/6_finish.rpt,
-gives the worst setup slack over both corners, 79.04 ns.
+In that run every path runs from port to port with a budget of 10 ns at each end. A setup path
+launched by the rising edge has 90 ns to its required time, less its delay, and one launched by
+the falling edge has 3 ns less. A hold path has 10 ns plus its delay. The slack therefore follows
+the path delays of 0.6 to 1.1 ns. The flow's final report,
+build/block/reports/elmw_hv/elmw_rows/base/6_finish.rpt, gave the worst setup slack over both
+corners, 79.04 ns.
 
 tests/test_block.py checks placement rule 3 on the placed database with elmwatch.rows, that the
 final timing reads the extraction and the 3 ns high phase, and each corner's slack against a

@@ -2,6 +2,7 @@
 # cellfile.py    reads and checks cells/CELL/cell.toml
 # ----------------------------------------------------------------------------
 
+import argparse
 import itertools
 import re
 import sys
@@ -131,8 +132,19 @@ def spacing_faults(spacing, nets):
 
 # ---- the whole file -----------------------------------------------------------
 
+def known(folder=CELLS):
+    """The names of the cells in folder, one for each folder in it."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise CellFileError(f"{folder} is missing")
+    return sorted(path.name for path in folder.iterdir() if path.is_dir())
+
+
 def read(name, folder=CELLS):
     """The checked description of cell name."""
+    cells_here = known(folder)
+    if name not in cells_here:
+        raise CellFileError(f"no cell {name!r} in {folder}, which holds {', '.join(cells_here) or 'no cell'}")
     path = Path(folder) / name / "cell.toml"
     try:
         data = tomllib.loads(path.read_text())
@@ -154,9 +166,15 @@ def read(name, folder=CELLS):
     return data
 
 
+# ---- command line ------------------------------------------------------------
+
 def main(argv=None):
-    names = (sys.argv[1:] if argv is None else argv) or sorted(path.name for path in CELLS.iterdir() if path.is_dir())
+    parser = argparse.ArgumentParser(prog="elmwatch.cellfile", description="Checks cells/CELL/cell.toml against "
+                                     "the schematic and the characteriser.")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to check (default: every folder of cells/)")
+    args = parser.parse_args(argv)
     try:
+        names = args.cells or known()
         for name in names:
             read(name)
     except CellFileError as error:

@@ -10,9 +10,9 @@ from pathlib import Path
 
 from liberty.parser import parse_boolean_function
 
-from elmwatch import report
+from elmwatch import reporting
 from elmwatch.characterise import CharacteriseError, liberty
-from elmwatch.report import fail, named, number, one, paragraph, significant, text, volts
+from elmwatch.reporting import fail, named, number, one, paragraph, significant, text, volts
 
 OWN_CELL  = "elmw_hv_settoff_1"
 KIT_FLOP  = "sg13g2_dfrbpq_1"
@@ -22,11 +22,11 @@ PLAN_AREA = 177.8
 INPUTS    = ("Q1", "Q2", "Q3")
 
 # every slew of the report is read at the same point
-POINT = {"input_net_transition":         report.SLEW,
-         "input_transition_time":        report.SLEW,
-         "constrained_pin_transition":   report.SLEW,
-         "related_pin_transition":       report.SLEW,
-         "total_output_net_capacitance": report.LOAD}
+POINT = {"input_net_transition":         reporting.SLEW,
+         "input_transition_time":        reporting.SLEW,
+         "constrained_pin_transition":   reporting.SLEW,
+         "related_pin_transition":       reporting.SLEW,
+         "total_output_net_capacitance": reporting.LOAD}
 
 TEMPLATES = ("lu_table_template", "power_lut_template")
 
@@ -135,11 +135,11 @@ def read(library_templates, parent, kind, where):
     if len(variables) == 1:
         if len(rows) != 1 or len(rows[0]) != len(indices[0]):
             fail(f"{where} values are not one row of {len(indices[0])}")
-        index, across = report.span(indices[0], point[0], f"{where} index_1")
+        index, across = reporting.span(indices[0], point[0], f"{where} index_1")
         return (1 - across) * rows[0][index] + across * rows[0][index + 1]
     if len(rows) != len(indices[0]) or any(len(row) != len(indices[1]) for row in rows):
         fail(f"{where} values are not {len(indices[0])} by {len(indices[1])}")
-    return report.bilinear(indices[0], indices[1], rows, point[0], point[1], where)
+    return reporting.bilinear(indices[0], indices[1], rows, point[0], point[1], where)
 
 
 def worse(library_templates, arc, where):
@@ -265,35 +265,35 @@ def tmr(flop, voter):
 # ---- sources ----------------------------------------------------------------
 
 def source(path, shown, run, figures):
-    library = report.load(path)
-    report.check_header(library, shown)
-    return report.Source(shown, run,
-                         number(library["nom_voltage"], f"{shown}: nom_voltage"),
-                         number(library["nom_temperature"], f"{shown}: nom_temperature"),
-                         hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12],
-                         figures(library, shown))
+    library = reporting.load(path)
+    reporting.check_header(library, shown)
+    return reporting.Source(shown, run,
+                            number(library["nom_voltage"], f"{shown}: nom_voltage"),
+                            number(library["nom_temperature"], f"{shown}: nom_temperature"),
+                            hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12],
+                            figures(library, shown))
 
 
 def own_source(path):
-    found = source(path, Path(path).as_posix(), report.OWN_RUN,
+    found = source(path, Path(path).as_posix(), reporting.OWN_RUN,
                    lambda library, where: {"flop":   flop_figures(library, OWN_CELL, where),
                                            "checks": check_figures(library, where)})
-    if report.WRITTEN not in Path(path).read_text().partition("\n")[0]:
+    if reporting.WRITTEN not in Path(path).read_text().partition("\n")[0]:
         fail(f"{path} does not begin with the characteriser's line, so no run of make lib made it")
     return found
 
 
 def kit_source(path, shown):
-    return source(path, shown, report.KIT_RUN,
+    return source(path, shown, reporting.KIT_RUN,
                   lambda library, where: {"flop": flop_figures(library, KIT_FLOP, where),
                                           **{voter.name: voter_figures(library, voter, where) for voter in VOTERS}})
 
 
 def sources():
-    folder = report.kit_folder()
+    folder = reporting.kit_folder()
     return [(corner, own_source(corner.own),
-             kit_source(folder / corner.kit, (report.KIT_SHOWN / corner.kit).as_posix()))
-            for corner in report.CORNERS]
+             kit_source(folder / corner.kit, (reporting.KIT_SHOWN / corner.kit).as_posix()))
+            for corner in reporting.CORNERS]
 
 
 # ---- document ---------------------------------------------------------------
@@ -321,13 +321,13 @@ def flops_section(typical, slow, tmr_number):
     rows = [["Function", "elm-watch cell", "Kit cell"],
             ["D flop on the rising CLK edge", f"``{OWN_CELL}``", f"``{KIT_FLOP}``"],
             ["Majority voter of a TMR bit", "none", f"kit logic cells, section {tmr_number}"]]
-    return (report.heading("1. Flops compared")
+    return (reporting.heading("1. Flops compared")
             + paragraph(f"``{OWN_CELL}`` is the SETTOFF flop of elm-watch.",
                         "It captures D on the rising CLK edge and drives Q, Error_SET and Error_SEU_bar.",
                         f"This report sets it beside ``{KIT_FLOP}``, the kit's smallest D flop, at a typical and a "
                         "slow corner, and beside a TMR bit built from three of the kit's flops.",
                         "The table pairs the cells.")
-            + report.list_table([30, 35, 35], rows)
+            + reporting.list_table([30, 35, 35], rows)
             + paragraph(f"The kit's flop is a thin-oxide {typical[1].vdd:g} V cell with an active-low RESET_B, and "
                         f"the kit's slow corner is {slow[1].vdd:g} V and {slow[1].temp:g} C.",
                         "Its reset arcs are left out, and only its CLK and D groups are read.",
@@ -335,16 +335,16 @@ def flops_section(typical, slow, tmr_number):
                         "The comparison therefore gives the cost of the 3.3 V domain together with the cost of "
                         "the SETTOFF protection.")
             + paragraph(f"Clock to Q is cell_rise and cell_fall of the rising_edge arc of Q from CLK, read at a CLK "
-                        f"slew of {report.SLEW:g} ns and a load of {report.LOAD:g} pF.",
-                        f"Setup and hold are read at a D slew and a CLK slew of {report.SLEW:g} ns from the "
+                        f"slew of {reporting.SLEW:g} ns and a load of {reporting.LOAD:g} pF.",
+                        f"Setup and hold are read at a D slew and a CLK slew of {reporting.SLEW:g} ns from the "
                         "setup_rising and hold_rising arcs of D, and each is the worse of rise_constraint and "
                         "fall_constraint.",
                         "Tables are read by bilinear interpolation, which returns the table entry itself where the "
                         "point lies on the grid, and scalar tables are read as they are.")
             + paragraph("The clock energy per CLK edge is the mean of rise_power and fall_power in the internal_power "
-                        f"group of pin CLK that carries no when condition, read at {report.SLEW:g} ns.",
+                        f"group of pin CLK that carries no when condition, read at {reporting.SLEW:g} ns.",
                         "The Q energy per capture pair is rise_power plus fall_power of the internal_power group of "
-                        f"Q from CLK, read at {report.SLEW:g} ns and {report.LOAD:g} pF.",
+                        f"Q from CLK, read at {reporting.SLEW:g} ns and {reporting.LOAD:g} pF.",
                         "Leakage is cell_leakage_power.")
             + paragraph("All four files state time in ns, capacitance in pF, voltage in V and leakage in pW, "
                         "which puts internal energy in pJ.",
@@ -355,7 +355,7 @@ def flops_section(typical, slow, tmr_number):
 def comparison(mine, theirs, kind, scale, where):
     if kind == "difference":
         return signed((mine - theirs) * scale)
-    return significant(report.ratio(mine, theirs, where), 3)
+    return significant(reporting.ratio(mine, theirs, where), 3)
 
 
 def corner_section(section, corner, own, kit):
@@ -364,7 +364,7 @@ def corner_section(section, corner, own, kit):
     for key, title, unit, scale, kind in FLOP_ROWS:
         rows.append([f"{title} ({unit})", significant(mine[key] * scale), significant(theirs[key] * scale),
                      comparison(mine[key], theirs[key], kind, scale, f"{corner.name} {KIT_FLOP} {key}")])
-    return (report.heading(f"{section}. {corner.name.capitalize()} corner")
+    return (reporting.heading(f"{section}. {corner.name.capitalize()} corner")
             + paragraph(f"The table gives the figures of both flops at the {corner.name} corner, from the two "
                         f"{corner.name} files of section 2.",
                         f"The elm-watch file is at {volts(own.vdd)} V and {own.temp:g} C, and the kit's at "
@@ -372,7 +372,7 @@ def corner_section(section, corner, own, kit):
                         "The last column divides the elm-watch figure by the kit's, except for setup and hold, "
                         "where it gives the elm-watch figure less the kit's in ps, because a hold time can be "
                         "negative.")
-            + report.list_table([34, 22, 22, 22], rows))
+            + reporting.list_table([34, 22, 22, 22], rows))
 
 
 def checks_section(section, pairs):
@@ -380,16 +380,16 @@ def checks_section(section, pairs):
                          for corner, own, _ in pairs)]]
     for key, title, unit, scale in CHECK_ROWS:
         rows.append([f"{title} ({unit})", *(significant(own.figures["checks"][key] * scale) for _, own, _ in pairs)])
-    return (report.heading(f"{section}. Falling edge and pulse widths of the SETTOFF flop")
+    return (reporting.heading(f"{section}. Falling edge and pulse widths of the SETTOFF flop")
             + paragraph("The SETTOFF flop also samples D at the falling CLK edge, and its checks need a minimum "
                         "high and a minimum low phase of CLK.",
                         "The hold after the falling edge is the worse of rise_constraint and fall_constraint of the "
                         "hold_falling arc of D.",
                         "The high width is rise_constraint and the low width fall_constraint of the min_pulse_width "
                         f"arc of CLK, each taken as it stands where it is scalar and read at a CLK slew of "
-                        f"{report.SLEW:g} ns where it is a table.",
+                        f"{reporting.SLEW:g} ns where it is a table.",
                         "The table gives these figures of the SETTOFF flop at both corners.")
-            + report.list_table([46, 27, 27], rows))
+            + reporting.list_table([46, 27, 27], rows))
 
 
 def plan_sentences(pairs):
@@ -422,9 +422,9 @@ def tmr_section(section, pairs):
             rows.append([corner.name, f"TMR, {voter.name}",
                          *(significant(bits[voter.name][key] * scale) for key, _, _, scale in TMR_ROWS)])
         rows.append([corner.name, f"Ratio, elm-watch / TMR with {SMALLEST.name}",
-                     *(significant(report.ratio(mine[key], bits[SMALLEST.name][key],
-                                                f"{corner.name} TMR {key}"), 3) for key, *_ in TMR_ROWS)])
-    return (report.heading(f"{section}. TMR of kit flops")
+                     *(significant(reporting.ratio(mine[key], bits[SMALLEST.name][key],
+                                                   f"{corner.name} TMR {key}"), 3) for key, *_ in TMR_ROWS)])
+    return (reporting.heading(f"{section}. TMR of kit flops")
             + paragraph(f"A TMR bit of the kit holds three ``{KIT_FLOP}`` and a majority voter of the kit's logic "
                         "cells, with Q1, Q2 and Q3 the outputs of the three flops and X the voted output.",
                         "The NAND voter uses two NAND2 and one O21AI, the smaller of the two.",
@@ -432,26 +432,26 @@ def tmr_section(section, pairs):
                         "The generator checks both against the majority function from the function attributes in "
                         "the kit's Liberty.",
                         "The table gives each voter.")
-            + report.list_table([16, 26, 46, 12], voter_rows)
+            + reporting.list_table([16, 26, 46, 12], voter_rows)
             + paragraph("The area of a TMR bit is the sum of the areas of its cells.",
                         "Its clock energy is three times the flop's, and its leakage is three times the flop's "
                         "plus the voter's.",
                         "The SETTOFF row gives the flop alone, without its share of the self-checker.",
                         "The table gives both TMR bits at both corners and divides the SETTOFF figures by those of "
                         "the smaller bit.")
-            + report.list_table([12, 34, 18, 18, 18], rows)
+            + reporting.list_table([12, 34, 18, 18, 18], rows)
             + paragraph(*plan_sentences(pairs)))
 
 
 def document(pairs):
     (_, typical_own, typical_kit), (_, slow_own, slow_kit) = pairs
     title = "SETTOFF flop against the kit"
-    lines = [report.RULE,
+    lines = [reporting.RULE,
              f".. {OUTPUT.name}    written by elmwatch.report from lib/ and the kit's Liberty; do not edit",
-             report.RULE, "",
+             reporting.RULE, "",
              "=" * len(title), title, "=" * len(title), ""]
     lines += flops_section((typical_own, typical_kit), (slow_own, slow_kit), 4 + len(pairs))
-    lines += report.sources_section(pairs, last=4 + len(pairs))
+    lines += reporting.sources_section(pairs, last=4 + len(pairs))
     for section, (corner, own, kit) in enumerate(pairs, start=3):
         lines += corner_section(section, corner, own, kit)
     lines += checks_section(3 + len(pairs), pairs)

@@ -237,9 +237,10 @@ def held_in(name, pairs, nets, path):
 # ---- command line ------------------------------------------------------------
 
 def run(argv=None):
-    parser = argparse.ArgumentParser(prog="elmwatch.spacing")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--build", default="build")
+    parser = argparse.ArgumentParser(prog="elmwatch.spacing",
+                                     description="Measures the spacing pairs of cells/CELL/cell.toml on the built GDS.")
+    parser.add_argument("cells", nargs="+", metavar="CELL", help="cells whose cell.toml states spacing pairs")
+    parser.add_argument("--build", default="build", help="folder that holds gds/CELL.gds (default: build)")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="extracted netlist whose nets the pairs must name (default: $SIGNOFF_NETLIST)")
     args = parser.parse_args(argv)

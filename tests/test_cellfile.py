@@ -84,8 +84,21 @@ def test_a_missing_description_or_schematic_fails(tmp_path):
     (folder / INVERTER / f"{INVERTER}.spice").unlink()
     with pytest.raises(cellfile.CellFileError, match="missing"):
         cellfile.read(INVERTER, folder)
-    with pytest.raises(cellfile.CellFileError, match="cell.toml"):
+    (folder / "elmw_hv_none_1").mkdir()
+    with pytest.raises(cellfile.CellFileError, match="elmw_hv_none_1/cell.toml"):
         cellfile.read("elmw_hv_none_1", folder)
+
+
+@pytest.mark.parametrize("name", ["elmw_hv_none_1", "", ".", f"../cells/{INVERTER}", f"{INVERTER}/"])
+def test_a_cell_without_a_folder_of_its_own_is_unknown(name, tmp_path):
+    folder = copied(tmp_path)
+    with pytest.raises(cellfile.CellFileError, match=f"no cell {re.escape(repr(name))} in .*, which holds {INVERTER}$"):
+        cellfile.read(name, folder)
+
+
+def test_a_missing_cells_folder_fails(tmp_path):
+    with pytest.raises(cellfile.CellFileError, match="none is missing"):
+        cellfile.read(INVERTER, tmp_path / "none")
 
 
 def test_an_area_only_cell_needs_no_function(tmp_path):
@@ -120,6 +133,10 @@ def test_a_wrong_flop_function_fails(new, words, tmp_path):
 
 # ---- command line ---------------------------------------------------------------
 
+def command(*words):
+    return subprocess.run([sys.executable, "-m", "elmwatch.cellfile", *words], cwd=ROOT, capture_output=True, text=True)
+
+
 def test_the_command_refuses_a_wrong_description_in_one_line(tmp_path):
     folder = copied(tmp_path, old='function = "Y = !A"', new='function = "Y = A"')
     shutil.copytree(ROOT / "elmwatch", tmp_path / "elmwatch")
@@ -130,5 +147,29 @@ def test_the_command_refuses_a_wrong_description_in_one_line(tmp_path):
 
 
 def test_the_command_passes_the_committed_descriptions():
-    done = subprocess.run([sys.executable, "-m", "elmwatch.cellfile"], cwd=ROOT, capture_output=True, text=True)
+    done = command()
     assert done.returncode == 0, done.stderr
+    folders = [path for path in (ROOT / "cells").iterdir() if path.is_dir()]
+    assert done.stdout == f"cellfile: {len(folders)} cell descriptions hold\n"
+
+
+@pytest.mark.parametrize("words", [["nocell"], [INVERTER, "nocell"], ["nocell", INVERTER], [""], [f"../cells/{INVERTER}"]])
+def test_the_command_refuses_an_unknown_cell_in_one_line(words):
+    done = command(*words)
+    assert done.returncode == 1 and done.stdout == ""
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("cellfile: no cell ") and INVERTER in lines[0], done.stderr
+
+
+@pytest.mark.parametrize("word", ["--help", "-h"])
+def test_the_command_prints_its_usage_for_help(word):
+    done = command(word)
+    assert done.returncode == 0 and done.stderr == ""
+    assert done.stdout.startswith("usage: elmwatch.cellfile [-h] [CELL ...]"), done.stdout
+    assert "cell descriptions hold" not in done.stdout
+
+
+def test_the_command_refuses_an_unknown_option():
+    done = command("--all")
+    assert done.returncode == 2 and done.stdout == ""
+    assert done.stderr.strip().splitlines()[-1] == "elmwatch.cellfile: error: unrecognized arguments: --all", done.stderr

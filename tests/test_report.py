@@ -2,13 +2,15 @@
 # test_report.py    interpolation and refusals of the cell and flop comparisons
 # ----------------------------------------------------------------------------
 
+import ast
 import os
+import shutil
 import subprocess
 import sys
 
 import pytest
 
-from elmwatch import flop_report, report
+from elmwatch import flop_report, report, reporting
 
 from conftest import CASES, ROOT
 
@@ -81,25 +83,25 @@ def liberty(tmp_path, names=("elmw_hv_inv_1", "elmw_hv_buf_1"), area="7.2576", t
 @pytest.mark.parametrize("slew, load, expected", [(0.125, 0.0135, 2.75), (0.1, 0.005, 1 + 2 / 3),
                                                   (0.05, 0.0135, 1.5)])
 def test_a_middle_point_is_interpolated_in_both_directions(slew, load, expected):
-    assert report.bilinear(SLEWS, LOADS, VALUES, slew, load) == pytest.approx(expected)
+    assert reporting.bilinear(SLEWS, LOADS, VALUES, slew, load) == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("slew, load, expected", [(0.05, 0.005, 1.0), (0.05, 0.022, 2.0),
                                                   (0.2, 0.005, 3.0), (0.2, 0.022, 5.0)])
 def test_a_corner_point_returns_the_table_entry(slew, load, expected):
-    assert report.bilinear(SLEWS, LOADS, VALUES, slew, load) == expected
+    assert reporting.bilinear(SLEWS, LOADS, VALUES, slew, load) == expected
 
 
 @pytest.mark.parametrize("slew, load", [(0.0499, 0.01), (0.2001, 0.01), (0.1, 0.0049), (0.1, 0.0221)])
 def test_a_point_just_past_the_grid_is_refused(slew, load):
     with pytest.raises(SystemExit, match="does not reach"):
-        report.bilinear(SLEWS, LOADS, VALUES, slew, load)
+        reporting.bilinear(SLEWS, LOADS, VALUES, slew, load)
 
 
 @pytest.mark.parametrize("slews", [[0.2, 0.05], [0.05, 0.05], [0.05]])
 def test_an_axis_that_does_not_rise_is_refused(slews):
     with pytest.raises(SystemExit, match="no rising axis"):
-        report.bilinear(slews, LOADS, VALUES, 0.1, 0.01)
+        reporting.bilinear(slews, LOADS, VALUES, 0.1, 0.01)
 
 
 # ---- Liberty -----------------------------------------------------------------
@@ -156,7 +158,7 @@ def test_a_file_that_is_not_liberty_fails(tmp_path):
 
 def test_a_kit_figure_of_zero_gives_no_ratio():
     with pytest.raises(SystemExit, match="zero"):
-        report.ratio(1.0, 0.0, "leakage")
+        reporting.ratio(1.0, 0.0, "leakage")
 
 
 def test_the_committed_report_is_current(monkeypatch):
@@ -179,11 +181,11 @@ BY_HAND    = FIRST_ROW + FRACTION * (SECOND_ROW - FIRST_ROW)
 
 
 def own_library():
-    return report.load(OWN_CASE)
+    return reporting.load(OWN_CASE)
 
 
 def kit_library():
-    return report.load(KIT_CASE)
+    return reporting.load(KIT_CASE)
 
 
 def own_figures(library):
@@ -204,7 +206,7 @@ def pin(library, name, pin_name):
 
 def timing(library, name, pin_name, kind):
     found = [group for group in pin(library, name, pin_name).get_groups("timing")
-             if report.text(group["timing_type"]) == kind]
+             if reporting.text(group["timing_type"]) == kind]
     assert len(found) == 1
     return found[0]
 
@@ -230,7 +232,7 @@ def edited(tmp_path, case, old, new, count=1):
 
 
 def pairs_of(own, kit):
-    return [(corner, own, kit) for corner in report.CORNERS]
+    return [(corner, own, kit) for corner in reporting.CORNERS]
 
 
 # ---- flop figures ------------------------------------------------------------
@@ -340,7 +342,7 @@ def test_a_kit_function_that_does_not_parse_fails(tmp_path):
 
 
 def test_both_voters_give_the_majority_in_the_kits_liberty():
-    library = report.load(report.kit_folder() / report.CORNERS[0].kit)
+    library = reporting.load(reporting.kit_folder() / reporting.CORNERS[0].kit)
     for voter in flop_report.VOTERS:
         flop_report.check_voter(library, voter, "kit")
 
@@ -383,7 +385,7 @@ def test_a_missing_cell_fails(tmp_path, case, old, new, message):
 
 def drop_arc(name, pin_name, kind):
     return lambda library: remove(pin(library, name, pin_name), "timing",
-                                  keep=lambda group: report.text(group["timing_type"]) != kind)
+                                  keep=lambda group: reporting.text(group["timing_type"]) != kind)
 
 
 def drop_table(name, pin_name, kind, table):
@@ -401,11 +403,11 @@ def drop_power(name, pin_name, table=None):
 
 
 def drop_pin(name, pin_name):
-    return lambda library: remove(cell(library, name), "pin", keep=lambda group: report.text(group.args[0]) != pin_name)
+    return lambda library: remove(cell(library, name), "pin", keep=lambda group: reporting.text(group.args[0]) != pin_name)
 
 
 def drop_template(name):
-    return lambda library: remove(library, "lu_table_template", keep=lambda group: report.text(group.args[0]) != name)
+    return lambda library: remove(library, "lu_table_template", keep=lambda group: reporting.text(group.args[0]) != name)
 
 
 MISSING = [(OWN, drop_arc(OWN, "Q", "rising_edge"), "0 timing arcs rising_edge from CLK"),
@@ -493,12 +495,12 @@ def test_a_flop_liberty_that_is_not_liberty_fails(tmp_path):
 def test_the_document_names_its_sources_and_the_stated_tmr_area():
     own, kit = flop_report.own_source(OWN_CASE), flop_report.kit_source(KIT_CASE, "kit")
     text = flop_report.document(pairs_of(own, kit))
-    assert text.startswith(report.RULE + "\n.. settoff-against-kit.rst    written by elmwatch.report")
+    assert text.startswith(reporting.RULE + "\n.. settoff-against-kit.rst    written by elmwatch.report")
     for numbered in ("1. Flops compared", "2. Sources", "3. Typical corner", "4. Slow corner",
                      "5. Falling edge and pulse widths", "6. TMR of kit flops"):
         assert f"\n{numbered}" in text
     assert f"``{own.digest}``" in text and f"``{kit.digest}``" in text
-    assert report.OWN_RUN in text and report.KIT_RUN in text
+    assert reporting.OWN_RUN in text and reporting.KIT_RUN in text
     assert "takes 170.6 um2, which differs from it" in text
     assert "takes 177.8 um2, which rounds to the stated figure" in text
 
@@ -542,7 +544,64 @@ def test_the_flop_report_takes_no_arguments():
         flop_report.main(["lib"])
 
 
-@pytest.mark.skipif(not (ROOT / flop_report.OUTPUT).exists(), reason="written once the flop's Liberty has its arcs")
 def test_the_committed_flop_report_is_current(monkeypatch):
     monkeypatch.chdir(ROOT)
+    assert (ROOT / flop_report.OUTPUT).is_file(), f"{flop_report.OUTPUT} is missing; run make views"
     assert flop_report.document(flop_report.sources()) == (ROOT / flop_report.OUTPUT).read_text()
+
+
+# ---- imports -----------------------------------------------------------------
+
+MODULES = ("report", "flop_report", "reporting")
+
+
+def imported(folder):
+    """{module: the modules of MODULES that it imports anywhere in its text}."""
+    found = {}
+    for name in MODULES:
+        tree = ast.parse((folder / f"{name}.py").read_text())
+        named = set()
+        for node in ast.walk(tree):
+            if isinstance(node, ast.Import):
+                named.update(alias.name for alias in node.names)
+            elif isinstance(node, ast.ImportFrom) and node.level == 0 and node.module:
+                named.add(node.module)
+                named.update(f"{node.module}.{alias.name}" for alias in node.names)
+            elif isinstance(node, ast.ImportFrom):
+                named.update(f"elmwatch.{node.module or alias.name}" for alias in node.names)
+        found[name] = {module for module in MODULES if f"elmwatch.{module}" in named}
+    return found
+
+
+def cycle(graph):
+    """The first circle of imports found, or None."""
+    def visit(name, path):
+        if name in path:
+            return path[path.index(name):] + [name]
+        for other in sorted(graph[name]):
+            if found := visit(other, path + [name]):
+                return found
+        return None
+    return next((found for name in sorted(graph) if (found := visit(name, []))), None)
+
+
+def test_the_report_modules_import_in_no_circle():
+    graph = imported(ROOT / "elmwatch")
+    assert graph["reporting"] == set() and "report" not in graph["flop_report"], graph
+    assert cycle(graph) is None, cycle(graph)
+
+
+def test_an_import_back_into_report_is_seen_as_a_circle(tmp_path):
+    shutil.copytree(ROOT / "elmwatch", tmp_path / "elmwatch", ignore=shutil.ignore_patterns("__pycache__"))
+    path = tmp_path / "elmwatch" / "reporting.py"
+    text = path.read_text()
+    assert text.count("\nimport os\n") == 1
+    path.write_text(text.replace("\nimport os\n", "\nimport os\n\nfrom elmwatch import report\n"))
+    assert cycle(imported(tmp_path / "elmwatch")) == ["flop_report", "reporting", "report", "flop_report"]
+
+
+@pytest.mark.parametrize("order", [MODULES, MODULES[::-1], ("flop_report", "report")])
+def test_the_report_modules_import_in_any_order_on_a_fresh_interpreter(order):
+    code = "; ".join(f"import elmwatch.{name}" for name in order)
+    done = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0 and done.stderr == "", done.stderr

@@ -178,6 +178,11 @@ def test_a_garbled_cell_toml_fails(tmp_path, new, words):
         spacing.stated(INVERTER, folder)
 
 
+def test_an_unknown_cell_is_refused(tmp_path):
+    with pytest.raises(spacing.SpacingError, match=f"no cell 'nocell' in .*, which holds {INVERTER}$"):
+        spacing.stated("nocell", copied(tmp_path) / "cells")
+
+
 def test_a_cell_without_pairs_is_refused():
     with pytest.raises(spacing.SpacingError, match=f"{INVERTER} states no spacing pair: combinational"):
         spacing.stated(INVERTER)
@@ -237,6 +242,28 @@ def test_the_command_refuses_in_one_line(tmp_path, built_gds, new, words):
     done = command(with_gds(copied(tmp_path, NO_PAIR, new), built_gds), INVERTER)
     assert done.returncode == 1 and done.stdout == ""
     assert len(done.stderr.strip().splitlines()) == 1 and words in done.stderr, done.stderr
+
+
+@pytest.mark.parametrize("words", [["nocell"], [INVERTER, "nocell"], ["nocell", INVERTER]])
+def test_the_command_refuses_an_unknown_cell_in_one_line(tmp_path, built_gds, words):
+    done = command(with_gds(copied(tmp_path, NO_PAIR, 'pairs  = [["Y", "edge", 0.1]]'), built_gds), *words)
+    assert done.returncode == 1 and done.stdout == ""
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("spacing: no cell 'nocell' in ") and INVERTER in lines[0], done.stderr
+
+
+@pytest.mark.parametrize("word", ["--help", "-h"])
+def test_the_command_prints_its_usage_for_help(word):
+    done = command(ROOT, word)
+    assert done.returncode == 0 and done.stderr == ""
+    assert done.stdout.startswith("usage: elmwatch.spacing"), done.stdout
+    assert "worst_margin_um" not in done.stdout
+
+
+def test_the_command_needs_a_cell():
+    done = command(ROOT)
+    assert done.returncode == 2 and done.stdout == ""
+    assert done.stderr.strip().splitlines()[-1] == "elmwatch.spacing: error: the following arguments are required: CELL"
 
 
 def test_the_command_refuses_a_missing_gds(tmp_path):
