@@ -106,6 +106,20 @@ def library_cdl(cells, cell_folder):
     return "\n\n".join(parts) + "\n"
 
 
+def library_verilog(cells, cell_folder):
+    """Every cell's Verilog model in one file, so that a simulation reads the library as one file."""
+    parts = ["// elmw_hv.v, written by elmwatch.platform from cells/*/*.v"]
+    for cell in cells:
+        path = Path(cell_folder) / cell / f"{cell}.v"
+        if not path.is_file():
+            raise PlatformError(f"{path} is missing")
+        text = path.read_text()
+        if not re.search(rf"^module {cell}\s*\(", text, re.M):
+            raise PlatformError(f"{path} holds no module {cell}")
+        parts.append(text.rstrip())
+    return "\n\n".join(parts) + "\n"
+
+
 def drc_deck(kit_deck):
     """The kit's deck reads $input and $report, where the flow's drc target passes in_gds and report_file."""
     return "\n".join([
@@ -158,7 +172,7 @@ def missing(folder, config_text=None):
 
 def write(target, lef_folder=ROOT / "lef", lib_folder=ROOT / "lib", gds_folder=ROOT / "build" / "gds", cell_folder=ROOT / "cells"):
     target = Path(target)
-    for name in ("lib", "gds", "cdl", "drc"):
+    for name in ("lib", "gds", "cdl", "verilog", "drc"):
         shutil.rmtree(target / name, ignore_errors=True)
         (target / name).mkdir(parents=True)
 
@@ -188,6 +202,7 @@ def write(target, lef_folder=ROOT / "lef", lib_folder=ROOT / "lib", gds_folder=R
             raise PlatformError(f"{gds} is missing; run make layouts first")
         shutil.copy(gds, target / "gds" / gds.name)
     (target / "cdl" / "elmw_hv.cdl").write_text(library_cdl(names, cell_folder))
+    (target / "verilog" / "elmw_hv.v").write_text(library_verilog(names, cell_folder))
     (target / "drc" / "elmw_hv.drc").write_text(drc_deck(pdk(KIT_DRC)))
 
     lyt = pdk(KLAYOUT / "sg13g2.lyt").read_text()

@@ -36,12 +36,17 @@ def flow_environment():
     return environment
 
 
-def settings(folder, tmp_path, names=NAMED):
-    """Values of config.mk as make expands them, with PLATFORM_DIR at folder."""
+def expand(folder, tmp_path, names, *assignments):
+    """make's run of config.mk with PLATFORM_DIR at folder, printing the named values."""
     probe = tmp_path / "probe.mk"
     probe.write_text("include $(PLATFORM_DIR)/config.mk\nprint:\n" + "".join(f"\t@echo '{name}=$({name})'\n" for name in names))
-    done = subprocess.run(["make", "-s", "-f", str(probe), f"PLATFORM_DIR={folder}", "print"], capture_output=True, text=True,
-                          env=flow_environment(), timeout=60)
+    return subprocess.run(["make", "-s", "-f", str(probe), f"PLATFORM_DIR={folder}", *assignments, "print"], capture_output=True,
+                          text=True, env=flow_environment(), timeout=60)
+
+
+def settings(folder, tmp_path, names=NAMED):
+    """Values of config.mk as make expands them, with PLATFORM_DIR at folder."""
+    done = expand(folder, tmp_path, names)
     assert done.returncode == 0, done.stderr
     return dict(line.split("=", 1) for line in done.stdout.splitlines())
 
@@ -77,6 +82,22 @@ def test_both_corners_are_offered_and_typical_is_the_default(copied, tmp_path):
     assert found["RCX_RULES"].endswith("/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules")
 
 
+@pytest.mark.parametrize("corners", ["", "typ", "slow", "typ slow", "slow typ"])
+def test_the_platform_corners_are_accepted(copied, tmp_path, corners):
+    done = expand(copied, tmp_path, ["CORNERS"], f"CORNERS={corners}")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == f"CORNERS={corners}\n"
+
+
+@pytest.mark.parametrize("corners, named", [("typ fast", "fast"), ("fast", "fast"), ("slow typ ff", "ff"), ("TYP slow", "TYP"),
+                                            ("typ fast slower", "fast slower")])
+def test_another_corner_stops_with_one_line(copied, tmp_path, corners, named):
+    done = expand(copied, tmp_path, ["CORNERS"], f"CORNERS={corners}")
+    errors = [line for line in (done.stdout + done.stderr).splitlines() if "***" in line]
+    assert done.returncode != 0
+    assert len(errors) == 1 and f"CORNERS names {named}, but the elmw_hv platform has the corners typ and slow only" in errors[0], errors
+
+
 def test_a_missing_file_is_named(copied):
     assert platform.missing(copied) == []
     (copied / "lib" / "elmw_hv_slow_3p00V_125C.lib").unlink()
@@ -110,6 +131,18 @@ def test_every_cell_has_its_gds_and_schematic(copied):
     assert sorted(re.findall(r"^\.SUBCKT (\S+)", cdl, re.M)) == CELLS
 
 
+def test_one_verilog_file_holds_every_cell_model(copied, tmp_path):
+    text = (copied / "verilog" / "elmw_hv.v").read_text()
+    assert text.startswith("// elmw_hv.v, written by elmwatch.platform")
+    assert sorted(re.findall(r"^module (\w+)", text, re.M)) == CELLS
+    for cell in CELLS:
+        assert (ROOT / "cells" / cell / f"{cell}.v").read_text().rstrip() in text
+    roots = [word for cell in CELLS for word in ("-s", cell)]
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", *roots, "-o", str(tmp_path / "library.vvp"), str(copied / "verilog" / "elmw_hv.v")],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0 and not done.stderr.strip(), done.stderr
+
+
 def test_drc_deck_runs_under_the_flow_variable_names(copied, tmp_path):
     included = re.search(r"^# %include (\S+)$", (copied / "drc" / "elmw_hv.drc").read_text(), re.M)
     assert included and included[1].startswith(os.environ["PDK_ROOT"]) and os.path.isfile(included[1])
@@ -133,6 +166,21 @@ def test_a_cell_without_schematic_fails(tmp_path):
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     (tmp_path / "cells" / "elmw_hv_tie_1" / "elmw_hv_tie_1.spice").unlink()
     with pytest.raises(platform.PlatformError, match="elmw_hv_tie_1.spice is missing"):
+        platform.write(tmp_path / "elmw_hv", cell_folder=tmp_path / "cells")
+
+
+def test_a_cell_without_model_fails(tmp_path):
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    (tmp_path / "cells" / "elmw_hv_settoff_1" / "elmw_hv_settoff_1.v").unlink()
+    with pytest.raises(platform.PlatformError, match="elmw_hv_settoff_1.v is missing"):
+        platform.write(tmp_path / "elmw_hv", cell_folder=tmp_path / "cells")
+
+
+def test_a_model_of_another_module_fails(tmp_path):
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    model = tmp_path / "cells" / "elmw_hv_inv_1" / "elmw_hv_inv_1.v"
+    model.write_text(model.read_text().replace("module elmw_hv_inv_1 ", "module elmw_hv_inv_2 "))
+    with pytest.raises(platform.PlatformError, match="elmw_hv_inv_1.v holds no module elmw_hv_inv_1"):
         platform.write(tmp_path / "elmw_hv", cell_folder=tmp_path / "cells")
 
 
@@ -160,9 +208,9 @@ def test_config_needs_one_source_guard(guards):
 
 # ---- a design on the folder -------------------------------------------------------
 
-def floorplan(platform_dir, work):
+def floorplan(platform_dir, work, *assignments):
     return subprocess.run(["make", "-f", f"{FLOW}/Makefile", f"DESIGN_CONFIG={CASES / 'two_cells' / 'config.mk'}",
-                           f"PLATFORM_DIR={platform_dir}", f"WORK_HOME={work}", "NUM_CORES=1", "floorplan"],
+                           f"PLATFORM_DIR={platform_dir}", f"WORK_HOME={work}", "NUM_CORES=1", *assignments, "floorplan"],
                           cwd=work.parent, capture_output=True, text=True, env=flow_environment(), timeout=600)
 
 
@@ -181,4 +229,14 @@ def test_the_source_folder_stops_with_one_line(tmp_path):
     errors = [line for line in (done.stdout + done.stderr).splitlines() if "***" in line]
     assert done.returncode != 0
     assert len(errors) == 1 and "run make platform and point PLATFORM_DIR at build/platform/elmw_hv" in errors[0], errors
+    assert not (tmp_path / "work").exists()
+
+
+def test_a_flow_with_a_fast_corner_stops_before_synthesis(copied, tmp_path):
+    done = floorplan(copied, tmp_path / "work", "CORNERS=typ fast")
+    log = done.stdout + done.stderr
+    errors = [line for line in log.splitlines() if "***" in line]
+    assert done.returncode != 0
+    assert len(errors) == 1 and "CORNERS names fast, but the elmw_hv platform has the corners typ and slow only" in errors[0], errors
+    assert "FAST_LIB_FILES" not in log
     assert not (tmp_path / "work").exists()

@@ -17,6 +17,13 @@ export LIB_FILES         ?= $(TYP_LIB_FILES)
 export GDS_FILES          = $(sort $(wildcard $(PLATFORM_DIR)/gds/elmw_hv_*.gds))
 export KLAYOUT_TECH_FILE  = $(PLATFORM_DIR)/sg13g2.lyt
 
+# ---- corners ----------------------------------------------------------------
+
+# The flow looks a corner's Liberty up as <CORNER>_LIB_FILES and would stop late on any other name.
+ifneq ($(filter-out typ slow,$(CORNERS)),)
+$(error CORNERS names $(filter-out typ slow,$(CORNERS)), but the elmw_hv platform has the corners typ and slow only)
+endif
+
 # ---- extraction and checks --------------------------------------------------
 
 export RCX_RULES         ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules

@@ -47,14 +47,50 @@ last line of SIGNOFF OPEN means that everything that failed stands in signoff/pe
 
 ## Using the library in a flow
 
+A design instantiates elmw_hv_settoff_1 in structural Verilog and names that netlist in
+SYNTH_NETLIST_FILES, which makes the flow skip synthesis. A hardened register wires the flop's
+error outputs to a checker and passes its shift paths through a lockup latch, and synthesis of
+behavioural flops knows neither. The library also has no logic gates yet, so RTL logic does not
+synthesise onto it, and yosys stops on a behavioural flop with
+`cannot be legalized: D flip-flops are not supported`. Until the self-checker is drawn, a design
+brings Error_SET and Error_SEU_bar out to ports.
+
+The SDC gives the rated clock and a minimum delay into the D input of every SETTOFF flop, as in
+the two lines below.
+
+    create_clock -name clk -period 100 -waveform {0 3} [get_ports clk]
+    set_min_delay 3 -to [get_pins -of_objects [get_cells -filter "ref_name == elmw_hv_settoff_1"] -filter "name == D"]
+
+The flop's error flop compares D with Q at the falling clock edge, so D must not move before the
+falling edge plus the flop's falling-edge hold. Liberty states that hold as hold_falling on D, but
+OpenSTA checks it against the falling edge before the launching edge, where it always holds, so
+without the set_min_delay a D that moves in the high phase passes timing. The value is the high
+phase alone, because OpenSTA adds the capture clock's latency and the hold_falling of the Liberty
+to it. A D that comes from a port needs a set_input_delay well past the falling edge, such as the
+10 ns of the block elmw_rows.
+
+A path from one flop's Q to another flop's D, as in a shift register, fails the check. It needs
+the lockup latch elmw_hv_dllq_1 of a later release, not the buffers that the flow's hold repair
+would insert, so until then no SETTOFF Q drives a SETTOFF D.
+
 `make platform` writes build/platform/elmw_hv, a complete platform folder for the flow in
 $FLOW_HOME. A design sets PLATFORM to elmw_hv and points PLATFORM_DIR at that folder or at a copy
 of it. The folder holds the library LEF with the site first, the Liberty of both corners, the GDS,
 a library CDL, the track, tap and power-grid scripts, the KLayout technology and a DRC file that
-runs the kit's deck. Outside the folder, its config.mk names only the kit's technology LEF and
-OpenRCX rules under $PDK_ROOT. The flow reads the typical Liberty unless the design sets
-`CORNERS = typ slow`. The committed platform/elmw_hv is only the source of the written folder,
-and a flow pointed at it stops at once with a message to run `make platform`.
+runs the kit's deck. It also holds verilog/elmw_hv.v, one file with every cell's Verilog model,
+so that a simulation of the design reads the library from one file. Outside the folder, its
+config.mk names only the kit's technology LEF and OpenRCX rules under $PDK_ROOT.
+
+The platform has the corners typ (3.3 V, 25 C) and slow (3.0 V, 125 C) only. The flow reads the
+typical Liberty unless the design sets `CORNERS = typ slow`, and a CORNERS that names any other
+corner stops the flow at once with a message that names the two. The folder carries no LVS deck,
+so the flow's `make lvs` compares nothing and writes only `LVS not supported on this platform`.
+The library has no antenna diode, so the flow's antenna repair warns GRT-0246 and inserts none,
+and any antenna violation that the flow's check reports stays in the layout. With
+SYNTH_NETLIST_FILES the flow starts again from the netlist at every call, so a design asks for all
+its targets in one call, as in `make DESIGN_CONFIG=... finish drc`. The committed
+platform/elmw_hv is only the source of the written folder, and a flow pointed at it stops at once
+with a message to run `make platform`.
 
 ## Layout of the repository
 
