@@ -2,8 +2,10 @@
 # test_block.py    the platform, the placed rows and routed timing
 # ----------------------------------------------------------------------------
 
+import os
 import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -15,11 +17,12 @@ from elmwatch.template import TEMPLATE
 
 from conftest import BUILD, CASES, ROOT
 
-RUN     = BUILD / "block"
+RUN     = Path(os.environ.get("ELMWATCH_BLOCK_RUN", BUILD / "block"))
 RESULTS = RUN / "results" / "elmw_hv" / "elmw_rows" / "base"
 REPORTS = RUN / "reports" / "elmw_hv" / "elmw_rows" / "base"
 PLACED  = RESULTS / "3_place.odb"
 CORNERS = REPORTS / "6_corners.rpt"
+REPORT  = RUN / "logs" / "elmw_hv" / "elmw_rows" / "base" / "6_report.log"
 
 
 # ---- platform numbers ----------------------------------------------------------
@@ -104,12 +107,62 @@ def routed(path):
 
 
 def test_final_timing_uses_extracted_parasitics():
-    log = routed(RUN / "logs" / "elmw_hv" / "elmw_rows" / "base" / "6_report.log")
+    log = routed(REPORT)
     assert "OpenRCX is not enabled" not in log
     assert re.search(r"RCX-0435\] Reading extraction model file \S+/IHP_rcx_patterns.rules", log)
     assert re.search(r"RCX-0045\] Extract [1-9]\d* nets", log)
     assert "*D_NET " in routed(RESULTS / "6_final.spef")
     assert routed(CORNERS).startswith("parasitics OpenRCX, ")
+
+
+def unread_parasitics(text):
+    """The warnings of a final report log about SPEF pins and nets that STA found no instance or net for."""
+    extracted = re.search(r"RCX-0045\] Extract [1-9]\d* nets", text)
+    if not extracted:
+        raise ValueError("the log shows no extraction, so no SPEF was written or read")
+
+    # read_spef prints nothing of its own, and report_cell_usage follows it
+    if "Cell type report:" not in text[extracted.end():]:
+        raise ValueError("the log stops before the SPEF was read back")
+    return re.findall(r"^\[WARNING STA-16(?:48|50)\].*$", text, re.M)
+
+
+def test_the_final_report_reads_every_parasitic():
+    found = unread_parasitics(routed(REPORT))
+    assert found == [], f"{len(found)} parasitics of {REPORT.name} went unread, first {found[0]}"
+
+
+READ_BACK = ("[INFO RCX-0045] Extract 50 nets, 126 rsegs, 126 caps, 44 ccs\n{warnings}"
+             "Cell type report:                       Count       Area\n")
+
+
+@pytest.mark.parametrize("warnings, count", [
+    ("", 0),
+    ("[WARNING STA-1648] ./6_final.spef line 547, instance clkbuf_0_clk_tap\\[1\\]:A not found.\n", 1),
+    ("[WARNING STA-1650] ./6_final.spef line 551, net clkbuf_0_clk_tap\\[1\\] not found.\n", 1),
+    ("[WARNING STA-1648] ./6_final.spef line 547, instance clkbuf_0_clk_tap\\[1\\]:A not found.\n"
+     "[WARNING STA-1650] ./6_final.spef line 551, net clkbuf_0_clk_tap\\[1\\] not found.\n", 2),
+    ("[WARNING STA-1111] cell typ/elmw_hv_settoff_1 CLK -> Q timing group Latch En to Q not found in cell slow/elmw_hv_settoff_1.\n", 0),
+    ("[WARNING GUI-0076] QStandardPaths: XDG_RUNTIME_DIR not set\n", 0),
+])
+def test_unread_parasitics_are_counted(warnings, count):
+    assert len(unread_parasitics(READ_BACK.format(warnings=warnings))) == count
+
+
+@pytest.mark.parametrize("text, says", [
+    ("[INFO RCX-0045] Extract 50 nets, 126 rsegs, 126 caps, 44 ccs\n", "stops before"),
+    ("Cell type report:\n[INFO RCX-0045] Extract 50 nets, 126 rsegs, 126 caps, 44 ccs\n", "stops before"),
+    ("OpenRCX is not enabled for this platform.\nCell type report:\n", "no extraction"),
+    ("[INFO RCX-0045] Extract 0 nets, 0 rsegs, 0 caps, 0 ccs\nCell type report:\n", "no extraction"),
+])
+def test_a_final_report_log_that_cannot_show_the_read_back_fails(text, says):
+    with pytest.raises(ValueError, match=says):
+        unread_parasitics(text)
+
+
+def test_a_missing_final_report_log_fails(tmp_path):
+    with pytest.raises(AssertionError, match="is missing"):
+        routed(tmp_path / "6_report.log")
 
 
 def test_routed_clock_keeps_the_rated_high_phase():

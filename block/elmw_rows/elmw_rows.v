@@ -14,18 +14,20 @@ module elmw_rows (clk, a, d, clk_out, y, q, error_set, error_seu_bar, hi, lo);
   output       hi;
   output       lo;
 
-  wire [3:0] clk_tap;
+  // CTS names its buffers after the clock net, and OpenROAD's SPEF reader finds no instance
+  // whose name keeps the brackets of a bus bit, so the clock taps are scalar nets.
+  wire       clk_tap0, clk_tap1, clk_tap2, clk_tap3;
   wire [3:0] a_n;
   wire [3:0] a_b;
   wire [3:0] a_bb;
 
   // ---- clock spine
 
-  elmw_hv_buf_1 u_clk0 (.A(clk),        .X(clk_tap[0]));
-  elmw_hv_buf_1 u_clk1 (.A(clk_tap[0]), .X(clk_tap[1]));
-  elmw_hv_buf_1 u_clk2 (.A(clk_tap[1]), .X(clk_tap[2]));
-  elmw_hv_buf_1 u_clk3 (.A(clk_tap[2]), .X(clk_tap[3]));
-  elmw_hv_inv_1 u_clk4 (.A(clk_tap[3]), .Y(clk_out));
+  elmw_hv_buf_1 u_clk0 (.A(clk),      .X(clk_tap0));
+  elmw_hv_buf_1 u_clk1 (.A(clk_tap0), .X(clk_tap1));
+  elmw_hv_buf_1 u_clk2 (.A(clk_tap1), .X(clk_tap2));
+  elmw_hv_buf_1 u_clk3 (.A(clk_tap2), .X(clk_tap3));
+  elmw_hv_inv_1 u_clk4 (.A(clk_tap3), .Y(clk_out));
 
   // ---- four data lanes
 
@@ -51,7 +53,7 @@ module elmw_rows (clk, a, d, clk_out, y, q, error_set, error_seu_bar, hi, lo);
 
   // ---- SETTOFF flop
 
-  elmw_hv_settoff_1 u_flop (.D(d), .CLK(clk_tap[1]), .Q(q), .Error_SET(error_set), .Error_SEU_bar(error_seu_bar));
+  elmw_hv_settoff_1 u_flop (.D(d), .CLK(clk_tap1), .Q(q), .Error_SET(error_set), .Error_SEU_bar(error_seu_bar));
 
   // ---- constants
 
