@@ -45,6 +45,17 @@ a run of `signoff run signoff/elm_watch.toml` whose last line is SIGNOFF PASS is
 last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending, which
 `make check` prints.
 
+The variable CORES sets how many cores the build uses, as in `make CORES=4 check`. It gives the
+cells drawn at a time, the ngspice runs of the characteriser and of the tests at a time, and the
+flow's NUM_CORES, and `make` exports it to the tests. `python -m benches.settoff.study` and a
+test run outside make read it from the environment. Without it every step uses every core that
+the machine gives.
+
+Each stage of `make` leaves a stamp in build/stamps and runs again only when one of its sources
+or an earlier stage is newer than its stamp. `make check` after `make` therefore draws, extracts,
+characterises and routes nothing unless a source changed in between, and then only the stages
+that follow from it. `make clean` removes build/ and with it every stamp.
+
 ## Using the library in a flow
 
 A design instantiates elmw_hv_settoff_1 in structural Verilog and names that netlist in
