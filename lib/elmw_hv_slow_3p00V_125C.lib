@@ -505,6 +505,10 @@ library (elmw_hv_slow_3p00V_125C) {
       enable : "CLK";
       data_in : "1";
     }
+    pin (TD) {
+      direction : internal;
+      function : "IT";
+    }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
@@ -652,7 +656,7 @@ library (elmw_hv_slow_3p00V_125C) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      function : "!(IQ ^ IT)";
+      function : "!(IQ ^ TD)";
       max_capacitance : 0.057;
       timing () {
         related_pin : "CLK";

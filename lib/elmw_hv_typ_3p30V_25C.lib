@@ -505,6 +505,10 @@ library (elmw_hv_typ_3p30V_25C) {
       enable : "CLK";
       data_in : "1";
     }
+    pin (TD) {
+      direction : internal;
+      function : "IT";
+    }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
@@ -652,7 +656,7 @@ library (elmw_hv_typ_3p30V_25C) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      function : "!(IQ ^ IT)";
+      function : "!(IQ ^ TD)";
       max_capacitance : 0.102;
       timing () {
         related_pin : "CLK";

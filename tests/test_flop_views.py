@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from elmwatch.characterise import CharacteriseError, cells, corners, flop, liberty, measure, specify
+from elmwatch.characterise import CharacteriseError, cells, corners, flop, liberty, measure, netlist, specify
 
 SPEC  = cells.SEQUENTIAL[flop.CELL]
 SLOW  = corners.by_name("slow_3p00V_125C")
@@ -61,8 +61,9 @@ def test_three_stored_states_with_their_clocks():
 
 def test_every_output_is_a_function_of_state():
     cell = group()
-    functions = {name: liberty.text(cell.get_group("pin", name)["function"]) for name in ("Q", "Error_SET", "Error_SEU_bar")}
-    assert functions == {"Q": "!(IQ ^ IT)", "Error_SET": "IE", "Error_SEU_bar": "IT"}
+    functions = {name: liberty.text(cell.get_group("pin", name)["function"]) for name in ("Q", "Error_SET", "Error_SEU_bar", "TD")}
+    assert functions == {"Q": "!(IQ ^ TD)", "Error_SET": "IE", "Error_SEU_bar": "IT", "TD": "IT"}
+    assert liberty.text(cell.get_group("pin", "TD")["direction"]) == "internal"
 
 
 def test_each_constraint_sits_on_its_edge():
@@ -93,6 +94,16 @@ def test_capacitance_is_the_larger_state_in_either_order():
     pin = group(result).get_group("pin", "D")
     assert float(pin["rise_capacitance"]) == pytest.approx(0.02)
     assert float(pin["capacitance"]) == pytest.approx((0.02 + 0.019) / 2)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0034, 0.0031), (0.0031, 0.0034)])
+def test_clock_capacitance_is_written_as_found(rise, fall):
+    result = made_up()
+    result["pins"]["CLK"] = {"rise": [{"stored": 0, "clock": None, "capacitance": rise, "energy": 0.19}],
+                             "fall": [{"stored": 0, "clock": None, "capacitance": fall, "energy": 0.21}]}
+    pin = group(result).get_group("pin", "CLK")
+    found = {key: float(pin[key]) for key in ("rise_capacitance", "fall_capacitance", "capacitance")}
+    assert found == pytest.approx({"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2})
 
 
 def test_data_energy_is_that_of_the_low_phase():
@@ -219,3 +230,150 @@ def test_the_falling_edge_hold_is_the_later_direction_in_either_order(mismatch, 
     values, found_mismatch, found_match = flop.falling_table(None, "rise")
     assert values == pytest.approx(np.full((2, 2), max(mismatch, match)), abs=flop.RESOLUTION)
     assert found_mismatch == pytest.approx(np.full((2, 2), mismatch), abs=flop.RESOLUTION)
+
+
+# ---- decks read back through a recording runner -----------------------------------------
+
+class Recorded(Exception):
+    pass
+
+
+class Recorder:
+    """Keeps each deck a Bench runs and answers its measures from value, or stops at the first deck."""
+
+    def __init__(self, value=None):
+        self.value = value
+        self.decks = []
+
+    def run(self, text, folder, expected, *kind):
+        self.decks.append(text)
+        if self.value is None:
+            raise Recorded(folder)
+        return {name: self.value(name) for name in expected}
+
+
+def bench(tmp_path, value=None):
+    net = netlist.Netlist(flop.CELL, SPEC.ports, tmp_path / f"{flop.CELL}.spice", "")
+    return flop.Bench(SLOW, net, tmp_path, Recorder(value))
+
+
+def source(text, name):
+    """(time, volts) points of the PWL source name in a deck, in ns and V."""
+    found = re.search(rf"(?m)^{name} \S+ 0 pwl\((.*)\)$", text)
+    assert found, f"the deck has no PWL source {name}"
+    return [(float(time), float(volts)) for time, volts in re.findall(r"(\S+)n (\S+)", found[1])]
+
+
+def ramps(points):
+    """(begin, end, rising) of each straight ramp of a PWL."""
+    return [(begin[0], end[0], end[1] > begin[1]) for begin, end in zip(points[1::2], points[2::2])]
+
+
+def measure_line(text, name):
+    found = re.search(rf"(?m)^meas tran {name} (.*)$", text)
+    assert found, f"the deck has no measure {name}"
+    return found[1]
+
+
+def times(line, key):
+    return float(re.search(rf"\b{key}=(\S+)n\b", line)[1])
+
+
+# ---- sizing run of the clocked arcs --------------------------------------------------------
+
+TRANSITIONS = 3
+DEFAULT     = {"d": 1.0, "s": 0.1}
+
+# One arc's delay plus three of its transitions leads, in ns. Neither the largest delay nor the
+# largest transition alone, nor the two taken from different arcs, gives the same figure.
+SIZING_CASES = {
+    "q_arc_leads":     ({"dup0": 2.0, "sup0": 0.05, "ddown0": 0.3, "sdown0": 0.6}, 2.0 + TRANSITIONS * 0.05),
+    "error_arc_leads": ({"dup0": 2.0, "sup0": 0.05, "dclear1": 0.2, "sclear1": 0.7}, 0.2 + TRANSITIONS * 0.7),
+}
+
+
+@pytest.mark.parametrize("case", SIZING_CASES)
+def test_the_sizing_run_adds_three_transitions_to_the_slowest_arc(case, tmp_path):
+    values, expected = SIZING_CASES[case]
+    found = flop.sizing(bench(tmp_path, lambda name: values.get(name, DEFAULT[name[0]]) * 1e-9))
+    assert found == pytest.approx(expected, abs=1e-9), f"sizing gives {found:.4f} ns where {expected:g} ns leads"
+
+
+def test_the_sizing_run_takes_the_largest_slew_and_load(tmp_path):
+    sizing_bench = bench(tmp_path, lambda name: DEFAULT[name[0]] * 1e-9)
+    flop.sizing(sizing_bench)
+    (text,) = sizing_bench.runner.decks
+    loads = dict(re.findall(r"(?m)^cload_(\d+_\w+) \S+ 0 (\S+)p$", text))
+    largest = max(cells.LOADS_X1)
+    assert {pin: float(loads[pin]) for pin in ("0_q", "1_error_set", "1_error_seu_bar")} == \
+        {"0_q": largest, "1_error_set": largest, "1_error_seu_bar": largest}, loads
+    for k in (0, 1):
+        # PWL times carry six digits, some 1 ps at 50 ns, and the next slew is 1.3 ns shorter
+        widths = [end - begin for begin, end, _ in ramps(source(text, f"vclk_{k}"))]
+        assert widths and widths == pytest.approx([max(cells.SLEWS_X1) / 0.6] * len(widths), abs=0.005), \
+            f"instance {k} has CLK ramps of {widths} ns"
+
+
+# ---- edges that the clocked arcs are timed from --------------------------------------------
+
+# Arc name, instance, output, the clock edge it starts from and its cycle, and the output edge
+ARCS = [("first", 0, "q", "rise", 0, "fall"), ("up", 0, "q", "rise", 1, "rise"), ("down", 0, "q", "rise", 2, "fall"),
+        ("setup", 1, "error_set", "fall", 1, "rise"), ("clear", 1, "error_set", "fall", 2, "fall"),
+        ("seu", 1, "error_seu_bar", "rise", 0, "rise")]
+
+
+@pytest.mark.parametrize("name, k, output, clock_edge, cycle, output_edge", ARCS, ids=[arc[0] for arc in ARCS])
+def test_each_clocked_arc_is_timed_from_its_clock_edge(name, k, output, clock_edge, cycle, output_edge, tmp_path):
+    slew, phase = 0.1, 4.0
+    kind = "q" if k == 0 else "error"
+    lines = flop.arc_measures(bench(tmp_path), k, kind, slew, phase)[0]
+    rises, falls, clock, *_ = flop.sequence(kind, slew, phase)
+    line = next((line for line in lines if line.startswith(f"d{name}{k} ")), "")
+    found = re.fullmatch(rf"d{name}{k} trig v\(clk_{k}\) val=\S+ (rise|fall)=1 td=(\S+)n "
+                         rf"targ v\({output}_{k}\) val=\S+ (rise|fall)=1 td=(\S+)n", line)
+    assert found, f"no delay measure d{name}{k} from CLK to {output}"
+    trig_edge, trig_from, target_edge, target_from = found[1], float(found[2]), found[3], float(found[4])
+    crossing = min(time for time, level in clock if level == (trig_edge == "rise") and time > trig_from)
+    edge = (rises if clock_edge == "rise" else falls)[cycle]
+    assert (trig_edge, crossing) == (clock_edge, pytest.approx(edge)), \
+        f"d{name}{k} starts at the CLK {trig_edge} at {crossing:g} ns, not the {clock_edge} at {edge:g} ns"
+    assert target_edge == output_edge and target_from <= edge
+
+
+# ---- pin charge windows ---------------------------------------------------------------------
+
+def test_each_pin_charge_window_runs_forward_over_one_edge(tmp_path):
+    flop_bench = bench(tmp_path)
+    with pytest.raises(Recorded):
+        flop.pins(flop_bench)
+    (text,) = flop_bench.runner.decks
+    integrals = re.findall(r"(?m)^meas tran ([cw])(\d)_(\d+) integ i\((\w+)\) from=(\S+)n to=(\S+)n$", text)
+    assert len(integrals) == 4 * 6, f"{len(integrals)} charge integrals where two edges of six instances need 24"
+    driven = {(n, k): current for kind, n, k, current, *_ in integrals if kind == "c"}
+    for kind, n, k, current, start, until in integrals:
+        start, until = float(start), float(until)
+        assert start < until, f"{kind}{n}_{k} integrates i({current}) from {start:g} to {until:g} ns"
+        inside = [(begin, end) for begin, end, _ in ramps(source(text, driven[(n, k)])) if start < begin and end < until]
+        assert len(inside) == 1, \
+            f"{kind}{n}_{k} from {start:g} to {until:g} ns holds {len(inside)} ramps of {driven[(n, k)]}, not one"
+
+
+# ---- the setup and hold criterion --------------------------------------------------------------
+
+# Q reaches its new value within 10 % more than its nominal delay
+SLOWDOWN = 1.1
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_q_is_judged_at_one_tenth_past_the_nominal_clock_to_q(kind, edge, tmp_path):
+    delay = 0.8
+    flop_bench = bench(tmp_path)
+    with pytest.raises(Recorded):
+        flop.rising_check(flop_bench, kind, edge, 0.05, 0.05, delay, 0.1)
+    (text,) = flop_bench.runner.decks
+    second = [(begin + end) / 2 for begin, end, rising in ramps(source(text, "vclk_0")) if rising][1]
+    judged = times(measure_line(text, "at0"), "at")
+    assert judged == pytest.approx(second + SLOWDOWN * delay, abs=1e-5), \
+        f"Q is judged {judged - second:.4f} ns after the rising edge, not {SLOWDOWN} times {delay} ns"
+    assert times(measure_line(text, "worst0"), "from") == pytest.approx(judged, abs=1e-5)

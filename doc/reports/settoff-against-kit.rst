@@ -52,7 +52,7 @@ The table names the file and the run behind every figure of sections 3 to 6.
      - elm-watch
      - 3.30 V, 25 C
      - lib/elmw_hv_typ_3p30V_25C.lib
-     - ``52ac92a96181``
+     - ``e59664aff973``
      - ``make lib``, which runs ``build/venv/bin/python -m elmwatch.characterise`` on build/extracted from ``signoff extract``, copied into lib/ by ``make views``
    * - typical
      - kit
@@ -64,7 +64,7 @@ The table names the file and the run behind every figure of sections 3 to 6.
      - elm-watch
      - 3.00 V, 125 C
      - lib/elmw_hv_slow_3p00V_125C.lib
-     - ``7ba02f880ed1``
+     - ``ac55a3bf46b3``
      - ``make lib``, which runs ``build/venv/bin/python -m elmwatch.characterise`` on build/extracted from ``signoff extract``, copied into lib/ by ``make views``
    * - slow
      - kit

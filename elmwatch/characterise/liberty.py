@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -233,6 +234,21 @@ def constraint(kind, values, slews):
     return timing
 
 
+# OpenSTA gives a clock-edge arc the role of the first stored state of the output's function that
+# the arc's pin clocks, taking the states in the order of their addresses in memory. Q names the
+# main flop and the TD latch, which CLK clocks both, so Q reads the latch through an internal pin
+# and its arc is a register's clock-to-output at every corner.
+TD_PIN = "TD"
+
+
+def through_pin(function, state, pin):
+    """function with the stored state read through an internal pin of that name."""
+    found, count = re.subn(rf"\b{state}\b", pin, function)
+    if count == 0:
+        raise CharacteriseError(f"function {function!r} names no state {state}")
+    return found
+
+
 def flop_group(spec, area, result, slews, loads, constraint_slews, error_slews, error_loads):
     """The SETTOFF flop: its three stored states, arcs, constraints, energies and leakage.
 
@@ -249,6 +265,10 @@ def flop_group(spec, area, result, slews, loads, constraint_slews, error_slews, 
         for key, value in keys.items():
             group[key] = quoted(value)
         cell.groups.append(group)
+    node = Group("pin", [TD_PIN])
+    node["direction"] = "internal"
+    node["function"] = quoted("IT")
+    cell.groups.append(node)
 
     pins = result["pins"]
     constraints = result["constraints"]
@@ -276,7 +296,7 @@ def flop_group(spec, area, result, slews, loads, constraint_slews, error_slews, 
 
     found = result["tables"]
     q = pin_head("Q", "output")
-    q["function"] = quoted(spec.outputs["Q"])
+    q["function"] = quoted(through_pin(spec.outputs["Q"], "IT", TD_PIN))
     transitions = [found["Q"][edge]["slew"] for edge in ("rise", "fall")]
     q["max_capacitance"] = f"{load_limit(loads, transitions, max(slews), f'{spec.name} pin Q'):g}"
     q.groups.append(edge_arc("CLK", "rising_edge", found["Q"], TABLE, slews, loads))
