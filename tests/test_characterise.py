@@ -5,11 +5,13 @@
 import dataclasses
 import math
 import os
+import re
 import subprocess
 import sys
 
 import numpy as np
 import pytest
+from liberty.parser import parse_liberty
 
 from elmwatch.characterise import CharacteriseError, cells, corners, liberty, measure, netlist, spice, specify
 from elmwatch.characterise.cells import Arc, Spec
@@ -169,6 +171,52 @@ def test_the_window_of_the_first_landing_fails_at_the_slow_corner(tmp_path):
     job, facts = measure.timing_job(spec, slow, net, spec.arcs[0], {}, 0.02, tmp_path / "short", 2.0 + 30.0 * 0.176)
     with pytest.raises(CharacteriseError, match="short/deck.sp, rise output into 0.176 pF"):
         measure.timing_tables(spec, slow, spec.arcs[0], [job.run()], [facts], leakage)
+
+
+# ---- sizing run of the row cells ------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_the_row_sizing_run_takes_the_largest_slew_and_load(order):
+    spec = dataclasses.replace(cells.SPECS["elmw_hv_inv_1"], slews=(0.4, 1.6, 0.02)[::order], loads=(0.011, 0.176, 0.001)[::order])
+    net = netlist.Netlist(spec.name, spec.ports, ROOT / "elmw_hv_inv_1.spice", "")
+    job, facts = measure.sizing_job(spec, TYPICAL, net, spec.arcs[0], {}, ROOT / "never_run")
+    loads = re.findall(r"(?m)^cload_\d+ \S+ 0 (\S+)p$", job.deck)
+    assert [float(load) for load in loads] == [0.176], f"the sizing deck loads the output with {loads} pF"
+    points = re.search(r"(?m)^va_0 a_0 0 pwl\(([^)]*)\)$", job.deck)
+    assert points, "the sizing deck has no PWL on input A"
+    times = [float(time) for time in re.findall(r"(\S+)n \S+", points[1])]
+    widths = [end - begin for begin, end in zip(times[0::2], times[1::2])]
+    assert widths == pytest.approx([1.6 / 0.6] * 2, abs=1e-4), f"the sizing deck ramps input A over {widths} ns"
+    assert facts["windows"] == pytest.approx({"r": measure.SIZING_NS + 1.6 / 0.6, "f": measure.SIZING_NS + 1.6 / 0.6})
+
+
+def test_the_window_reads_the_measures_of_the_sizing_deck():
+    spec = cells.SPECS["elmw_hv_inv_1"]
+    net = netlist.Netlist(spec.name, spec.ports, ROOT / "elmw_hv_inv_1.spice", "")
+    job, _ = measure.sizing_job(spec, TYPICAL, net, spec.arcs[0], {}, ROOT / "never_run")
+    values = {name: 1e-6 for name in job.expected} | {"dr0": 1e-9, "df0": 2e-9, "sr0": 0.5e-9, "sf0": 0.25e-9}
+    assert measure.window(values) == pytest.approx(2 + measure.TRANSITIONS * 0.5)
+
+
+# ---- energy tables of the row cells' Liberty ------------------------------------
+
+def test_the_row_writer_states_rise_and_fall_power():
+    spec = dataclasses.replace(cells.SPECS["elmw_hv_inv_1"], slews=(0.02, 1.6), loads=(0.001, 0.176))
+    arc = spec.arcs[0]
+    grid = np.array([[0.1, 0.2], [0.3, 0.4]])
+    tables = {"rise": {"delay": grid, "slew": grid / 2, "energy": grid / 10},
+              "fall": {"delay": grid + 0.05, "slew": grid / 3, "energy": -grid / 100}}
+    result = {"leakage": [measure.Leakage({"A": 0}, 20e-12, 0.0, {}), measure.Leakage({"A": 1}, 90e-12, 0.0, {})],
+              "capacitance": {"A": (0.002, 0.0021)}, "timing": {arc: tables}}
+    library = liberty.header("probe", TYPICAL, spec.slews, spec.loads)
+    library.groups.append(liberty.cell_group(spec, 3.6288, result))
+    cell = parse_liberty(str(library)).get_group("cell", spec.name)
+    (power,) = cell.get_group("pin", "Y").get_groups("internal_power")
+    assert liberty.text(power["related_pin"]) == "A"
+    for edge in ("rise", "fall"):
+        found = power.get_groups(f"{edge}_power")
+        assert len(found) == 1, f"internal_power of Y holds {len(found)} {edge}_power tables"
+        assert np.array(liberty.read_table(found[0], f"{edge}_power")[2]) == pytest.approx(tables[edge]["energy"])
 
 
 # ---- max_capacitance -----------------------------------------------------------

@@ -143,8 +143,8 @@ def test_each_leakage_state_matches_a_dc_operating_point(name, corner, tmp_path)
 
 # ---- pin capacitance --------------------------------------------------------------
 
-# The flop's pin capacitance is simulated again by signoff's arcs check, so only the row
-# cells are compared with the deck below.
+# The flop's D and CLK are compared with a deck of their own among the flop's Liberty tests, so
+# only the row cells are compared with the deck below.
 def test_every_cell_with_inputs_states_its_capacitance():
     for corner in (TYPICAL, SLOW):
         inputs = {cell.args[0]: [pin for pin in cell.get_groups("pin") if liberty.text(pin["direction"]) == "input"]

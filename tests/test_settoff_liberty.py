@@ -9,15 +9,17 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from elmwatch.characterise import CharacteriseError, cells, corners, flop, liberty, netlist, spice, specify
+from elmwatch.cores import cores
 
-from conftest import BUILD, CASES
+from conftest import BUILD, CASES, ROOT
+from test_flop_views import group as written_group, made_up
 
 CELL    = "elmw_hv_settoff_1"
 TYPICAL = corners.by_name("typ_3p30V_25C")
 SLOW    = corners.by_name("slow_3p00V_125C")
-LIBRARY = BUILD / "lib"
-WORKERS = 2
-RAIL    = 0.1
+LIBRARY   = BUILD / "lib"
+COMMITTED = ROOT / "lib"
+RAIL      = 0.1
 
 NODES = {"D": "d", "CLK": "clk", "Q": "q", "Error_SET": "eset", "Error_SEU_bar": "eseu", "VDD": "vdd", "VSS": "0"}
 
@@ -97,7 +99,7 @@ def simulate(corner, benches, folder):
     def one(name):
         return spice.run(deck(corner, benches[name]), folder / name, "bench", list(benches[name].measures))
 
-    with ThreadPoolExecutor(WORKERS) as threads:
+    with ThreadPoolExecutor(cores()) as threads:
         return dict(zip(benches, threads.map(one, benches)))
 
 
@@ -268,6 +270,194 @@ def test_q_rise_energy_matches_a_supply_charge_deck(tmp_path):
     assert abs(leak) * 1e12 < TAIL_PART * abs(energy), \
         f"the supply still draws {found['tail'] * 1e6:.3f} uA at the window's end, {leak * 1e15:.2f} fJ over the window"
     assert near(stated, energy, ENERGY_BOUND), f"rise_power {stated * 1e3:.1f} fJ, the supply-charge deck {energy * 1e3:.1f} fJ"
+
+
+# ---- pin charge of D and CLK -------------------------------------------------------
+
+# Swings of tests/cases/settoff_pin_charge.sp: the pin, the stored value and the edge of the first
+# swing. D swings with CLK low (dlow) and high (dhigh).
+SWINGS = {"clk0":   ("CLK", 0, "rise"), "clk1":   ("CLK", 1, "rise"),
+          "dlow0":  ("D",   0, "rise"), "dlow1":  ("D",   1, "fall"),
+          "dhigh0": ("D",   0, "rise"), "dhigh1": ("D",   1, "fall")}
+SWING_NS    = 4.0
+SWING_TAIL  = 0.01
+CAPACITANCE = 0.03
+
+
+def pin_charges(corner, folder):
+    """{pin: {edge: [pF of each state]}} of D and CLK as charge over swing."""
+    ports = netlist.read(CELL, cells.SEQUENTIAL[CELL].ports, BUILD / "extracted").ports
+    assert ports == ("D", "CLK", "Q", "Error_SET", "Error_SEU_bar", "VDD", "VSS"), \
+        f"{CELL} ports {ports} do not fit the deck's instance lines"
+    text = (CASES / "settoff_pin_charge.sp").read_text().format(
+        models=spice.pdk_root() / spice.MODELS / "cornerMOShv.lib", section=corner.section, temp=f"{corner.temp:g}",
+        vdd=f"{corner.vdd:g}", netlist=(BUILD / "extracted" / f"{CELL}.spice").resolve())
+    names = [f"{swing}_{part}" for swing in SWINGS for part in ("first", "second", "end1", "end2")]
+    values = spice.run(text, folder, "pin_charge", names + [f"q_{swing}" for swing in SWINGS])
+    found = {"D": {"rise": [], "fall": []}, "CLK": {"rise": [], "fall": []}}
+    for swing, (pin, stored, first) in SWINGS.items():
+        assert abs(values[f"q_{swing}"] - stored * corner.vdd) < RAIL * corner.vdd, \
+            f"Q of swing {swing} is at {values[f'q_{swing}']:.3f} V, not the stored {stored}"
+        second = "fall" if first == "rise" else "rise"
+        for part, edge, end in (("first", first, "end1"), ("second", second, "end2")):
+            charge = abs(values[f"{swing}_{part}"])
+            tail = abs(values[f"{swing}_{end}"]) * SWING_NS * 1e-9
+            assert tail < SWING_TAIL * charge, \
+                f"{swing} {edge}: {values[f'{swing}_{end}']:.3g} A still flows at the window's end against {charge:.3g} C"
+            found[pin][edge].append(charge / corner.vdd * 1e12)
+    return found
+
+
+@pytest.fixture(scope="module")
+def second_pin_deck(tmp_path_factory):
+    return pin_charges(SLOW, tmp_path_factory.mktemp("pin_charge"))
+
+
+def pin_misses(cell, charges, source):
+    """Each capacitance of D and CLK in cell more than CAPACITANCE off the larger state of the second deck."""
+    misses = []
+    print(f"\npin capacitance of {CELL}, slow corner, {source} against the second deck")
+    for pin in ("D", "CLK"):
+        group = cell.get_group("pin", pin)
+        expected = {"rise_capacitance": max(charges[pin]["rise"]), "fall_capacitance": max(charges[pin]["fall"])}
+        expected["capacitance"] = (expected["rise_capacitance"] + expected["fall_capacitance"]) / 2
+        for key, value in expected.items():
+            stated = float(liberty.text(group[key]))
+            print(f"  {pin:<4} {key:<17} {stated * 1e3:8.4f} fF  {value * 1e3:8.4f} fF")
+            if not near(stated, value, CAPACITANCE):
+                misses.append(f"{pin} {key}: {stated * 1e3:.3f} fF, the second deck {value * 1e3:.3f} fF")
+    return misses
+
+
+# The second deck takes the same charge with its own sources, meters, edge times and windows, and
+# agrees with the characteriser within 0.1 %. A doubled figure is 100 % off and a window that
+# integrates nothing 100 % short, both far outside 3 %.
+def test_flop_pin_capacitance_matches_a_second_deck(second_pin_deck):
+    misses = pin_misses(flop_cell(SLOW, COMMITTED), second_pin_deck, "committed Liberty")
+    assert not misses, "; ".join(misses)
+
+
+def test_the_characterisers_pin_charge_matches_a_second_deck(second_pin_deck, tmp_path):
+    net = netlist.read(CELL, cells.SEQUENTIAL[CELL].ports, BUILD / "extracted")
+    result = made_up()
+    result["pins"] = flop.pins(flop.Bench(SLOW, net, tmp_path, flop.Runner(1)))
+    misses = pin_misses(written_group(result), second_pin_deck, "characteriser's pin run written as Liberty")
+    assert not misses, "; ".join(misses)
+
+
+# ---- clock to Q of the characteriser's table deck ------------------------------------------
+
+DELAY_SLEW = 0.05
+DELAY_LOAD = 0.001
+DELAY_BAND = 0.02
+
+
+def capture_bench():
+    """Captures of 0, 1 and 0 from power-up, where Q stands at 1 until the first capture."""
+    half = SLOW.vdd / 2
+    rises = [FIRST + k * (HIGH + LOW) for k in range(3)]
+    clock = [change for rise in rises for change in ((rise, 1), (rise + HIGH, 0))]
+    data = [(rises[0] + HIGH + LOW / 2, 1), (rises[1] + HIGH + LOW / 2, 0)]
+    measures = {name: f"trig v(clk) val={half:g} rise={k + 1} targ v(q) val={half:g} {edge}=1 td={rises[k] - 0.1:.6g}n"
+                for k, (name, edge) in enumerate((("first", "fall"), ("rise", "rise"), ("fall", "fall")))}
+    measures["before"] = f"find v(q) at={rises[0] - 0.1:.6g}n"
+    return Bench(clock, data, rises[2] + HIGH - 0.1, measures, clock_slew=DELAY_SLEW, data_slew=DELAY_SLEW, load=DELAY_LOAD)
+
+
+# Both decks start from power-up state 0 and differ in edge times, phase lengths and D timing.
+# Fall is about 20 % slower than rise at slow, and a delay taken from the falling clock edge is
+# negative, so a swapped arc or a wrong edge lies far outside 2 %.
+def test_q_delays_of_the_table_deck_match_a_second_deck(tmp_path):
+    net = netlist.read(CELL, cells.SEQUENTIAL[CELL].ports, BUILD / "extracted")
+
+    # need, the sizing run's figure, only lengthens the high phase; 0 keeps its floor
+    values = flop.table_deck(flop.Bench(SLOW, net, tmp_path / "characteriser", flop.Runner(1)), "q", 0, 0,
+                             DELAY_SLEW, DELAY_LOAD, 0.0)
+    found = {"first": values["dfirst0"] * 1e9, "rise": values["dup0"] * 1e9, "fall": values["ddown0"] * 1e9}
+    second = simulate(SLOW, {"captures": capture_bench()}, tmp_path)["captures"]
+    assert second["before"] > (1 - RAIL) * SLOW.vdd, f"Q is at {second['before']:.3f} V before the first capture, not high"
+
+    print(f"\nclock to Q at CLK slew {DELAY_SLEW:g} ns into {DELAY_LOAD:g} pF, slow corner: table deck, second deck")
+    for name, delay in found.items():
+        print(f"  {name:<6} {delay:.4f} ns  {second[name] * 1e9:.4f} ns")
+    for name, delay in found.items():
+        assert near(delay, second[name] * 1e9, DELAY_BAND), \
+            f"clock to Q {name}: the table deck {delay:.4f} ns, the second deck {second[name] * 1e9:.4f} ns"
+
+
+# ---- setup against the rising edge ---------------------------------------------------------
+
+# Q reaches its new value within 10 % more than the settled clock to Q. LOOSE, twice that, only
+# places the late point, where the characteriser's own check must fail.
+SLOWDOWN   = 1.1
+LOOSE      = 2.2
+SETUP_SLEW = 0.05
+SETUP_PAD  = 0.002
+LATE       = 0.004
+EDGE       = FIRST + HIGH + LOW
+SETUP_STOP = EDGE + HIGH + SETTLE
+
+
+def setup_bench(edge, before, measures):
+    """D moves to the edge's level before ns ahead of the second rising edge, at EDGE, from the other level."""
+    new = 1 if edge == "rise" else 0
+    return Bench([(FIRST, 1), (FIRST + HIGH, 0), (EDGE, 1), (EDGE + HIGH, 0)], [(EDGE - before, new)], SETUP_STOP,
+                 measures, 1 - new)
+
+
+def judged(edge, settled, factor, tag=""):
+    """Q factor times settled after EDGE, its worst level from then on, and its level at the end."""
+    check = EDGE + factor * settled
+    return {f"at{tag}": f"find v(q) at={check:.6g}n",
+            f"worst{tag}": f"{'min' if edge == 'rise' else 'max'} v(q) from={check:.6g}n to={SETUP_STOP - 0.01:.6g}n",
+            f"end{tag}": f"find v(q) at={SETUP_STOP - 0.01:.6g}n"}
+
+
+def captured(edge, values, vdd, tag=""):
+    toward = (lambda volts: volts > vdd / 2) if edge == "rise" else (lambda volts: volts < vdd / 2)
+    new = vdd if edge == "rise" else 0.0
+    return toward(values[f"at{tag}"]) and toward(values[f"worst{tag}"]) and abs(values[f"end{tag}"] - new) < RAIL * vdd
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_setup_matches_a_stepped_sweep_of_d(edge, tmp_path):
+    group = timing(flop_cell(SLOW, COMMITTED), "D", "setup_rising").get_group(f"{edge}_constraint")
+    stated = specify.at_point(group, SETUP_SLEW, SETUP_SLEW)
+    margin = max(PROBE * abs(stated), FLOOR)
+    half = SLOW.vdd / 2
+    delay = {"delay": f"trig v(clk) val={half:g} rise=2 targ v(q) val={half:g} {edge}=1 td={EDGE - 0.1:.6g}n"}
+    settled = simulate(SLOW, {"settled": setup_bench(edge, LOW / 2, delay)}, tmp_path)["settled"]["delay"] * 1e9
+
+    points = {"inside": stated + SETUP_PAD, "earlier": stated + margin, "after": stated - margin, "late": stated - LATE}
+    benches = {name: setup_bench(edge, before, judged(edge, settled, SLOWDOWN)) for name, before in points.items()}
+    benches["late"].measures |= judged(edge, settled, LOOSE, "_loose")
+    values = simulate(SLOW, benches, tmp_path)
+    found = {name: captured(edge, values[name], SLOW.vdd) for name in benches}
+    loose = captured(edge, values["late"], SLOW.vdd, "_loose")
+
+    print(f"\nsetup_rising of D {edge} at slews {SETUP_SLEW:g} and {SETUP_SLEW:g} ns, slow corner: {stated:.4f} ns, "
+          f"settled clock to Q {settled:.4f} ns, margin {margin * 1e3:.0f} ps")
+    for name, before in points.items():
+        print(f"  {name:<8} D {before:+.4f} ns before the edge  Q {values[name]['at']:.3f} V at {SLOWDOWN} times  "
+              f"{'captured' if found[name] else 'not captured'}")
+    print(f"  late     Q {values['late']['at_loose']:.3f} V at {LOOSE} times  {'captured' if loose else 'not captured'}")
+
+    assert found["inside"], (f"setup_rising {edge} is {stated:.4f} ns, but D {SETUP_PAD * 1e3:.0f} ps inside it "
+                             f"is not captured within {SLOWDOWN} times the settled {settled:.4f} ns")
+    assert found["earlier"], (f"setup_rising {edge} is {stated:.4f} ns, but D {margin * 1e3:.0f} ps earlier "
+                              f"is not captured within {SLOWDOWN} times the settled {settled:.4f} ns")
+    assert not found["after"], (f"setup_rising {edge} is {stated:.4f} ns, but D {margin * 1e3:.0f} ps after it "
+                                f"is still captured within {SLOWDOWN} times the settled {settled:.4f} ns")
+
+    # the characteriser's own check at a D that Q follows late
+    assert loose and not found["late"], \
+        (f"D {LATE * 1e3:.0f} ps after the stated setup is{'' if found['late'] else ' not'} captured within "
+         f"{SLOWDOWN} times and{'' if loose else ' not'} within {LOOSE} times the settled clock to Q, "
+         f"so it no longer lies between the two and LATE needs placing again")
+    net = netlist.read(CELL, cells.SEQUENTIAL[CELL].ports, BUILD / "extracted")
+    bench = flop.Bench(SLOW, net, tmp_path / "characteriser", flop.Runner(1))
+    assert not flop.rising_check(bench, "setup", edge, SETUP_SLEW, SETUP_SLEW, settled, stated - LATE), \
+        f"the characteriser's setup check passes a D {LATE * 1e3:.0f} ps after the stated setup, which Q follows late"
 
 
 # ---- netlist ports and the built Liberty -------------------------------------------
