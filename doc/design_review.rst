@@ -25,7 +25,8 @@ Six cells are drawn so far. They are elmw_hv_inv_1, elmw_hv_tap_1, elmw_hv_fill_
 elmw_hv_buf_1, elmw_hv_tie_1 and the SETTOFF flop elmw_hv_settoff_1. ``signoff run
 signoff/elm_watch.toml`` runs the checks drc, abutment, lvs, pex, lef, original and rebuilt on each
 of them, and .ci/run prints the stage times and signoff/pending after every run. Table 6 holds the
-findings FS-1 to FS-7 of the flop's own study and characterisation. Section 8 gives the meaning of the status words.
+findings FS-1 to FS-7 of the flop's own study and characterisation, and Table 7 the findings XR-7,
+XR-9 and XR-10 of the probes on the drawn flop. Section 9 gives the meaning of the status words.
 
 2. Findings of the first review
 ===============================
@@ -65,8 +66,8 @@ below. The fixes are part of "elm-watch architecture".
        negative minimum-delay slack.
      - A planted short path into a SETTOFF D must make the OpenSTA minimum-delay report of block
        elmw_reg8 fail, and ngspice on the extracted flop pair shows Error_SET. Carried by the
-       elmw_reg8 SDC, its OpenSTA report and elmw_hv_settoff_1, not built yet
-       (release:fault:short_path, release:elmw_reg8).
+       elmw_reg8 SDC and its OpenSTA report, not built yet (release:fault:short_path,
+       release:elmw_reg8). The README's flow section gives the set_min_delay and its reason.
    * - DR-3
      - high
      - The hold of D against the falling edge never moves Q, and the A constraints of the
@@ -87,9 +88,9 @@ below. The fixes are part of "elm-watch architecture".
        them. Both cells are drawn now, and signoff checks them like the other row cells.
      - Block elmw_rows routes through the flow on build/platform/elmw_hv, which ``make platform``
        writes from platform/elmw_hv and which names both cells, and signoff's routed check passes
-       on its GDS. Tie repair inserts elmw_hv_tie_1 there. The clock
-       tree step runs but finds no sink, since no flop is drawn yet, so a built tree waits for
-       elmw_hv_settoff_1 and elmw_reg8 (release:elmw_reg8).
+       on its GDS. Tie repair inserts elmw_hv_tie_1 there, and the clock tree step builds a tree
+       of elmw_hv_buf_1 to the block's one flop. A tree over a register waits for elmw_reg8
+       (release:elmw_reg8).
    * - DR-5
      - medium
      - Leakage for every input state of the 17-input self-checker means 131,072 states a corner,
@@ -168,8 +169,8 @@ below. The fixes are part of "elm-watch architecture".
      - The main-flop SEU class had no outcome for a strike without lasting effect. A strike on a
        transparent latch, which is rewritten at once, therefore counted as a miss.
      - The class gains the outcome "no lasting effect".
-     - The main_seu bench classifies such strikes as tolerated. Carried by the main_seu bench and
-       elmw_hv_settoff_1, not built yet (elm_watch:spec:main_seu, release:bench:main_seu).
+     - The main_seu bench classifies such strikes as tolerated. Carried by the main_seu bench of
+       the injection runner, not built yet (elm_watch:spec:main_seu, release:bench:main_seu).
    * - DR-13
      - low
      - A Metal1 pin that covers only one via landing has 0.061 um2, below the 0.09 um2 of M1.d.
@@ -659,12 +660,70 @@ FS-7. The findings below changed the circuit or its views, or remain against it.
        the minimum-delay path into the flop by hand.
      - fixed
 
-8. Status words
+8. Findings of the probes on the first drawn flop
+=================================================
+
+Four probes tried the first drawn flop and the build around it on a clean clone, as listed in
+"Design review of the first release plan", section "Findings of the probes on the first drawn
+flop". The findings about the flop's circuit and its Liberty figures come with its revision. The
+findings about the build, the tests and the flow are listed below.
+
+.. list-table:: Table 7. Findings XR-7, XR-9 and XR-10
+   :header-rows: 1
+   :widths: 5 7 26 22 24 16
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - XR-7
+     - high
+     - ``make check`` failed on a clean clone. The setup and hold runs of one clock edge both ran
+       their settled-data capture in one folder, so one rewrote the deck that the other's ngspice
+       was reading. The first ``make`` had logged 16 such runs in 8 folders.
+     - Every ngspice run of the characteriser has a folder of its own, and a bisection names a
+       folder for each point it tries. Setup and hold of one edge share one settled-data run. The
+       characteriser refuses a second run that names a folder that a run of the same process has
+       named.
+     - tests/test_run_folders.py makes the clash with the flop's runner and expects the refusal,
+       and checks that every run of the built characterisation kept its own deck and log. The
+       characterisation in every run of .ci/run refuses any clash.
+     - fixed
+   * - XR-9
+     - medium
+     - Nine of 22 mutants of the characteriser survived every test. They took the sizing run's
+       smallest load or slew, dropped fall_power from the row cells' Liberty, doubled the flop's
+       CLK capacitance, timed Q from the falling edge, reversed the pin-charge integral or
+       loosened the setup criterion from 1.1 to 2.2.
+     - A test for each kind, each seen to fail on its mutant in a copy.
+     - tests/test_flop_views.py reads the decks of the flop's sizing, table, pin and setup runs.
+       tests/test_characterise.py checks the row cells' sizing run and their rise_power and
+       fall_power. tests/test_settoff_liberty.py sets the pin capacitance of D and CLK and clock to
+       Q against second decks and the setup against a stepped sweep of D.
+     - fixed
+   * - XR-10
+     - medium
+     - A new user could not synthesise a design onto the library, and a structural shift register
+       failed hold repair, since nothing said that the flop is placed by hand, that every D needs
+       a minimum delay, or that a shift path needs a lockup latch.
+     - The README's flow section states structural use, the rated clock, the set_min_delay on
+       every SETTOFF D with its reason, and what the platform gives. The platform stops at once on
+       a corner other than typ and slow and carries one Verilog file of the cell models. The
+       lockup latch comes with elmw_reg8.
+     - tests/test_platform.py runs the platform with a wrong corner and compiles its Verilog
+       file. A trial kept outside the project, a structural design of four flops with the
+       README's two SDC lines, ran through the flow to routing and the kit's DRC with no
+       violation.
+     - fixed for the README, open for the latch (release:elmw_hv_dllq_1)
+
+9. Status words
 ===============
 
 The words used for the state of a row are listed below.
 
-.. list-table:: Table 7. Status words
+.. list-table:: Table 8. Status words
    :header-rows: 1
    :widths: 20 80
 

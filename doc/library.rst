@@ -631,7 +631,11 @@ with next state D. IE is the error flop, an ff group clocked on !CLK with next s
 the TD dynamic node, a latch that CLK enables with the constant 1 as its data. Error_SET is IE,
 Error_SEU_bar is IT, and Q is !(IQ ^ IT), which is IQ once the node is precharged and the
 inverse of IQ while it is discharged, as the correction XOR passes N_fresh then. IT is 0 at
-power-up. The signoff configuration gives the flop the start state n at VDD, error_master at 0
+power-up. Q reads IT through the internal pin TD, so Liberty writes Q as !(IQ ^ TD). OpenSTA gives
+a clock-edge arc the role of the first stored state of the output's function that the clock
+drives, and it takes IQ and IT in the order in which they lie in memory, so with both in Q's
+function the arc was a register's clock to Q at one corner and a latch's enable to Q at the other
+(STA-1111). Through TD, CLK to Q is a register's arc at every corner. The signoff configuration gives the flop the start state n at VDD, error_master at 0
 and td_node at 0, which is Liberty's state 0 of all three, so that Error_SEU_bar shows both levels
 in the logic check. The cell carries dont_use, since a register must wire its error outputs to a
 self-checker and synthesis must not map a plain flop onto it.
@@ -1020,9 +1024,10 @@ phase in a 100 ns period and every port a budget of 10 ns, and holds d against t
 falling-edge check as section 3.4.5 describes. ``make block`` writes the platform and runs the flow
 in build/block with PLATFORM_DIR at build/platform/elmw_hv and ``CORNERS = typ slow``.
 Timing-driven placement is off, because it first removes buffers, and the buffer chains are the
-design. The figures below are those of ``make block CORES=4`` and ``signoff run
-signoff/elm_watch.toml --only routed`` on the block before u_flop joined it, so they hold neither
-the flop nor its paths.
+design. The clock taps are scalar nets, because the clock tree step names its buffers after the
+net it buffers and OpenROAD's SPEF reader then finds no buffer named after a bus bit. The figures
+below are those of the run of ``make check CORES=6`` that routed the block and signed it off for
+commit 1da6866.
 
 .. list-table::
    :header-rows: 1
@@ -1031,17 +1036,18 @@ the flop nor its paths.
    * - Figure
      - Value
    * - Die
-     - 33.66 by 33.66 um, five rows
+     - 65.09 by 30.07 um, four rows
    * - Cells
-     - 21 elmw_hv_buf_1, 9 elmw_hv_inv_1, 2 elmw_hv_tie_1, 10 elmw_hv_tap_1, 122 elmw_hv_fill_1
+     - 1 elmw_hv_settoff_1, 30 elmw_hv_buf_1, 9 elmw_hv_inv_1, 2 elmw_hv_tie_1, 8 elmw_hv_tap_1,
+       206 elmw_hv_fill_1
    * - Cell area and utilisation
-     - 382 um2, 56 %
+     - 673 um2, 57 %
    * - Flow run time
-     - 46 to 56 s on four cores, over five runs
+     - 185 s on six cores, of which global routing takes 72 s and detailed routing 61 s
    * - signoff routed, KLayout DRC
      - no violation
    * - signoff routed, LVS
-     - 106 devices match
+     - 198 devices match
 
 After detailed routing the flow extracts the block with OpenRCX and the kit's rules and times it
 on that extraction. The rules hold one model, so both corners read the same parasitics with their
@@ -1059,24 +1065,24 @@ figures of the same run from that report are given below.
      - typ, 3.30 V, 25 C
      - slow, 3.00 V, 125 C
    * - Setup, worst slack
-     - a[3] to y[3]
+     - a[1] to y[1]
      - 79.36 ns
      - 79.04 ns
    * - Hold, worst slack
-     - clk to clk_out
-     - 10.71 ns
-     - 11.06 ns
+     - d to u_flop, falling edge
+     - 6.38 ns
+     - 6.05 ns
    * - Setup from the falling edge, worst slack
-     - clk to clk_out
-     - 86.31 ns
-     - 85.96 ns
+     - u_flop to error_set
+     - 85.24 ns
+     - 84.20 ns
 
-In that run every path runs from port to port with a budget of 10 ns at each end. A setup path
-launched by the rising edge has 90 ns to its required time, less its delay, and one launched by
-the falling edge has 3 ns less. A hold path has 10 ns plus its delay. The slack therefore follows
-the path delays of 0.6 to 1.1 ns. The flow's final report,
-build/block/reports/elmw_hv/elmw_rows/base/6_finish.rpt, gave the worst setup slack over both
-corners, 79.04 ns.
+Every port has a budget of 10 ns at each end. A setup path launched by the rising edge has 90 ns
+to its required time, less its delay, so the worst setup slack follows the longest lane of
+buffers and inverters. The worst hold is the minimum delay into u_flop's D. Its required time is
+the 3 ns of the set_min_delay plus the clock latency and hold_falling, and d arrives after the
+10 ns input budget. The error flop launches Error_SET from the falling edge, which leaves it the
+low phase less the output budget.
 
 tests/test_block.py checks placement rule 3 on the placed database with elmwatch.rows, that the
 final timing reads the extraction and the 3 ns high phase, and each corner's slack against a
