@@ -2,10 +2,8 @@
 # test_block.py    the platform, the placed rows and routed timing
 # ----------------------------------------------------------------------------
 
-import os
 import re
 import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -17,7 +15,7 @@ from elmwatch.template import TEMPLATE
 
 from conftest import BUILD, CASES, ROOT
 
-RUN     = Path(os.environ.get("ELMWATCH_BLOCK_RUN", BUILD / "block"))
+RUN     = BUILD / "block"
 RESULTS = RUN / "results" / "elmw_hv" / "elmw_rows" / "base"
 REPORTS = RUN / "reports" / "elmw_hv" / "elmw_rows" / "base"
 PLACED  = RESULTS / "3_place.odb"
