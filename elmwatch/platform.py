@@ -92,32 +92,28 @@ def macro_names(lef_text):
 
 # ---- netlists and decks ----------------------------------------------------------
 
-def library_cdl(cells, cell_folder):
-    """Every cell's schematic in one CDL, for the flow's write_cdl and LVS."""
-    parts = ["* elmw_hv.cdl, written by elmwatch.platform from cells/*/*.spice"]
+def joined(cells, cell_folder, suffix, header, keyword):
+    """Every cell's file of one suffix in one text, each refused unless it opens its cell by keyword."""
+    parts = [header]
     for cell in cells:
-        path = Path(cell_folder) / cell / f"{cell}.spice"
+        path = Path(cell_folder) / cell / f"{cell}{suffix}"
         if not path.is_file():
             raise PlatformError(f"{path} is missing")
         text = path.read_text()
-        if not re.search(rf"^\.SUBCKT {cell}\s", text, re.M | re.I):
-            raise PlatformError(f"{path} holds no .SUBCKT {cell}")
+        if not re.search(rf"^{re.escape(keyword)}\s+{cell}\b", text, re.M | re.I):
+            raise PlatformError(f"{path} holds no {keyword} {cell}")
         parts.append(text.rstrip())
     return "\n\n".join(parts) + "\n"
+
+
+def library_cdl(cells, cell_folder):
+    """Every cell's schematic in one CDL, for the flow's write_cdl and LVS."""
+    return joined(cells, cell_folder, ".spice", "* elmw_hv.cdl, written by elmwatch.platform from cells/*/*.spice", ".SUBCKT")
 
 
 def library_verilog(cells, cell_folder):
     """Every cell's Verilog model in one file, so that a simulation reads the library as one file."""
-    parts = ["// elmw_hv.v, written by elmwatch.platform from cells/*/*.v"]
-    for cell in cells:
-        path = Path(cell_folder) / cell / f"{cell}.v"
-        if not path.is_file():
-            raise PlatformError(f"{path} is missing")
-        text = path.read_text()
-        if not re.search(rf"^module {cell}\s*\(", text, re.M):
-            raise PlatformError(f"{path} holds no module {cell}")
-        parts.append(text.rstrip())
-    return "\n\n".join(parts) + "\n"
+    return joined(cells, cell_folder, ".v", "// elmw_hv.v, written by elmwatch.platform from cells/*/*.v", "module")
 
 
 def drc_deck(kit_deck):

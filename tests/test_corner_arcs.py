@@ -360,21 +360,16 @@ def test_a_missing_openroad_fails(tmp_path, monkeypatch):
         opensta([FIRST], tmp_path)
 
 
-def test_an_openroad_that_stops_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("script, says", [
+    ("echo '[ERROR STA-0000] stopped' >&2\nexit 1\n", "stopped with 1"),
+    ("exit 0\n",                                       "listed no cell of case_corner_a"),
+])
+def test_an_openroad_that_stops_or_lists_nothing_fails(script, says, tmp_path, monkeypatch):
     stub = tmp_path / "openroad"
-    stub.write_text("#!/bin/sh\necho '[ERROR STA-0000] stopped' >&2\nexit 1\n")
+    stub.write_text("#!/bin/sh\n" + script)
     stub.chmod(0o755)
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(ArcError, match="stopped with 1"):
-        opensta([FIRST], tmp_path)
-
-
-def test_an_openroad_that_lists_no_cell_fails(tmp_path, monkeypatch):
-    stub = tmp_path / "openroad"
-    stub.write_text("#!/bin/sh\nexit 0\n")
-    stub.chmod(0o755)
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(ArcError, match="listed no cell of case_corner_a"):
+    with pytest.raises(ArcError, match=says):
         opensta([FIRST], tmp_path)
 
 
