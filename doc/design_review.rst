@@ -706,8 +706,8 @@ findings about the build, the tests and the flow are listed below.
    * - XR-10
      - medium
      - A new user could not synthesise a design onto the library, and a structural shift register
-       failed hold repair, since nothing said that the flop is placed by hand, that every D needs
-       a minimum delay, or that a shift path needs a lockup latch.
+       failed hold repair, since nothing said that a design instantiates the flop in structural
+       Verilog, that every D needs a minimum delay, or that a shift path needs a lockup latch.
      - The README's flow section states structural use, the rated clock, the set_min_delay on
        every SETTOFF D with its reason, and what the platform gives. The platform stops at once on
        a corner other than typ and slow and carries one Verilog file of the cell models. The
