@@ -320,6 +320,7 @@ def specify_case(tmp_path, change):
     change(library)
     (tmp_path / "case.lib").write_text(str(library))
     before = {path: path.read_text() for path in (tmp_path / "cells").glob("*/*.v")}
+    assert len(before) == len(list((ROOT / "cells").glob("*/*.v"))) > 0, "the case copied no cell model"
     return command("elmwatch.characterise.specify", "case.lib", cwd=tmp_path), before
 
 
