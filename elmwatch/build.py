@@ -7,8 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import cellfile, generators, magic, site
-from .cores import CoresError, cores
+from . import cellfile, cores, generators, magic, site
 
 
 def main(argv=None):
@@ -18,11 +17,9 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, help="cells drawn at a time (default: CORES, else every core)")
     args = parser.parse_args(argv)
     try:
-        workers = cores() if args.workers is None else args.workers
-    except CoresError as error:
+        workers = cores.workers(args.workers)
+    except cores.CoresError as error:
         parser.error(str(error))
-    if workers < 1:
-        parser.error(f"--workers {workers}: at least one worker is needed")
     names = args.cells or list(generators.ALL)
     unknown = [name for name in names if name not in generators.ALL]
     if unknown:

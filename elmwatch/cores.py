@@ -17,3 +17,12 @@ def cores(environ=None):
     if not text.isdecimal() or int(text) < 1:
         raise CoresError(f"CORES={text!r}: give a whole number of at least 1")
     return int(text)
+
+
+def workers(given=None):
+    """A command's --workers where given, else cores()."""
+    if given is None:
+        return cores()
+    if given < 1:
+        raise CoresError(f"--workers {given}: at least one worker is needed")
+    return given

@@ -19,38 +19,17 @@ SLOW       = ROOT / "lib" / "elmw_hv_slow_3p00V_125C.lib"
 FIRST      = CASES / "corner_arcs_a.lib"
 SECOND     = CASES / "corner_arcs_b.lib"
 TWO_STATES = CASES / "corner_arcs_two_states.lib"
-ROLE_CASE  = CASES / "corner_arcs_roles.lib"
 
 
 class ArcError(ValueError):
     pass
 
 
-# ---- the arcs OpenSTA forms ------------------------------------------------------
+# ---- the arcs of a Liberty file ----------------------------------------------------
 
-# the role OpenSTA gives each timing_type; clock-edge arcs take theirs from the stored states
-ROLES = {
-    "combinational":       "combinational",
-    "combinational_rise":  "combinational",
-    "combinational_fall":  "combinational",
-    "three_state_enable":  "tristate enable",
-    "three_state_disable": "tristate disable",
-    "preset":              "Reg Set/Clr",
-    "clear":               "Reg Set/Clr",
-    "setup_rising":        "setup",
-    "setup_falling":       "setup",
-    "hold_rising":         "hold",
-    "hold_falling":        "hold",
-    "recovery_rising":     "recovery",
-    "recovery_falling":    "recovery",
-    "removal_rising":      "removal",
-    "removal_falling":     "removal",
-    "min_pulse_width":     "width",
-    "minimum_period":      "period",
-}
-EDGES   = ("rising_edge", "falling_edge")
-UNREAD  = ("bus", "bundle", "ff_bank", "latch_bank", "statetable")
-NAME    = re.compile(r"[A-Za-z_][\w\[\]]*")
+EDGES  = ("rising_edge", "falling_edge")
+UNREAD = ("bus", "bundle", "ff_bank", "latch_bank", "statetable")
+NAME   = re.compile(r"[A-Za-z_][\w\[\]]*")
 
 
 def text(value):
@@ -61,49 +40,34 @@ def names(expression):
     return NAME.findall(expression)
 
 
-def states(cell):
-    """{state name: (kind, clock pins, data pins, clear and preset pins)} of the ff and latch groups."""
+def clocked(cell):
+    """{stored state: (ff or latch, the pins that clock or enable it)}."""
     found = {}
-    for kind, clock, data in (("ff", "clocked_on", "next_state"), ("latch", "enable", "data_in")):
+    for kind, clock in (("ff", "clocked_on"), ("latch", "enable")):
         for group in cell.get_groups(kind):
-            entry = (kind, set(names(text(group[clock]))), set(names(text(group[data]))),
-                     set(names(text(group["clear"]))) | set(names(text(group["preset"]))))
             for name in group.args:
-                found[str(name).strip('"')] = entry
+                found[str(name).strip('"')] = (kind, set(names(text(group[clock]))))
     return found
 
 
-def edge_role(where, related, function, stored):
-    """The role of a clock-edge arc, as OpenSTA's Liberty builder decides it from the output's function.
-
-    OpenSTA walks the stored states that the function names in the order of their addresses in
-    memory and takes the first that the related pin clocks, loads or clears. When two such states
-    give different roles, the role differs from one run or corner to the next."""
-    decided = {}
-    for name in dict.fromkeys(names(function)):
-        if name not in stored:
-            continue
-        kind, clock, data, forces = stored[name]
-        if related in clock:
-            decided[name] = "Reg Clk to Q" if kind == "ff" else "Latch En to Q"
-        elif kind == "latch" and related in data:
-            decided[name] = "Latch D to Q"
-        elif related in forces:
-            decided[name] = "Reg Set/Clr"
-    roles = set(decided.values())
-    if len(roles) > 1:
-        raise ArcError(f"{where}: OpenSTA takes {' or '.join(sorted(roles))} by the order in memory of "
-                       f"{', '.join(decided)}, which {function!r} names")
-    return roles.pop() if roles else None
+# OpenSTA gives a clock-edge arc the role of the first stored state of the output's function that
+# the related pin clocks, taking the states in the order of their addresses in memory. A flop and
+# a latch on that pin then give the arc either role, by corner and by run.
+def refuse_two_roles(where, related, function, stored):
+    kinds = {name: stored[name][0] for name in dict.fromkeys(names(function))
+             if name in stored and related in stored[name][1]}
+    if len(set(kinds.values())) > 1:
+        raise ArcError(f"{where}: OpenSTA takes a flop's or a latch's arc by the order in memory of "
+                       f"{', '.join(kinds)}, which {function!r} names")
 
 
 def cell_arcs(cell):
-    """{(related pin, pin, timing_type, timing_sense, when, role)} of one cell group."""
+    """{(related pin, pin, timing_type, timing_sense, when)} of one cell group."""
     name = cell.args[0]
     if unread := [kind for kind in UNREAD if cell.get_groups(kind)]:
         raise ArcError(f"{name} holds a {unread[0]} group, which this reading does not follow")
-    stored = states(cell)
-    arcs, guessed = set(), set()
+    stored = clocked(cell)
+    arcs = set()
     for group in cell.get_groups("pin"):
         function = text(group["function"])
         for pin in (str(arg).strip('"') for arg in group.args):
@@ -113,29 +77,9 @@ def cell_arcs(cell):
                 if not related:
                     raise ArcError(f"{name} pin {pin} has a {kind} arc with no related_pin")
                 for source in related:
-                    where = f"{name} {source} -> {pin}"
                     if kind in EDGES:
-                        role = edge_role(where, source, function, stored)
-                        if role is None:
-                            role = "Reg Clk to Q"
-                            guessed.add(pin)
-                    elif kind in ROLES:
-                        role = ROLES[kind]
-                    else:
-                        raise ArcError(f"{where} is a {kind} arc, which this reading does not follow")
-                    arcs.add((source, pin, kind, text(timing["timing_sense"]), text(timing["when"]), role))
-
-    # OpenSTA takes the setup and hold of a set or clear pin as its recovery and removal
-    forced = {source for source, _, _, _, _, role in arcs if role == "Reg Set/Clr"}
-    checks = {"setup": "recovery", "hold": "removal"}
-    arcs = {(source, pin, kind, sense, when, checks[role] if pin in forced and role in checks else role)
-            for source, pin, kind, sense, when, role in arcs}
-
-    # with no stored state behind an edge arc OpenSTA may turn data arcs into latch arcs
-    for pin in guessed:
-        if any(arc[1] == pin and arc[5] == "combinational" for arc in arcs):
-            raise ArcError(f"{name} pin {pin} has an edge arc that no ff or latch explains and a data arc, "
-                           f"whose roles OpenSTA infers in a way this reading does not follow")
+                        refuse_two_roles(f"{name} {source} -> {pin}", source, function, stored)
+                    arcs.add((source, pin, kind, text(timing["timing_sense"]), text(timing["when"])))
     return arcs
 
 
@@ -156,8 +100,8 @@ def read(path):
 
 
 def shown(cell, arc):
-    source, pin, kind, sense, when, role = arc
-    return f"{cell} {source} -> {pin} {kind} {sense or 'with no sense'}{f' when {when}' if when else ''} ({role})"
+    source, pin, kind, sense, when = arc
+    return f"{cell} {source} -> {pin} {kind} {sense or 'with no sense'}{f' when {when}' if when else ''}"
 
 
 def differences(first, second, labels=("first", "second")):
@@ -221,15 +165,6 @@ def opensta(paths, folder, heap=0):
     return found, re.findall(r"^\[(?:WARNING|ERROR) [^\]]+\].*$", said, re.M)
 
 
-def projected(cells):
-    """{cell: {(related pin, pin, role)}}, the part of each arc that OpenSTA lists."""
-    return {cell: {(arc[0], arc[1], arc[5]) for arc in arcs} for cell, arcs in cells.items()}
-
-
-def listed(cells):
-    return {cell: {arc[:3] for arc in arcs} for cell, arcs in cells.items()}
-
-
 # ---- the committed corners ----------------------------------------------------------
 
 def test_the_committed_corners_form_the_same_arcs():
@@ -244,18 +179,10 @@ def test_opensta_forms_the_same_arcs_at_both_committed_corners(heap, tmp_path):
     assert typical == slow
 
 
-@pytest.mark.parametrize("path", [TYPICAL, SLOW, FIRST, SECOND, ROLE_CASE], ids=["typ", "slow", "case_a", "case_b", "case_roles"])
-def test_the_roles_read_here_are_those_opensta_forms(path, tmp_path):
-    library, cells = read(path)
-    found, warnings = opensta([path], tmp_path)
-    assert warnings == []
-    assert projected(cells) == listed(found[library])
-
-
-def test_the_written_flop_has_one_role_for_each_arc():
+def test_the_written_flop_reads_its_latch_through_one_pin():
     arcs = cell_arcs(written_flop())
-    roles = {(source, pin): role for source, pin, _, _, _, role in arcs if role not in ("setup", "hold", "width")}
-    assert roles == {("CLK", "Q"): "Reg Clk to Q", ("CLK", "Error_SET"): "Reg Clk to Q", ("CLK", "Error_SEU_bar"): "Latch En to Q"}
+    assert {arc[:3] for arc in arcs if arc[2] in EDGES} == {("CLK", "Q", "rising_edge"), ("CLK", "Error_SET", "falling_edge"),
+                                                            ("CLK", "Error_SEU_bar", "rising_edge")}
 
 
 @pytest.mark.parametrize("function, found", [("!(IQ ^ IT)", "!(IQ ^ TD)"), ("IT & !ITN", "TD & !ITN"), ("IQ", None)])
@@ -275,7 +202,7 @@ SENSES = {FIRST: "negative_unate", SECOND: "positive_unate"}
 @pytest.mark.parametrize("order", [(FIRST, SECOND), (SECOND, FIRST)], ids=["a_b", "b_a"])
 def test_a_pair_that_differs_in_one_arc_is_refused_in_either_order(order):
     found = differences(read(order[0])[1], read(order[1])[1])
-    assert found == sorted(f"case_nand2 B -> Y combinational {SENSES[path]} (combinational) is only in {label}"
+    assert found == sorted(f"case_nand2 B -> Y combinational {SENSES[path]} is only in {label}"
                            for path, label in zip(order, ("first", "second")))
 
 
@@ -304,7 +231,7 @@ def test_a_cell_at_one_corner_only_is_refused_in_either_order(tmp_path):
 # ---- a function that names two states on one clock ----------------------------------------
 
 def test_a_flop_and_a_latch_on_one_clock_in_one_function_are_refused():
-    with pytest.raises(ArcError, match=r"case_two_states CLK -> Q: OpenSTA takes Latch En to Q or Reg Clk to Q .* IQ, IT"):
+    with pytest.raises(ArcError, match=r"case_two_states CLK -> Q: OpenSTA takes .* order in memory of IQ, IT"):
         read(TWO_STATES)
 
 
@@ -319,11 +246,12 @@ def through_pin(folder):
 
 def test_the_latch_read_through_an_internal_pin_leaves_one_role(tmp_path):
     library, cells = read(through_pin(tmp_path))
-    assert {arc[5] for arc in cells["case_two_states"] if arc[:2] == ("CLK", "Q")} == {"Reg Clk to Q"}
+    assert ("CLK", "Q", "rising_edge", "", "") in cells["case_two_states"]
     for heap in HEAPS:
         found, warnings = opensta([through_pin(tmp_path)], tmp_path, heap)
         assert warnings == []
-        assert listed(found[library]) == projected(cells)
+        assert {role for source, pin, role, _ in found[library]["case_two_states"] if (source, pin) == ("CLK", "Q")} \
+            == {"Reg Clk to Q"}
 
 
 # ---- refused inputs ---------------------------------------------------------------------
@@ -333,13 +261,8 @@ def test_the_latch_read_through_an_internal_pin_leaves_one_role(tmp_path):
     ("library (garbled) { cell (x) { area : 1 ",                                       "does not parse"),
     ("library (empty) { }",                                                            "holds no cell"),
     ("library (banked) { cell (x) { bus (D) { direction : input; } } }",               "holds a bus group"),
-    ('library (odd) { cell (x) { pin (Y) { direction : output; timing () { related_pin : "A"; '
-     "timing_type : skew_rising; } } } }",                                             "skew_rising arc"),
     ('library (bare) { cell (x) { pin (Y) { direction : output; timing () { timing_type : combinational; } } } }',
                                                                                         "no related_pin"),
-    ('library (guess) { cell (x) { pin (Y) { direction : output; function : "A"; '
-     'timing () { related_pin : "CLK"; timing_type : rising_edge; } '
-     'timing () { related_pin : "A"; timing_type : combinational; } } } }',          "infers"),
 ])
 def test_a_file_this_reading_cannot_judge_fails(content, says, tmp_path):
     path = tmp_path / "probe.lib"

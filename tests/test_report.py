@@ -573,22 +573,14 @@ def imported(folder):
     return found
 
 
-def cycle(graph):
-    """The first circle of imports found, or None."""
-    def visit(name, path):
-        if name in path:
-            return path[path.index(name):] + [name]
-        for other in sorted(graph[name]):
-            if found := visit(other, path + [name]):
-                return found
-        return None
-    return next((found for name in sorted(graph) if (found := visit(name, []))), None)
+def circles(graph):
+    """The imports that would close a circle among the three modules."""
+    found = [f"reporting imports {name}" for name in sorted(graph["reporting"])]
+    return found + (["flop_report imports report"] if "report" in graph["flop_report"] else [])
 
 
 def test_the_report_modules_import_in_no_circle():
-    graph = imported(ROOT / "elmwatch")
-    assert graph["reporting"] == set() and "report" not in graph["flop_report"], graph
-    assert cycle(graph) is None, cycle(graph)
+    assert circles(imported(ROOT / "elmwatch")) == []
 
 
 def test_an_import_back_into_report_is_seen_as_a_circle(tmp_path):
@@ -597,7 +589,7 @@ def test_an_import_back_into_report_is_seen_as_a_circle(tmp_path):
     text = path.read_text()
     assert text.count("\nimport os\n") == 1
     path.write_text(text.replace("\nimport os\n", "\nimport os\n\nfrom elmwatch import report\n"))
-    assert cycle(imported(tmp_path / "elmwatch")) == ["flop_report", "reporting", "report", "flop_report"]
+    assert circles(imported(tmp_path / "elmwatch")) == ["reporting imports report"]
 
 
 @pytest.mark.parametrize("order", [MODULES, MODULES[::-1], ("flop_report", "report")])

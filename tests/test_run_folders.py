@@ -9,7 +9,7 @@ import sys
 import pytest
 
 from elmwatch.characterise import CharacteriseError, flop, spice
-from elmwatch.cores import CoresError, cores
+from elmwatch.cores import CoresError, cores, workers
 
 from conftest import BUILD, CASES, ROOT
 
@@ -97,3 +97,15 @@ def test_the_makefile_hands_one_core_count_to_every_stage():
     for stage in ("elmwatch.build", "elmwatch.characterise", "NUM_CORES="):
         line = next(line for line in text.splitlines() if stage in line)
         assert "$(CORES)" in line, f"the Makefile runs {stage} without $(CORES): {line.strip()}"
+
+
+@pytest.mark.parametrize("given, expected", [(None, 3), (1, 1), (5, 5)])
+def test_a_given_worker_count_comes_before_cores(given, expected, monkeypatch):
+    monkeypatch.setenv("CORES", "3")
+    assert workers(given) == expected
+
+
+@pytest.mark.parametrize("given", [0, -2])
+def test_no_worker_is_refused(given):
+    with pytest.raises(CoresError, match="at least one worker"):
+        workers(given)

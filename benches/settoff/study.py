@@ -11,7 +11,7 @@ import time
 from pathlib import Path
 
 from elmwatch.characterise import command, corners
-from elmwatch.cores import CoresError, cores
+from elmwatch.cores import CoresError, workers
 
 from . import benches
 from .judge import StudyError, differs
@@ -167,13 +167,10 @@ def parse(argv):
     unknown = [name for name in args.only or () if name not in benches.BENCHES]
     if unknown:
         raise StudyError(f"--only {' '.join(unknown)}: the benches are {', '.join(benches.BENCHES)}")
-    if args.workers is None:
-        try:
-            args.workers = cores()
-        except CoresError as error:
-            raise StudyError(str(error)) from error
-    if args.workers < 1:
-        raise StudyError(f"--workers {args.workers}: at least one worker is needed")
+    try:
+        args.workers = workers(args.workers)
+    except CoresError as error:
+        raise StudyError(str(error)) from error
     return args
 
 

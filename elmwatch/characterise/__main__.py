@@ -11,7 +11,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..cores import CoresError, cores
+from .. import cores
 from . import CharacteriseError, cells, command, corners, flop, liberty, measure, netlist
 
 LIBRARY = "elmw_hv_{corner}"
@@ -50,12 +50,9 @@ def chosen_corners(names):
 
 def chosen_workers(given):
     try:
-        workers = cores() if given is None else given
-    except CoresError as error:
+        return cores.workers(given)
+    except cores.CoresError as error:
         raise CharacteriseError(str(error)) from error
-    if workers < 1:
-        raise CharacteriseError(f"--workers {workers}: at least one worker is needed")
-    return workers
 
 
 def sizing(spec, corner, net, folder):

@@ -1,4 +1,4 @@
-/* corner_arcs_a.lib, hand-written case: one corner of a pair that differs in one arc */
+/* corner_arcs_a.lib    one corner of a pair that differs in one arc */
 library (case_corner_a) {
   delay_model : table_lookup;
   time_unit : "1ns";

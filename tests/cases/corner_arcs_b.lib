@@ -1,4 +1,4 @@
-/* corner_arcs_b.lib, hand-written case: the other corner, with the arc B to Y of case_nand2 positive_unate */
+/* corner_arcs_b.lib    the other corner, B to Y positive_unate */
 library (case_corner_b) {
   delay_model : table_lookup;
   time_unit : "1ns";

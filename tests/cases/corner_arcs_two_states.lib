@@ -1,4 +1,4 @@
-/* corner_arcs_two_states.lib, hand-written case: an output whose function names a flip-flop and a latch on one clock */
+/* corner_arcs_two_states.lib    a flop and a latch in one function */
 library (case_two_states) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* settoff_report_kit.lib, hand-written case in the form of the kit's Liberty */
+/* settoff_report_kit.lib    test case in the form of the kit's Liberty */
 library (settoff_report_kit) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);

@@ -1,4 +1,4 @@
-/* settoff_report_own.lib, hand-written case in the form written by elmwatch.characterise */
+/* settoff_report_own.lib    test case in the form written by elmwatch.characterise */
 library (settoff_report_own) {
   delay_model : table_lookup;
   time_unit : "1ns";
