@@ -22,7 +22,7 @@ export CORES
 # ---- sources of each stage ----------------------------------------------------
 
 DRAWING      := $(addprefix elmwatch/,build.py cellfile.py cores.py generators.py layout.py magic.py \
-                  settoff.py site.py template.py) \
+                  schematic_drawing.py settoff.py site.py template.py) \
                 $(addprefix elmwatch/characterise/,__init__.py cells.py netlist.py) \
                 $(wildcard cells/*/cell.toml cells/*/*.spice)
 CHARACTERISER := $(wildcard elmwatch/characterise/*.py) elmwatch/cores.py $(LIMITS)

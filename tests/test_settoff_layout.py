@@ -12,10 +12,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from elmwatch import layout, settoff
+from elmwatch import cellfile, layout, schematic_drawing as drawing, settoff
 from elmwatch.template import TEMPLATE
 
-T = TEMPLATE
+T     = TEMPLATE
+EDGES = drawing.edge_clearances(cellfile.read(settoff.NAME))
 
 
 @pytest.fixture(scope="module")
@@ -35,6 +36,10 @@ def schematic_with(tmp_path, device, **sizes):
     return path
 
 
+def placement(path=settoff.SCHEMATIC, slots=settoff.SLOTS):
+    return drawing.Placement(drawing.read_schematic(path, settoff.NAME), slots, settoff.STRAIGHT, EDGES)
+
+
 # ---- the drawn cell ------------------------------------------------------------
 
 def test_the_template_finds_no_fault(cell):
@@ -42,7 +47,7 @@ def test_the_template_finds_no_fault(cell):
 
 
 def test_sites_match_the_cell_description(cell):
-    assert settoff.cellfile.read(settoff.NAME)["sites"] == cell.sites
+    assert cellfile.read(settoff.NAME)["sites"] == cell.sites
 
 
 def test_metal2_keeps_off_half_the_tracks(cell):
@@ -69,7 +74,7 @@ def test_the_td_node_diffusion_keeps_1um_from_every_edge(cell):
 
 
 def test_every_device_is_drawn_at_its_schematic_size(cell):
-    devices = settoff.read_schematic()
+    devices = drawing.read_schematic(settoff.SCHEMATIC, settoff.NAME)
     fets = [rect for kind, rect in cell.shapes if kind in ("hvnfet", "hvpfet")]
     assert len(fets) == len(devices)
     drawn = sorted((round(rect.x2 - rect.x1, 3), round(rect.y2 - rect.y1, 3)) for rect in fets)
@@ -86,36 +91,36 @@ def test_internal_nets_are_labelled_on_metal1(cell):
 
 @pytest.mark.parametrize("w, fits", [(0.48, True), (0.485, False)])
 def test_a_td_node_nmos_fits_only_1um_above_the_bottom_edge(w, fits):
-    device = settoff.Device("MN22", "n", "td_node", "x", "y", w, 0.45)
+    device = drawing.Device("MN22", "n", "td_node", "x", "y", w, 0.45)
     if fits:
-        y1, y2 = settoff.band_span(device, td=True)
+        y1, y2 = drawing.band_span(device, EDGES["td_node"])
         assert y1 >= 1.0 - 1e-9 and y2 <= T.nmos_band[1] + 1e-9
     else:
-        with pytest.raises(settoff.DrawError, match="1.0 um clear"):
-            settoff.band_span(device, td=True)
+        with pytest.raises(drawing.DrawError, match="1.0 um clear"):
+            drawing.band_span(device, EDGES["td_node"])
 
 
 @pytest.mark.parametrize("w, fits", [(0.9, True), (0.905, False)])
 def test_an_nmos_fits_the_nmos_band(w, fits):
-    device = settoff.Device("MN3", "n", "a", "b", "VSS", w, 0.45)
+    device = drawing.Device("MN3", "n", "a", "b", "VSS", w, 0.45)
     if fits:
-        assert settoff.band_span(device, td=False)[0] >= T.nmos_band[0] - 1e-9
+        assert drawing.band_span(device)[0] >= T.nmos_band[0] - 1e-9
     else:
-        with pytest.raises(settoff.DrawError, match="does not fit"):
-            settoff.band_span(device, td=False)
+        with pytest.raises(drawing.DrawError, match="does not fit"):
+            drawing.band_span(device)
 
 
 def test_a_longer_chain_device_widens_the_placement(tmp_path):
-    now = settoff.Placement(settoff.read_schematic())
-    longer = settoff.Placement(settoff.read_schematic(schematic_with(tmp_path, "MN20", l="4.5u")))
+    now = placement()
+    longer = placement(schematic_with(tmp_path, "MN20", l="4.5u"))
     assert longer.right > now.right
     gate = next(gate for gate in longer.gates["n"].values() if gate.device.name == "MN20")
     assert gate.x2 - gate.x1 == pytest.approx(4.5)
 
 
 def test_a_td_node_device_too_wide_is_refused(tmp_path):
-    with pytest.raises(settoff.DrawError, match="MN22"):
-        settoff.Placement(settoff.read_schematic(schematic_with(tmp_path, "MN22", w="600n")))
+    with pytest.raises(drawing.DrawError, match="MN22"):
+        placement(schematic_with(tmp_path, "MN22", w="600n"))
 
 
 @pytest.mark.parametrize("text, words", [
@@ -127,28 +132,27 @@ def test_a_td_node_device_too_wide_is_refused(tmp_path):
 def test_a_garbled_schematic_is_refused(tmp_path, text, words):
     path = tmp_path / "bad.spice"
     path.write_text(text)
-    with pytest.raises(settoff.DrawError, match=words):
-        settoff.read_schematic(path)
+    with pytest.raises(drawing.DrawError, match=words):
+        drawing.read_schematic(path, settoff.NAME)
 
 
 def test_a_missing_schematic_is_refused(tmp_path):
-    with pytest.raises(settoff.DrawError, match="missing"):
-        settoff.read_schematic(tmp_path / "none.spice")
+    with pytest.raises(drawing.DrawError, match="missing"):
+        drawing.read_schematic(tmp_path / "none.spice", settoff.NAME)
 
 
 def test_a_device_left_out_of_the_placement_is_refused():
-    devices = settoff.read_schematic()
     slots = tuple(slot for slot in settoff.SLOTS if "MN29" not in slot)
-    with pytest.raises(settoff.DrawError, match="MN29"):
-        settoff.Placement(devices, slots)
+    with pytest.raises(drawing.DrawError, match="MN29"):
+        placement(slots=slots)
 
 
 # ---- jumper tracks, notch fills and repeatability ----------------------------------
 
 def placement_with_columns(count):
     """A stand-in placement with one signal contact on each of the first count Metal2 tracks."""
-    regions = [settoff.Region("n", f"net{index}", T.metal2_track(index), [], (0,), ()) for index in range(count)]
-    regions.append(settoff.Region("n", "VSS", T.metal2_track(count), [], (0,), ()))
+    regions = [drawing.Region("n", f"net{index}", T.metal2_track(index), [], (0,), ()) for index in range(count)]
+    regions.append(drawing.Region("n", "VSS", T.metal2_track(count), [], (0,), ()))
     return types.SimpleNamespace(regions=regions)
 
 
@@ -156,20 +160,20 @@ def placement_with_columns(count):
 def test_jumpers_keep_to_half_the_metal2_tracks(columns, fits):
     tracks = T.metal2_tracks(T.width_of(21))
     if fits:
-        chosen = settoff.jumper_tracks(placement_with_columns(columns), tracks)
+        chosen = drawing.jumper_tracks(placement_with_columns(columns), tracks)
         assert len(chosen) == 10 and chosen[:columns] == tracks[:columns]
     else:
-        with pytest.raises(settoff.DrawError, match="more than half of 21"):
-            settoff.jumper_tracks(placement_with_columns(columns), tracks)
+        with pytest.raises(drawing.DrawError, match="more than half of 21"):
+            drawing.jumper_tracks(placement_with_columns(columns), tracks)
 
 
 def test_a_notch_fill_keeps_to_where_both_edges_run():
     pair = db.EdgePair(db.Edge(6335, 920, 6335, 945), db.Edge(6250, 1104, 6250, 920))
-    assert settoff.notch_box(pair) == db.Box(6250, 920, 6335, 945)
+    assert drawing.notch_box(pair) == db.Box(6250, 920, 6335, 945)
     swapped = db.EdgePair(db.Edge(6250, 1104, 6250, 920), db.Edge(6335, 920, 6335, 945))
-    assert settoff.notch_box(swapped) == db.Box(6250, 920, 6335, 945)
+    assert drawing.notch_box(swapped) == db.Box(6250, 920, 6335, 945)
     corner = db.EdgePair(db.Edge(0, 0, 0, 100), db.Edge(150, 200, 150, 300))
-    assert settoff.notch_box(corner) == corner.bbox()
+    assert drawing.notch_box(corner) == corner.bbox()
 
 
 def test_the_drawing_does_not_depend_on_the_hash_seed(cell):
