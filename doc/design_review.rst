@@ -25,8 +25,9 @@ Six cells are drawn so far. They are elmw_hv_inv_1, elmw_hv_tap_1, elmw_hv_fill_
 elmw_hv_buf_1, elmw_hv_tie_1 and the SETTOFF flop elmw_hv_settoff_1. ``signoff run
 signoff/elm_watch.toml`` runs the checks drc, abutment, lvs, pex, lef, original and rebuilt on each
 of them, and .ci/run prints the stage times and signoff/pending after every run. Table 6 holds the
-findings FS-1 to FS-7 of the flop's own study and characterisation, and Table 7 the findings XR-7,
-XR-9 and XR-10 of the probes on the drawn flop. Section 9 gives the meaning of the status words.
+findings FS-1 to FS-7 of the flop's own study and characterisation, Table 7 the findings XR-7,
+XR-9 and XR-10 of the probes on the drawn flop, and Table 8 the findings on the flop's circuit and
+its Liberty that its revision answers. Section 10 gives the meaning of the status words.
 
 2. Findings of the first review
 ===============================
@@ -608,7 +609,7 @@ FS-7. The findings below changed the circuit or its views, or remain against it.
      - medium
      - With a pmos keeper alone, a discharge that a branch left partway was pulled back to VDD by
        the keeper, which undid the correction and left Q wrong with no flag.
-     - A full keeper, whose nmos half is the flop's 56th device.
+     - A full keeper, kept in the revision with L = 1 um.
      - The strike_scan and droop benches.
      - shown
    * - FS-4
@@ -618,34 +619,34 @@ FS-7. The findings below changed the circuit or its views, or remain against it.
        enables the TD. The TD fires and the correction XOR inverts a correct N, so Q ends wrong
        with Error_SEU_bar low. The window is 0.45 ns wide at the slow corner and 0.35 ns at
        typical.
-     - None yet. The upset is not silent, since Error_SEU_bar falls and a register's
-       self-checker sees the low-phase change of Q. A shorter chain would reopen the silent window
-       of PR-1.
+     - The revision gates both branches by sharp inverter outputs behind a long stage that filters
+       short transients, which narrows the window to 0.05 to 0.10 ns (XR-3). The upset is not
+       silent, since Error_SEU_bar falls and a register's self-checker sees the change of Q.
      - The strike_scan bench reports the window as miscorrected. The main_seu bench of the
        injection runner will judge it with the checker attached.
      - open (release:bench:main_seu)
    * - FS-5
      - high
-     - The extracted flop needs a high phase of 2.84 ns at the slow corner with toggling data,
-       against 1.51 ns on its schematic. The long-channel stage drives 6.8 fF of wiring on
-       N_delayed_bar, which doubles the chain delay, and a shorter high phase lets the TD fire on
-       a legal capture. The rated 3 ns keeps 0.16 ns.
-     - CLK's min_pulse_width states the figure, so that timing refuses a shorter high phase. The
-       layout fix, a shorter N_delayed_bar with the stage beside its loads, is not made, and any
-       change of the chain needs the strike scan of PR-1 again.
-     - The characteriser's least high phase, test_settoff_liberty.py's stepped high phase and
-       signoff's arcs check.
-     - open (release:fix:td_chain_margin)
+     - The first extracted flop needed a high phase of 2.84 ns at the slow corner with toggling
+       data, against 1.51 ns on its schematic. The long-channel stage drove 6.8 fF of wiring on
+       N_delayed_bar, which doubled the chain delay, and a shorter high phase let the TD fire on
+       a legal capture.
+     - The revision's long stage drives only the inverter beside it, both delayed copies come from
+       inverters, and Q's load no longer reaches the slave. The revised flop needs 1.744 ns at the
+       slow corner with 0.149 pF on Q.
+     - The characteriser's min_pulse_width with Q at max_capacitance, signoff's arcs check, and
+       tests/test_flop_cross_checks.py at 3 ns with Q at max_capacitance.
+     - fixed
    * - FS-6
      - medium
      - The first capture after power-up or after a corrected upset waits for the TD node's
-       precharge, which the keeper's nmos half resists. Q shows the inverse of the new data until
-       Error_SEU_bar rises, 1.19 ns after the clock at typical and 1.83 ns at the slow corner
-       with 11 fF on Q, 0.29 and 0.43 ns later than a normal capture.
-     - Q's fall tables hold the first capture, since signoff takes the slowest side state. A wider
-       precharge pmos is not tried yet. The self-checker's A setup plus the flop's clock to Q
-       must be judged with this capture (CR-3).
-     - signoff's arcs check from its start state, in which td_node is low.
+       precharge. On the first flop Q showed the inverse of the new data until Error_SEU_bar rose,
+       0.43 ns later than a normal capture at the slow corner with 11 fF on Q.
+     - The correction XOR takes td_node and td_bar, the precharge pmos is 1.3 um wide and the
+       keeper weaker. A first capture that lowers Q is still 18.5 % later than a normal one at
+       the slow corner with 0.022 pF, 1.081 ns against 0.912 ns, and Liberty holds the worse.
+     - signoff's arcs check from its start state, in which td_node is low, and
+       tests/test_flop_cross_checks.py against the tables.
      - open (release:fix:td_precharge)
    * - FS-7
      - medium
@@ -718,12 +719,141 @@ findings about the build, the tests and the flow are listed below.
        violation.
      - fixed for the README, open for the latch (release:elmw_hv_dllq_1)
 
-9. Status words
-===============
+9. Findings answered by the flop revision
+=========================================
+
+The findings below are those of "Design review of the first release plan", sections "Findings of
+the probes on the first drawn flop" and "Review of the flop revision", that concern the flop's
+circuit, its layout and its Liberty. The revised circuit is described in "elm-watch cell library",
+section 3.4, and its figures stand in sections 3.4.1 to 3.4.5 of that document.
+
+.. list-table:: Table 8. Findings XR-1 to XR-6, XR-8 and RR-1 to RR-5
+   :header-rows: 1
+   :widths: 5 7 26 22 24 16
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - XR-1
+     - high
+     - The least high phase grew about 9 ps per fF of Q load, since Q was driven from the slave
+       through the correction XOR, and a legal capture inverted Q at 3 ns above 19 fF at the slow
+       corner. The characteriser's decks ran high phases of 3.5 ns or more.
+     - An output inverter drives Q from q_int. Every deck of the characteriser runs the rated
+       high phase, and min_pulse_width_high is bisected with Q at max_capacitance.
+     - tests/test_flop_cross_checks.py captures toggling data at 3 ns with Q at Liberty's
+       max_capacitance at both corners. It failed on the first flop's netlist at the slow corner
+       from 20 fF and passes on the revised cell.
+     - fixed
+   * - XR-2
+     - high
+     - A strike on the TD node in the high phase was not undone by the precharge, the correction
+       XOR inverted Q, and neither Error_SET (the comparison used N) nor a checker saw it.
+     - The detection XOR compares D with q_int and its local complement, so an inverted q_int
+       raises Error_SET. The precharge pmos is 1.3 um wide and the keeper has L = 1 um.
+     - The study's td_strike bench strikes td_node, td_bar and the branch nodes at 100 and 300 fC
+       across the high phase at both corners. The td_fault bench of the injection runner will
+       judge the class with a checker attached.
+     - shown, open for the bench (release:bench:td_fault)
+   * - XR-3
+     - medium
+     - A strike on N_bar 0.8 to 0.4 ns before the falling edge fired the TD at the edge, and the
+       correction XOR inverted a correct Q until the next rising edge.
+     - The TD's delayed copies pass a long-channel stage that filters a transient shorter than its
+       delay, and both branches are gated by sharp inverter outputs. The remaining window is
+       listed in section 3.4.3 of "elm-watch cell library".
+     - The study's strike_scan bench on the extracted cell at both corners. The main_seu bench
+       will judge the case with the checker attached.
+     - open (release:bench:main_seu)
+   * - XR-4
+     - medium
+     - The hold entries were written by the captured value, so timing tools applied the rise
+       entry to a D falling after the edge.
+     - A rise_constraint or fall_constraint is written for the direction of the transition of D
+       that the check is about, as timing tools read it.
+     - tests/test_flop_cross_checks.py runs OpenSTA on a two-flop netlist with D rising and
+       falling after the clock and compares the hold it applies with a transient. It showed the
+       swap on the first flop's Liberty at both corners. tests/test_flop_rules.py pins the
+       mapping in the decks and through OpenSTA on a hand-made Liberty.
+     - fixed
+   * - XR-5
+     - medium
+     - A first capture that raised Q was 41 % slower than cell_rise, and fall_transition came from
+       the first capture.
+     - Each delay and transition entry is the worse of a first capture in both directions and a
+       capture after a capture. The correction XOR takes td_node directly and the precharge is
+       wider, which shortens the first capture.
+     - tests/test_flop_cross_checks.py times first and normal captures in both directions at two
+       table points per corner against the Liberty tables.
+     - fixed for the tables, open for the 10 % relation (release:fix:td_precharge)
+   * - XR-6
+     - medium
+     - D presented 21 fF, since it drove the master's transmission gate and the detection XOR's.
+     - D drives gates only, the input inverter and two devices of the detection XOR.
+     - tests/test_flop_cross_checks.py measures the pin charge of D with CLK low and high against
+       Liberty and checks the 8 fF limit.
+     - fixed
+   * - XR-8
+     - medium
+     - The schematic study did not predict the extracted cell.
+     - The study reads the netlist of ``signoff extract`` by default and records its path and
+       checksum.
+     - ``build/venv/bin/python -m benches.settoff.study`` on the extracted cell, section 3.4.2 of
+       "elm-watch cell library", where the first flop's extracted figures stand beside the new
+       ones.
+     - shown
+   * - RR-1
+     - high
+     - A register's Q changed 1.40 ns after the edge at the slow corner, too late for the checker's
+       A setup within the rated high phase.
+     - Clock to Q at most 1.0 ns at slow with 20 fF. The slave's nmos takes CLK itself, and the
+       slave, the correction XOR and the output inverter sit together in the layout.
+     - The Liberty of the slow corner, read at 20 fF by tests/test_flop_cross_checks.py. The
+       checker_high_phase bench comes with the self-checker.
+     - fixed for the flop, not built yet for the checker (release:bench:checker_high_phase)
+   * - RR-2
+     - high
+     - Comparing D with the loaded Q pin would delay the comparison and reopen the silent window
+       of PR-1.
+     - The comparison takes q_int through a local complement, and the TD's look-back is set
+       against the path from N through q_int into the error master.
+     - The study's strike_scan bench from the rising edge to 0.4 ns after the falling edge on
+       master, master_bar, N and N_bar at both corners.
+     - open (release:fix:silent_window)
+   * - RR-3
+     - high
+     - The precharge is off after the falling edge, and the TD class was struck only in the low
+       phase.
+     - The relation is judged on high-phase strikes, and the precharge restores td_node within
+       1.0 ns of a strike that ends by 2.0 ns into the phase.
+     - The study's td_strike bench. The planted comparison patch comes with the td_fault bench.
+     - shown, not built yet for the bench (release:bench:td_fault)
+   * - RR-4
+     - medium
+     - min_pulse_width_high found on Q alone missed the comparison, and a smaller max_capacitance
+       could have bought the figure.
+     - The bisection judges Q right, Error_SET low after a legal change and Error_SEU_bar high
+       through the next low phase, with Q at max_capacitance. max_capacitance of Q at slow is at
+       least 57 fF.
+     - tests/test_settoff_liberty.py bisects the least high phase with Q at max_capacitance against
+       the Liberty, and tests/test_flop_rules.py fails a load limit below 0.057 pF.
+     - fixed
+   * - RR-5
+     - medium
+     - 60 devices at the first flop's density would need about 85 sites.
+     - 60 devices in 79 sites, by a search over column orders with the same drawer.
+     - signoff's lvs figures of the flop.
+     - fixed
+
+10. Status words
+================
 
 The words used for the state of a row are listed below.
 
-.. list-table:: Table 8. Status words
+.. list-table:: Table 9. Status words
    :header-rows: 1
    :widths: 20 80
 

@@ -261,9 +261,10 @@ below.
 
 elmw_hv_settoff_1 is a rising-edge SETTOFF flop with the pins D, CLK, Q, Error_SET and
 Error_SEU_bar. Its main flop is a static transmission-gate master-slave flop with local clock
-inverters. D drives the master's transmission gate directly, so that the slave's second node N_bar
-holds D and drives Q in normal operation, and an input inverter gives the complement of D for the
-detection XOR only. The parts of the circuit and their device counts are listed below.
+inverters. D drives only gates, the input inverter and the detection XOR, and the input inverter
+writes the master. The slave's second node N_bar reaches Q through the correction XOR, whose output
+q_int drives the output inverter, so that the load on Q reaches neither the slave nor the TD. The
+parts of the circuit and their device counts are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -275,27 +276,33 @@ detection XOR only. The parts of the circuit and their device counts are listed 
    * - local clocks
      - 4
      - two inverters give clk_bar and clk_buf
+   * - input inverter
+     - 2
+     - d_bar from D, the master's data and the detection XOR's complement
    * - master latch
      - 6
-     - transmission gate from D, inverter, weak feedback inverter (L = 1 um)
+     - transmission gate from d_bar, inverter, weak feedback inverter (L = 1 um)
    * - slave latch
      - 6
-     - transmission gate from master_bar to N, inverter to N_bar, weak feedback inverter (L = 1 um)
+     - transmission gate from master_bar to N whose nmos takes CLK itself, inverter to N_bar, weak
+       feedback inverter (L = 1 um)
    * - correction XOR
      - 4
-     - two transmission gates, N_bar to Q while Error_SEU_bar is high, else N_fresh
+     - two transmission gates, N_bar to q_int while td_node is high, else N_fresh
+   * - output inverter and local complement
+     - 4
+     - Q and q_int_bar, both from q_int
    * - detection XOR
-     - 6
-     - input inverter and two transmission gates, compare = D xor Q on the complements that the
-       flop already has
+     - 4
+     - two transmission gates on D and d_bar, compare = D xnor q_int, high when D and Q differ
    * - error flop
-     - 12
-     - falling-edge master-slave flop of transmission gates and weak feedback inverters
-       (L = 2 um), whose output inverter drives Error_SET
+     - 10
+     - falling-edge flop of transmission gates, a static master with a weak feedback inverter
+       (L = 2 um) and a slave without keeper, whose output inverter drives Error_SET
    * - TD delay chain
-     - 6
-     - N_fresh = !N_bar, then a long-channel inverter (L = 3 um) to N_delayed_bar and an inverter
-       to N_delayed
+     - 8
+     - N_fresh = !N_bar, a long-channel inverter (L = 3 and 2.5 um) to N_slow, and two inverters
+       to N_delayed and N_delayed_bar
    * - TD dynamic node
      - 10
      - precharge pmos and foot nmos on clk_bar, one two-device branch for each direction of N,
@@ -304,253 +311,328 @@ detection XOR only. The parts of the circuit and their device counts are listed 
      - 2
      - inverter from td_bar
    * - total
-     - 56
+     - 60
      - 
 
-The flop holds five latch states. master and N belong to the main flop, error_master and
-error_slave to the error flop, and td_node records whether the TD has seen a transition of N since
-the clock fell.
-In normal operation Error_SEU_bar is high and Q follows N_bar through the correction XOR. A
-transition of N while CLK is low discharges td_node, Error_SEU_bar falls, and Q takes N_fresh,
-which is the new N buffered, so that Q keeps the value it had before the upset.
+The flop holds four latch states and one dynamic node. master and N belong to the main flop,
+error_master to the error flop, and td_node records whether the TD has seen a transition of N since
+the clock fell. error_slave holds Error_SET only through a high phase, so it keeps its level on its
+own capacitance for 3 ns and needs no keeper. In normal operation td_node is high and q_int follows
+N_bar through the correction XOR. A transition of N while CLK is low discharges td_node, and
+q_int takes N_fresh, which is the new N buffered, so that Q keeps the value it had before the
+upset. Error_SEU_bar falls with it.
 
-Three choices in the TD part carry the findings PR-1 and PR-2 and the flop's own study.
+Four choices carry the findings of the flop's probes and its revision.
 
-1. Both branches of the dynamic node are gated by N_bar and the chain after it, all inverter
-   outputs, never by N itself. N_bar moves only when N crosses the slave inverter's trip point, so
-   a strike that lifts N without flipping the latch does not reach the TD (PR-2).
-2. Each branch pairs a fresh copy of N (N_bar or N_fresh, with sharp edges) with a delayed copy
-   through the long-channel stage. A branch therefore stays open for about the long stage's delay
-   after a transition of N, which covers the interval between the error flop's last capture and
-   the enable of the foot at the falling edge (PR-1). A branch gated by the slow output of the long
-   stage conducted too little in that interval and left td_node partly discharged.
-3. The correction XOR passes N_fresh, not N. N is held only by a weak inverter while CLK is low,
-   and Q's load switched onto it can pull the latch back after the correction.
-
-The TD node has a full keeper. Its nmos half is the one device above the target of 55. It holds a
-discharge that a branch left partway, which the pmos half alone pulls back to VDD, undoing the
-correction and leaving Q wrong with no flag.
+1. The detection XOR compares D with q_int and its local complement q_int_bar, not with N and not
+   with the Q pin. It sees what the correction XOR writes, so a TD node discharged in the high
+   phase inverts q_int and raises Error_SET, and it does not wait for the load on Q (XR-2, RR-2).
+2. Both branches of the dynamic node pair a copy of N with sharp edges (N_bar or N_fresh) with a
+   delayed copy with sharp edges (N_delayed or N_delayed_bar). The long-channel stage drives only
+   the inverter after it, so its slow ramp gates no branch. A branch stays open for the chain's
+   delay after a transition of N, which is longer than the path from N through q_int and the
+   detection XOR into the error master, so a late upset that the error flop misses is corrected
+   (PR-1, RR-2). The long stage also filters a pulse shorter than its delay, so a slave transient
+   that the transparent slave rewrites before the falling edge leaves the delayed copies still
+   and closes its branch before the foot conducts (XR-3).
+3. The correction XOR takes its control from td_node and td_bar, not from the Error_SEU_bar pin.
+   The precharge then reaches q_int in two stages, and the load on Error_SEU_bar does not delay
+   Q. The precharge pmos is 1.3 um wide, the widest that keeps 1.0 um from the cell edges, and
+   the keeper is weak, so that the first capture after power-up or after a correction is not
+   held back by the precharge (XR-5) and a strike on td_node in the high phase is undone (XR-2).
+4. The correction XOR passes N_fresh, not N. N is held only by a weak inverter while CLK is low,
+   and q_int's load switched onto it could pull the latch back after the correction (FS-2).
 
 3.4.1 Area
 ~~~~~~~~~~
 
 The flop takes 79 sites, 37.92 um by 5.04 um, which is 191.12 um2 in the lvs figure of
-``signoff run signoff/elm_watch.toml``. The plan estimated 80 sites for the 75 devices of its
-schematic probe and about 83 sites (201 um2) for a bit of triple-redundant thick-oxide flops with
-their voter. The flop alone is therefore 4 sites narrower than such a bit. A register bit also
-carries an eighth of the shared self-checker, which the plan puts at about 190 sites, so a bit
-comes to about 103 sites, 1.24 times a thick-oxide TMR bit. The plan's area table reaches parity
-with thick-oxide TMR only for a flop of about 59 sites, its 83 sites less the checker's share, and
-the drawn flop is 20 sites wider. Its generator puts the contacted columns of six nets that join
-both bands on Metal2 track pitches, so that a Metal2 jumper can join the nmos and pmos sides, and
-narrower placements of the same devices did not route.
+``signoff run signoff/elm_watch.toml``, the width of the first drawn flop with four more devices,
+1.32 sites a device against its 1.41. The plan estimated about 83 sites (201 um2) for a bit of
+triple-redundant thick-oxide flops with their voter, so the flop alone is 4 sites narrower than
+such a bit. A register bit also carries an eighth of the shared self-checker, which the plan puts
+at about 190 sites, so a bit comes to about 103 sites, 1.24 times a thick-oxide TMR bit. The plan's
+area table reaches parity with thick-oxide TMR only for a flop of about 59 sites, its 83 sites less
+the checker's share, and the drawn flop is 20 sites wider.
+
+The column order of elmwatch/settoff.py came from a search over orders that places the devices
+with the drawer of section 3.4.4 and scores width and wire length. No order of 78 sites was found,
+and of the orders of 79 sites some routed with a net in two pieces or did not route. The chosen
+order keeps the slave, the clock inverter beside the slave's CLK gate, the correction XOR and the
+output inverter together, and the long-channel stage beside the inverter it drives.
 
 3.4.2 Timing study
 ~~~~~~~~~~~~~~~~~~
 
-The study runs on the schematic at both corners, with Q loaded by 10 fF, 0.1 ns clock edges and
-straight-ramp inputs. Its benches are in benches/settoff/, one run folder per worker and one
-ngspice thread per run, and the whole study took 48.0 core-minutes. The schematic study of
-elmw_hv_settoff_1 gave the figures below (``build/venv/bin/python -m benches.settoff.study
---workers 3``), set beside the schematic probe of the plan. Figures marked * differ from the probe
-by more than 20 %. A strike window gives the strike times against the falling edge, in steps of
-50 ps, and its width counts one step for each time.
+The study runs on the extracted cell, the netlist that ``signoff extract`` writes, at both corners
+and the rated clock, with Q loaded by 10 fF, 0.1 ns clock edges and straight-ramp inputs. Its
+benches are in benches/settoff/, one run folder per run and one ngspice thread per run, and its
+record names the netlist by path and SHA-256. The table below sets the revised flop beside the
+first drawn flop, whose netlist was extracted from main at 3b618bc and is not kept in the
+repository. The revised column is the run ``build/venv/bin/python -m benches.settoff.study --workers 4`` on the netlist 0d6da4c8, and the first
+flop's column the same study on its netlist c4828e0e. The netlist 0d6da4c8 is the revised flop
+before the clock inverter's nmos and the slave's CLK-gated nmos were narrowed to 0.70 and 0.40 um,
+which brought the CLK capacitance under 7 fF, and the study has not yet run on the committed cell. The table was written by
+``build/venv/bin/python -m benches.settoff.study --against OLD NEW`` from the two records. A strike
+window gives the strike times against the falling edge, in steps of 50 ps, and its width counts one
+step for each time. A high-phase strike on the TD part is judged 10 ns into the low phase.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 32 17 17 17 17
 
    * - Figure
-     - Typical
-     - Slow
-     - Probe typical
-     - Probe slow
+     - Typical, first flop (c4828e0e)
+     - Slow, first flop (c4828e0e)
+     - Typical, revised (0d6da4c8)
+     - Slow, revised (0d6da4c8)
    * - clock to Q, rise (ns)
-     - 0.459
-     - 0.696
-     -
-     -
+     - 0.763
+     - 1.167
+     - 0.538
+     - 0.823
    * - clock to Q, fall (ns)
-     - 0.547
-     - 0.853
-     -
-     -
+     - 0.880
+     - 1.377
+     - 0.499
+     - 0.781
    * - clock to Q, slower edge (ns)
-     - 0.547
-     - 0.853
-     - 0.55
-     - 0.81
+     - 0.880
+     - 1.377
+     - 0.538
+     - 0.823
    * - clock to N, rise (ns)
-     - 0.263
-     - 0.395
-     -
-     -
+     - 0.497
+     - 0.752
+     - 0.201
+     - 0.294
    * - clock to N, fall (ns)
-     - 0.212
-     - 0.309
-     -
-     -
+     - 0.417
+     - 0.623
+     - 0.100
+     - 0.140
    * - setup of D, rising edge, worse edge (ns)
-     - 0.080
-     - 0.156
-     -
-     -
+     - 0.020
+     - 0.068
+     - 0.380
+     - 0.668
    * - hold of D, rising edge, worse edge (ns)
-     - 0.002
-     - 0.002
-     -
-     -
+     - 0.068
+     - 0.076
+     - 0.054
+     - 0.116
    * - Dcomp, detection XOR, worst edge (ns)
-     - 0.190
-     - 0.293
-     - 0.19
-     - 0.28
+     - 0.314
+     - 0.487
+     - 0.311
+     - 0.507
    * - error flop setup plus Dcomp, at D (ns)
-     - 0.427 *
-     - 0.775 *
-     - 0.23
-     - 0.37
+     - 0.463
+     - 0.873
+     - 0.411
+     - 0.790
    * - hold of D against the falling edge (ns)
-     - -0.171 *
-     - -0.319 *
-     - -0.12
-     - -0.21
+     - -0.140
+     - -0.291
+     - -0.317
+     - -0.615
    * - D moved 0 to 1 ns after the falling edge, rising D disturbs at (ns)
      - none
      - none
-     -
-     -
+     - none
+     - none
    * - the same, falling D disturbs at (ns)
      - none
      - none
-     -
-     -
+     - none
+     - none
    * - correction glitch at Q, upset of N (ns)
-     - 0.547 *
-     - 0.858 *
-     - 0.42
-     - 0.66
+     - 0.903
+     - 1.427
+     - 0.696
+     - 1.097
    * - least high phase, toggling data (ns)
-     - 1.011 *
-     - 1.514 *
-     - 0.70
-     - 1.05
+     - 1.899
+     - 2.928
+     - 1.130
+     - 1.731
    * - widest SET on D flagged at 3 ns, width (ns)
-     - 2.652
-     - 2.380
-     -
-     -
+     - 2.558
+     - 2.200
+     - 2.846
+     - 2.623
    * - the same, past the rising edge (ns)
-     - 2.573
-     - 2.224
-     - 2.80
-     - 2.68
+     - 2.539
+     - 2.132
+     - 2.676
+     - 2.373
    * - the same, bound from the error flop setup (ns)
-     - 2.652
-     - 2.380
-     -
-     -
+     - 2.556
+     - 2.195
+     - 2.845
+     - 2.622
    * - TD node droop over the low phase (mV)
-     - 1.467
-     - 5.697
-     -
-     -
+     - 3.094
+     - 5.587
+     - 5.640
+     - 10.4
    * - lowest Error_SEU_bar over the low phase (V)
-     - 3.299
-     - 2.999
-     -
-     -
+     - 3.298
+     - 2.998
+     - 3.300
+     - 3.000
    * - silent window, master (ns)
      - none
      - none
-     -
-     -
+     - none
+     - none
    * - silent window, master_bar (ns)
      - none
      - none
-     -
-     -
+     - none
+     - 0.05 from -0.90 to -0.90 at D = 0
    * - silent window, N (ns)
      - none
      - none
-     -
-     -
+     - none
+     - 0.05 from -0.80 to -0.80 at D = 0
    * - silent window, N_bar (ns)
      - none
      - none
-     -
-     -
+     - none
+     - none
    * - widest silent window, any net (ns)
-     - 0.000 *
-     - 0.000 *
-     - 0.50
-     - 0.50
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.050
    * - miscorrected window, master (ns)
      - none
      - none
-     -
-     -
+     - none
+     - none
    * - miscorrected window, master_bar (ns)
      - none
      - none
-     -
-     -
+     - none
+     - none
    * - miscorrected window, N (ns)
      - none
      - none
-     -
-     -
+     - none
+     - none
    * - miscorrected window, N_bar (ns)
-     - 0.35 from -0.65 to -0.35 at D = 0; 0.25 from -0.65 to -0.45 at D = 1; 0.10 from -0.15 to -0.10 at D = 1
-     - 0.45 from -0.85 to -0.45 at D = 0; 0.40 from -0.85 to -0.50 at D = 1; 0.35 from -0.35 to -0.05 at D = 1
-     -
-     -
+     - 0.35 from -0.20 to +0.10 at D = 1
+     - 0.55 from -0.25 to +0.25 at D = 1
+     - 0.10 from -0.45 to -0.40 at D = 0; 0.10 from -0.30 to -0.25 at D = 0
+     - 0.05 from -0.25 to -0.25 at D = 0
    * - critical charge on N, D = 0 (fC)
-     - 24
-     - 20
-     -
-     -
-   * - critical charge on N, D = 1 (fC)
-     - 30
-     - 24
-     -
-     -
+     - 32
+     - 28
+     - 32
+     - 26
    * - least charge on N that fires the TD, D = 0 (fC)
-     - 24
-     - 20
-     -
-     -
-   * - least charge on N that fires the TD, D = 1 (fC)
-     - 30
-     - 24
-     -
-     -
+     - 32
+     - 28
+     - 32
+     - 26
    * - charges on N that leave Q wrong, D = 0 (fC)
      - none
      - none
-     -
-     -
+     - none
+     - none
+   * - critical charge on N, D = 1 (fC)
+     - 40
+     - 34
+     - 26
+     - 22
+   * - least charge on N that fires the TD, D = 1 (fC)
+     - 40
+     - 34
+     - 26
+     - 22
    * - charges on N that leave Q wrong, D = 1 (fC)
      - none
      - none
-     -
-     -
+     - none
+     - none
+   * - critical charge on N_bar, D = 0 (fC)
+     - 168
+     - 148
+     - 230
+     - 224
+   * - least charge on N_bar that fires the TD, D = 0 (fC)
+     - 156
+     - 140
+     - 216
+     - 210
+   * - charges on N_bar that leave Q wrong, D = 0 (fC)
+     - 156 to 166
+     - 140 to 146
+     - 216 to 228
+     - 210 to 222
+   * - critical charge on N_bar, D = 1 (fC)
+     - 212
+     - 194
+     - 176
+     - 158
+   * - least charge on N_bar that fires the TD, D = 1 (fC)
+     - 186
+     - 162
+     - 176
+     - 160
+   * - charges on N_bar that leave Q wrong, D = 1 (fC)
+     - 186 to 210
+     - 162 to 192
+     - none
+     - 158
+   * - high-phase strikes on the TD part, 100 and 300 fC, Q right at the next rising edge (runs)
+     - 221
+     - 216
+     - 250
+     - 250
+   * - the same, Error_SET raised (runs)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - the same, Q changed in the low phase (runs)
+     - 27
+     - 33
+     - 10
+     - 10
+   * - the same, missed (runs)
+     - 12
+     - 11
+     - 0
+     - 0
+   * - the same, misses by net (ns into the high phase)
+     - td_node at 2.50, 2.75; td_bar at 2.50, 2.75; td_fall at 2.50; td_rise at 2.50
+     - td_node at 2.25, 2.50; td_bar at 2.25, 2.50, 2.75
+     - none
+     - none
+   * - td_node back above 90 % after a strike on it ending by 2 ns, longest (ns)
+     - 0.743
+     - 1.205
+     - 0.346
+     - 0.582
+   * - the same, after a strike on any TD net (ns)
+     - 0.774
+     - 1.311
+     - 0.346
+     - 0.582
+   * - td_node back within 1 ns of each such strike on it
+     - yes
+     - no
+     - yes
+     - yes
 
-Five figures differ from the probe by more than 20 %. The error flop's setup at D is twice the
-probe's because a falling D reaches the error master through the input inverter and two
-transmission gates and must overcome its weak keeper. The same slow write makes the hold of D
-against the falling edge more negative, and it narrows the widest flagged SET to 2.22 ns past the
-rising edge at the slow corner, which still covers the correction glitch. The correction glitch is
-longer since the correction passes td_node, td_bar and Error_SEU_bar before the correction XOR
-switches to N_fresh. The least high phase grows with the long TD chain, which must settle after a
-legal change of N before the falling edge enables the TD. The silent window of the probe is gone.
-At the rated 3 ns with data toggling every cycle, Error_SET stays below 0.02 V and Error_SEU_bar
-above 2.9 V at the slow corner.
-
-D moved at the falling edge or up to 1 ns after it, as a lockup latch delivers the next data,
-neither discharges td_node nor raises Error_SET, on either edge of D at either corner. These two
-rows come from ``build/venv/bin/python -m benches.settoff.study --only late_data --workers 3``,
-which adds its bench to the same record.
+Clock to Q and clock to N fall by a third, since the load on Q now reaches only the output
+inverter and N falls one inverter after the edge through the slave's CLK-gated nmos. The least
+high phase with toggling data falls from 2.93 to about 1.7 ns at the slow corner, as the long stage
+drives one inverter and the TD no longer waits for Q's load. The setup and hold of D against the
+rising edge grow, because the slave opens with CLK while the master closes one and two inverters
+later, which the set_min_delay on every SETTOFF D covers many times over.
 
 3.4.3 Strike scans
 ~~~~~~~~~~~~~~~~~~
@@ -558,30 +640,35 @@ which adds its bench to the same record.
 A strike in the study is a double-exponential current of 300 fC with time constants of 10 ps
 and 50 ps, chosen for the study, between the struck net and the rail that flips it. The injection
 benches of a later step take theirs from a cited source. The scan strikes master, master_bar, N and
-N_bar from 1.2 ns before to 0.4 ns after the falling edge in 50 ps steps, with both stored values,
-at both corners, and classifies each run at the end of the low phase. No run left Q wrong with
-Error_SET low and Error_SEU_bar high, so the flop has no silent window (PR-1).
+N_bar from the rising edge to 0.4 ns after the falling edge in 50 ps steps, with both stored values,
+at both corners, and classifies each run at the end of the low phase.
 
-Strikes on N_bar late in the high phase leave Q wrong with Error_SEU_bar low, listed as
-miscorrected windows in the table. The transparent slave rewrites N_bar, but N follows it briefly,
-and the long chain still carries that swing when the falling edge enables the TD. The TD fires and
-the correction XOR inverts a correct N. A register's self-checker sees the low-phase change of Q,
-so the upset is flagged, yet the flop alone ends wrong. The window is 0.45 ns wide at the slow
-corner and stands as finding FS-4 of "elm-watch design review findings".
+The revised flop leaves one silent scan point on master_bar and one on N at the slow corner with
+D = 0, 0.90 and 0.80 ns before the falling edge. There the master flips late in the high phase,
+the error master is not written before it closes, and the TD's delayed copy has already closed the
+branch when the foot conducts. The window stands as a pending row (release:fix:silent_window).
 
-The charge sweep strikes N in the low phase with 10 to 300 fC and refines in 2 fC steps where the
-outcome changes. The TD fires at exactly the critical charge at both corners and both stored
-values, and no charge leaves Q wrong, so the TD's threshold lies at the slave's trip point (PR-2).
-The critical charge of N is 20 fC at the slow corner with D = 0, at the bound of the qcrit_flop
-stretch row.
+Strikes on N_bar close to the falling edge still leave a correct Q inverted with Error_SEU_bar low,
+in windows of 0.05 to 0.10 ns against 0.35 and 0.55 ns for the first flop, and a register's
+self-checker sees the change of Q after the edge. Strikes on the TD part in the high phase at 100
+and 300 fC leave no miss at either corner, against 12 and 11 for the first flop, and td_node
+returns above 90 % of VDD within 0.6 ns of a strike that ends by 2.0 ns into the phase.
+
+The charge sweep strikes N and N_bar in the low phase and refines in 2 fC steps where the outcome
+changes. On N the TD fires at exactly the critical charge at both corners and both stored values,
+and no charge leaves Q wrong, so the TD's threshold lies at the slave's trip point (PR-2). On N_bar
+a range of charges below the slave's critical charge still fires the TD, which then inverts a right
+Q, as the table lists. The least critical charge of N is now 22 fC at the slow corner with D = 1.
 
 3.4.4 Layout and node spacing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-elmwatch/settoff.py draws the flop from its schematic. It reads every device's size and nets from
-cells/elmw_hv_settoff_1/elmw_hv_settoff_1.spice, places the devices in a fixed order of columns,
+elmwatch/schematic_drawing.py draws a cell from its schematic and a column order, and
+elmwatch/settoff.py gives it the flop's order. The drawer reads every device's size and nets from
+cells/elmw_hv_settoff_1/elmw_hv_settoff_1.spice, places the devices in the given order of columns,
 and routes the nets on the Metal1 tracks with Metal2 jumpers on every other Metal2 track only, so
-that half of the Metal2 tracks cross the cell free. Every internal net that has Metal1 carries a
+that half of the Metal2 tracks cross the cell free. A net that cell.toml pairs with the cell edge
+keeps its diffusion that far from all four edges. Every internal net that has Metal1 carries a
 label, which is how the spacing measurement finds N, td_node, master and error_master.
 
 The spacing rules of cells/elmw_hv_settoff_1/cell.toml are measured on the built GDS by
@@ -599,13 +686,13 @@ results of ``build/venv/bin/python -m elmwatch.spacing elmw_hv_settoff_1`` are l
      - Rule (um)
      - Margin (um)
    * - N and td_node
-     - 13.71
+     - 8.71
      - 2.0
-     - 11.71
+     - 6.71
    * - N and error_master
-     - 8.43
+     - 8.27
      - 2.0
-     - 6.43
+     - 6.27
    * - master and N
      - 2.72
      - 1.5
@@ -635,112 +722,169 @@ power-up. Q reads IT through the internal pin TD, so Liberty writes Q as !(IQ ^ 
 a clock-edge arc the role of the first stored state of the output's function that the clock
 drives, and it takes IQ and IT in the order in which they lie in memory, so with both in Q's
 function the arc was a register's clock to Q at one corner and a latch's enable to Q at the other
-(STA-1111). Through TD, CLK to Q is a register's arc at every corner. The signoff configuration gives the flop the start state n at VDD, error_master at 0
-and td_node at 0, which is Liberty's state 0 of all three, so that Error_SEU_bar shows both levels
-in the logic check. The cell carries dont_use, since a register must wire its error outputs to a
-self-checker and synthesis must not map a plain flop onto it.
+(STA-1111). Through TD, CLK to Q is a register's arc at every corner. The signoff configuration
+gives the flop the start state n at 0, error_master at 0 and td_node at 0, which is Liberty's
+state 0 of all three, so that Error_SEU_bar shows both levels in the logic check. The cell carries
+dont_use, since a register must wire its error outputs to a self-checker and synthesis must not
+map a plain flop onto it.
 
-The characteriser works on the extracted netlist with the rated 3 ns high phase wherever a
-constraint depends on it. Q has 7 by 7 tables of clock to Q and of energy per capture. Error_SET
-has 3 by 3 tables from the falling edge, and Error_SEU_bar a 3 by 3 table of its rise from the
-rising edge, over CLK slews of 0.02, 0.1 and 1.6 ns and loads of 0.001, 0.011 and 0.176 pF. Every
-table point is a deck of its own with one flop, since ngspice slows with every copy in a deck. The
-setup and hold of D against both edges are 2 by 2 tables over D and CLK slews of 0.05 and 1.6 ns,
-each entry bisected to 1 ps, and each entry after the first started from its neighbour's result.
-The pulse widths are scalars at a CLK slew of 0.05 ns. The figures of the run of ``make lib``
-that wrote the committed Liberty are listed below, at a CLK slew of 0.1 ns and a load of 0.011 pF
-for delays and at slews of 0.05 ns for constraints.
+The characteriser works on the extracted netlist, and every deck runs the rated 3 ns high phase.
+Q has 7 by 7 tables of clock to Q and of energy per capture, each point a deck of its own with the
+load of the point on Q. Each delay and transition entry is the worse of a first capture after
+power-up, in both directions, and a capture after a capture, unless the two agree within 10 %.
+Error_SET has 3 by 3 tables from the falling edge, and Error_SEU_bar a 3 by 3 table of its rise
+from the rising edge, over CLK slews of 0.02, 0.1 and 1.6 ns and loads of 0.001, 0.011 and
+0.176 pF. The setup and hold of D against both edges are 2 by 2 tables over D and CLK slews of
+0.05 and 1.6 ns with 0.02 pF on Q, each entry bisected to 1 ps and started from its neighbour's
+result. A rise_constraint or fall_constraint is written for the direction in which D moves in the
+check, as timing tools read it, so a hold's rise entry is for D rising after the edge. The pulse
+widths are scalars at a CLK slew of 0.05 ns. The figures of the run of ``make lib`` that wrote the
+committed Liberty are listed below, at a CLK slew of 0.1 ns and a load of 0.011 pF for delays and
+at slews of 0.05 ns for constraints, beside those of the first drawn flop.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 16 16 16
+   :widths: 40 13 13 13 13 8
 
    * - Figure
      - Typical
      - Slow
+     - First flop, typical
+     - First flop, slow
      - Bisected on
-   * - clock to Q, rise (ns)
+   * - clock to Q, rise, Liberty (ns)
+     - 0.570
+     - 0.865
      - 0.782
      - 1.194
      -
    * - clock to Q, fall, a capture after a capture (ns)
+     - 0.528
+     - 0.819
      - 0.900
      - 1.403
      -
-   * - clock to Q, fall, the first capture after power-up (ns)
+   * - clock to Q, fall, the first capture after power-up, Liberty (ns)
+     - 0.644
+     - 0.993
      - 1.186
      - 1.833
      -
+   * - clock to Q at 0.022 pF, rise and fall, Liberty (ns)
+     - 0.633 and 0.703
+     - 0.963 and 1.081
+     -
+     -
+     -
    * - falling CLK to Error_SET, rise and fall (ns)
+     - 0.540 and 0.660
+     - 0.838 and 1.045
      - 0.647 and 1.009
      - 0.994 and 1.668
      -
    * - rising CLK to Error_SEU_bar after power-up (ns)
+     - 0.620
+     - 0.940
      - 1.174
      - 1.810
      -
    * - setup of D, D rising and falling (ns)
+     - 0.160 and 0.369
+     - 0.237 and 0.653
      - 0.020 and -0.021
      - 0.072 and -0.021
      - Q
    * - hold of D against the rising edge, D rising and falling (ns)
-     - 0.036 and 0.077
-     - 0.044 and 0.088
+     - 0.094 and -0.163
+     - 0.254 and -0.289
+     -
+     -
      - Q
    * - hold of D against the falling edge, D rising and falling (ns)
-     - 0.031 and 0.209
-     - 0.081 and 0.325
+     - 0.171 and 0.086
+     - 0.275 and 0.149
+     -
+     -
      - Error_SET
-   * - least high phase, min_pulse_width rise_constraint (ns)
+   * - least high phase with Q at max_capacitance, min_pulse_width rise_constraint (ns)
+     - 1.141
+     - 1.744
      - 1.844
      - 2.837
      - Q, Error_SET, Error_SEU_bar
    * - least low phase, min_pulse_width fall_constraint (ns)
+     - 0.423
+     - 0.652
      - 0.580
      - 0.987
      - Q, Error_SET
+   * - max_capacitance of Q (pF)
+     - 0.176
+     - 0.149
+     - 0.102
+     - 0.057
+     -
    * - pin capacitance, D and CLK (fF)
+     - 7.26 and 6.72
+     - 7.08 and 6.55
      - 21.0 and 3.40
      - 20.7 and 3.28
      -
    * - energy of a CLK pulse with no output change (fJ)
+     - 387
+     - 315
      - 412
      - 339
      -
    * - cell leakage, mean of 16 states (pW)
+     - 6.69
+     - 819
      - 5.43
      - 673
      -
 
-A setup or a rising-edge hold passes where Q takes the value that D held at the edge within 1.1
-times its clock to Q with D settled long before, and stays there. The falling-edge hold is the
-later of two directions. In the match direction, D equals the captured Q and then moves, and
-Error_SET must stay below 10 % of VDD. In the mismatch direction, D moved away from Q early in the
-high phase and comes back, and Error_SET must still rise above 90 %. The mismatch direction set
-every entry at both corners, since D reaches the compare node through a transmission gate while
-the error flop's input gate closes one clock buffer after CLK. Its largest entry is 0.794 ns at
-the slow corner with a 1.6 ns CLK slew. A change of D that comes back within it loses the flag of
-the cycle, so that a SET or a late path that ends just after the falling edge is not reported.
-The match direction, which guards against false flags, stays negative as in the study.
+The first flop's hold entries were keyed by the captured value, so they are not set beside the
+new ones. A setup or a rising-edge hold passes where Q takes the value that D held at the edge
+within 1.1 times its clock to Q with D settled long before, and stays there. The setup and the
+rising-edge hold are longer than the first flop's because the slave opens with CLK itself while the
+master closes one and two inverters later, and D reaches the master through the input inverter.
+D must not move in the high phase anyway, which the set_min_delay on every SETTOFF D enforces.
 
-min_pulse_width high is the later of two bounds. With toggling D, every high phase must leave
-N and its delayed copy equal before the falling edge enables the TD, or the TD fires on a legal
-capture and Q inverts (DR-10). One high phase after power-up must also precharge the TD node.
-The first bound set the figure at both corners. The extracted flop needs 2.84 ns at the slow
-corner against 1.51 ns on the schematic, because the long-channel stage drives 6.8 fF of wiring
-on N_delayed_bar, and the rated 3 ns high phase keeps a margin of 0.16 ns. min_pulse_width low is
-the least low phase that lets the master take D and the error flop's slave take a new mismatch
-and clear an old one.
+The falling-edge hold is the later of two directions. In the match direction, D equals the
+captured Q and then moves, and Error_SET must stay below 10 % of VDD. In the mismatch direction, D
+moved away from Q early in the high phase and comes back, and Error_SET must still rise above
+90 %. The largest entry is 0.794 ns at the slow corner with a 1.6 ns CLK slew. A change of D that
+comes back within it loses the flag of the cycle, so that a SET or a late path that ends just after
+the falling edge is not reported.
 
-The first capture after power-up, and after any corrected upset, waits for the TD node's precharge,
-which the full keeper's nmos half resists. Until then Q shows N_fresh, the inverse of the new
-data, so that Q falls only when Error_SEU_bar rises. signoff's arcs check takes the slowest side
-state of an arc, and Q's fall tables hold this first capture, 0.29 ns later than a capture after
-a capture at the typical corner and 0.43 ns at the slow one. The table above gives both.
+min_pulse_width high is bisected with Q at max_capacitance on three criteria together: with D
+toggling every cycle Q must be right before each rising edge, Error_SET must stay low and
+Error_SEU_bar high, and one high phase after power-up must precharge the TD node. The slow corner
+needs 1.744 ns with 0.149 pF on Q, 0.87 ns inside the 2.61 ns that the rated high phase leaves with
+15 % margin. min_pulse_width low is the least low phase that lets the master take D and the error
+flop's slave take a new mismatch and clear an old one.
 
-The run took 874 ngspice runs, 296 s on eight cores and 35.3 core-minutes for all cells at both
-corners, against the budget of 40. The rising-edge setups and holds took 412 runs, the
-falling-edge holds 224, the pulse widths 58 and the tables 116. Verilog's specify block holds the
+The first capture after power-up, and after any corrected upset, still waits for the TD node's
+precharge when it lowers Q. Q falls 1.081 ns after the clock at the slow corner with 0.022 pF,
+against 0.912 ns for a capture after a capture, 18.5 % later and up to 27 % at the smallest slew
+and load. Clock to Q of a capture after a capture is 0.963 ns rising and 0.912 ns falling at that
+load, within the 1.0 ns of the revision, and the first capture that raises Q agrees with a normal
+one within 3 % at every table point. The Liberty holds the worse of the two, and both the 10 % relation of the first
+capture and its 1.0 ns stay open (release:fix:td_precharge).
+
+signoff's arcs check simulates every arc from its own start state, in which td_node is low, and
+two of its items stay open. From that state a capture of 1 lets Q dip below half through the
+correction XOR and rise again once the precharge switches it, 625 ps after the clock at typical
+with 50 ps and 11 fF, 11 % after the table, whose first capture of a rising Q starts from a held 1.
+With CLK held high, error_slave floats, and the DC point at the slow corner puts it mid-rail, where
+the Error_SET inverter draws 2.9 uA against the 670 pW that Liberty states for that state. The
+slave holds its level through a 3 ns high phase, so the rated clock never meets that state, but a
+clock stopped high does, and the register's clock gate must therefore stop CLK low.
+
+The run took 958 ngspice runs, 642 s and 42.95 core-minutes for all cells at both corners on
+eight cores shared with other work, against the budget of 40. A second run on the final
+characteriser wrote the same two files byte for byte in 522 s and 40.94 core-minutes. The table decks at the rated high
+phase and the first captures in both directions took 23 of them. Verilog's specify block holds the
 delays at 0.1 ns and 0.011 pF and the checks at the grid point nearest 0.1 ns of the typical
 Liberty, with $setup, $hold against both edges and $width of both phases.
 
@@ -1027,7 +1171,7 @@ Timing-driven placement is off, because it first removes buffers, and the buffer
 design. The clock taps are scalar nets, because the clock tree step names its buffers after the
 net it buffers and OpenROAD's SPEF reader then finds no buffer named after a bus bit. The figures
 below are those of the run of ``make check CORES=6`` that routed the block and signed it off for
-commit 1da6866.
+commit 1da6866, and the slacks those of the run of ``make check CORES=6`` with the revised flop.
 
 .. list-table::
    :header-rows: 1
@@ -1067,15 +1211,15 @@ figures of the same run from that report are given below.
    * - Setup, worst slack
      - a[1] to y[1]
      - 79.36 ns
-     - 79.04 ns
+     - 79.03 ns
    * - Hold, worst slack
      - d to u_flop, falling edge
-     - 6.38 ns
-     - 6.05 ns
+     - 6.29 ns
+     - 5.91 ns
    * - Setup from the falling edge, worst slack
      - u_flop to error_set
-     - 85.24 ns
-     - 84.20 ns
+     - 85.55 ns
+     - 84.75 ns
 
 Every port has a budget of 10 ns at each end. A setup path launched by the rising edge has 90 ns
 to its required time, less its delay, so the worst setup slack follows the longest lane of

@@ -15,43 +15,52 @@ SCHEMATIC = cellfile.CELLS / NAME / f"{NAME}.spice"
 # One gate position a line, nmos beside pmos. Neighbours in a band share diffusion where
 # they share a net, and break it where they do not.
 SLOTS = (
-    ("MN0",  "MP0"),     # clock inverters
-    ("MN1",  "MP1"),
     ("MN17", "MP17"),    # error flop
-    ("MN18", "MP18"),
+    ("MN1",  "MP1"),     # clock buffer
     ("MN16", "MP16"),
     ("MN14", "MP14"),
     ("MN15", "MP15"),
     ("MN13", "MP13"),
-    ("MN10", "MP10"),    # input inverter and detection XOR
-    ("MN12", "MP11"),
-    ("MN11", "MP12"),
-    ("MN2",  "MP2"),     # master latch
+    ("MN11", "MP11"),    # detection XOR
+    ("MN12", "MP12"),
+    ("MN31", "MP31"),
+    ("MN10", "MP10"),    # input inverter and master latch
+    ("MN2",  "MP2"),
     ("MN4",  "MP4"),
     ("MN3",  "MP3"),
-    ("MN5",  "MP5"),     # slave latch
+    ("MN5",  "MP5"),     # slave latch, clock inverter beside its CLK gate
     ("MN7",  "MP7"),
+    ("MN0",  "MP0"),
     ("MN6",  "MP6"),
-    ("MN8",  "MP8"),     # correction XOR
-    ("MN9",  "MP9"),
-    ("MN19", "MP19"),    # TD delay chain
-    ("MN20", "MP20"),
-    ("MN21", "MP21"),
-    ("MN27", "MP25"),    # TD output
-    ("MN26", "MP24"),
-    ("MN28", "MP23"),    # TD dynamic node
+    ("MN30", "MP30"),    # output inverter and correction XOR
+    ("MN8",  "MP9"),
+    ("MN9",  "MP8"),
+    ("MN19", "MP19"),    # TD chain head and dynamic node
     ("MN25", "MP22"),
     ("MN23", None),
     ("MN22", None),
-    ("MN24", None),
     ("MN29", None),
+    ("MN24", None),
+    ("MN28", "MP23"),
+    ("MN33", "MP33"),    # TD chain tail and TD outputs
+    ("MN21", "MP21"),
+    ("MN26", "MP24"),
+    ("MN20", "MP20"),
+    ("MN27", "MP25"),
 )
 
+# The detection XOR pairs its devices by diffusion rather than by gate. Each slot then
+# holds the same two nets in both bands and shares them with its neighbours, and its
+# gate is split between D and d_bar.
 
-# Nets of the TD chain and the correction XOR, where the channel is most crowded, cross it
-# on a Metal2 jumper straight over their contact columns; the others cross in Metal1 and
-# leave their columns off the Metal2 grid.
-STRAIGHT = ("N_fresh", "N_delayed_bar", "Q", "td_node", "td_bar", "Error_SEU_bar")
+# MN23 stands left of MN22 in the TD node stack. The router may join two cuts of one
+# contact through the diffusion alone, and with MN22 first it does so for td_node, whose
+# diffusion the spacing measurement then partly misses.
+
+# N_fresh, N_delayed_bar, td_node and Q cross the channel on a Metal2 jumper straight
+# over their contact columns; the others cross in Metal1 and leave their columns off the
+# Metal2 grid. Error_SEU_bar stays in Metal1, as its column on the grid would cost a site.
+STRAIGHT = ("N_fresh", "N_delayed_bar", "Q", "td_node")
 
 
 @functools.cache

@@ -1,4 +1,9 @@
-/* elmw_hv_slow_3p00V_125C.lib, written by elmwatch.characterise from build/extracted */
+/* elmw_hv_slow_3p00V_125C.lib, written by elmwatch.characterise from build/extracted
+   elmw_hv_settoff_1 is characterised at the rated high phase of CLK. Its constraints on D are taken
+   with 0.02 pF on Q and named by the direction of the D transition that each is about.
+   Delays and transitions of Q are the worse of the first capture after power-up and a normal one
+   where the two differ by more than 10 %, and min_pulse_width of CLK high is taken with
+   max_capacitance on Q. */
 library (elmw_hv_slow_3p00V_125C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -404,7 +409,7 @@ library (elmw_hv_slow_3p00V_125C) {
     area : 191.1168;
     cell_footprint : "settoff";
     dont_use : true;
-    cell_leakage_power : 673.011;
+    cell_leakage_power : 819.072;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -414,82 +419,82 @@ library (elmw_hv_slow_3p00V_125C) {
       pg_type : primary_ground;
     }
     leakage_power () {
-      value : 627.583;
+      value : 877.035;
       when : "!D&!CLK&!Q&!Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 662.191;
+      value : 908.132;
       when : "!D&!CLK&!Q&Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 682.159;
+      value : 891.634;
       when : "!D&!CLK&Q&!Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 633.785;
+      value : 831.278;
       when : "!D&!CLK&Q&Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 605.067;
+      value : 835.79;
       when : "!D&CLK&!Q&!Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 618.097;
+      value : 813.186;
       when : "!D&CLK&!Q&Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 709.793;
+      value : 718.522;
       when : "!D&CLK&Q&!Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 650.851;
+      value : 669.864;
       when : "!D&CLK&Q&Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 779.893;
+      value : 935.401;
       when : "D&!CLK&!Q&!Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 731.519;
+      value : 875.035;
       when : "D&!CLK&!Q&Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 687.123;
+      value : 755.172;
       when : "D&!CLK&Q&!Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 721.73;
+      value : 786.259;
       when : "D&!CLK&Q&Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 687.898;
+      value : 924.657;
       when : "D&CLK&!Q&!Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 628.955;
+      value : 876;
       when : "D&CLK&!Q&Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 664.254;
+      value : 714.895;
       when : "D&CLK&Q&!Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 677.285;
+      value : 692.29;
       when : "D&CLK&Q&Error_SET";
       related_pg_pin : VDD;
     }
@@ -513,20 +518,20 @@ library (elmw_hv_slow_3p00V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.020708;
-      rise_capacitance : 0.0221138;
-      fall_capacitance : 0.0193021;
+      capacitance : 0.00707703;
+      rise_capacitance : 0.007076;
+      fall_capacitance : 0.00707807;
       max_transition : 1.6;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (scalar) {
           values ( \
-            "-0.00237314" \
+            "0.112205" \
           );
         }
         fall_power (scalar) {
           values ( \
-            "0.152841" \
+            "0.241734" \
           );
         }
       }
@@ -541,8 +546,8 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.05, 1.6" \
           );
           values ( \
-            "0.0715332, -0.107467", \
-            "0.848443, 0.830943" \
+            "0.237305, 0.128805", \
+            "0.626305, 0.496305" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -553,8 +558,8 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.05, 1.6" \
           );
           values ( \
-            "-0.020752, -0.272252", \
-            "0.410248, 0.347748" \
+            "0.65332, 0.77532", \
+            "1.37671, 1.50721" \
           );
         }
       }
@@ -569,8 +574,8 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.05, 1.6" \
           );
           values ( \
-            "0.0437012, 0.285701", \
-            "-0.346799, -0.344799" \
+            "0.253906, 0.251406", \
+            "-0.0955938, -0.0175938" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -581,8 +586,8 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.05, 1.6" \
           );
           values ( \
-            "0.0883789, 0.270879", \
-            "-0.7666, -0.7411" \
+            "-0.289062, -0.367063", \
+            "-0.995051, -1.11105" \
           );
         }
       }
@@ -597,8 +602,8 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.05, 1.6" \
           );
           values ( \
-            "0.0806641, 0.506664", \
-            "-0.0478359, 0.223164" \
+            "0.274902, 0.793902", \
+            "0.134402, 0.564402" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -609,8 +614,8 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.05, 1.6" \
           );
           values ( \
-            "0.325, 0.7935", \
-            "-0.0564844, 0.367516" \
+            "0.149219, 0.647219", \
+            "-0.115, 0.316" \
           );
         }
       }
@@ -620,20 +625,20 @@ library (elmw_hv_slow_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00327783;
-      rise_capacitance : 0.0032772;
-      fall_capacitance : 0.00327845;
+      capacitance : 0.00654706;
+      rise_capacitance : 0.00654478;
+      fall_capacitance : 0.00654933;
       max_transition : 1.6;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (scalar) {
           values ( \
-            "0.162" \
+            "0.131584" \
           );
         }
         fall_power (scalar) {
           values ( \
-            "0.176997" \
+            "0.183324" \
           );
         }
       }
@@ -642,12 +647,12 @@ library (elmw_hv_slow_3p00V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
           values ( \
-            "2.83652" \
+            "1.74379" \
           );
         }
         fall_constraint (scalar) {
           values ( \
-            "0.987305" \
+            "0.651685" \
           );
         }
       }
@@ -657,7 +662,7 @@ library (elmw_hv_slow_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!(IQ ^ TD)";
-      max_capacitance : 0.057;
+      max_capacitance : 0.149;
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
@@ -669,13 +674,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "1.01272, 1.07839, 1.1715, 1.33023, 1.62467, 2.18231, 3.2506", \
-            "1.0209, 1.08652, 1.17966, 1.33841, 1.63283, 2.19053, 3.25891", \
-            "1.0351, 1.10075, 1.19385, 1.35258, 1.64699, 2.20477, 3.27335", \
-            "1.06486, 1.13047, 1.22361, 1.38232, 1.67673, 2.23462, 3.3035", \
-            "1.12676, 1.19235, 1.28542, 1.44402, 1.73836, 2.29645, 3.36597", \
-            "1.24114, 1.30666, 1.39957, 1.55795, 1.8521, 2.41037, 3.48086", \
-            "1.39739, 1.46279, 1.55546, 1.71348, 2.00727, 2.56549, 3.63705" \
+            "0.729589, 0.778417, 0.840086, 0.938152, 1.11346, 1.44124, 2.08166", \
+            "0.738541, 0.787388, 0.849055, 0.947134, 1.12245, 1.45023, 2.09067", \
+            "0.754328, 0.803169, 0.864856, 0.962945, 1.13828, 1.46606, 2.1065", \
+            "0.78809, 0.836946, 0.898641, 0.996737, 1.17209, 1.49988, 2.14036", \
+            "0.857252, 0.906203, 0.967953, 1.06612, 1.24156, 1.5694, 2.20987", \
+            "0.977126, 1.0262, 1.08807, 1.18641, 1.36195, 1.68982, 2.33029", \
+            "1.10538, 1.15451, 1.21645, 1.31487, 1.4905, 1.81832, 2.45857" \
           );
         }
         rise_transition (delay_7x7) {
@@ -686,13 +691,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.433606, 0.513764, 0.637737, 0.864665, 1.31934, 2.26571, 4.22347", \
-            "0.433681, 0.513763, 0.637711, 0.864657, 1.31934, 2.26574, 4.22349", \
-            "0.433607, 0.513765, 0.637738, 0.864652, 1.31934, 2.26574, 4.22347", \
-            "0.433674, 0.513771, 0.637741, 0.864656, 1.31934, 2.26574, 4.22347", \
-            "0.433605, 0.513764, 0.637749, 0.864727, 1.31935, 2.26573, 4.22346", \
-            "0.433603, 0.513827, 0.637744, 0.864765, 1.31935, 2.26572, 4.22345", \
-            "0.433969, 0.514118, 0.637921, 0.864841, 1.31937, 2.2657, 4.22341" \
+            "0.0867538, 0.133392, 0.19695, 0.306058, 0.522188, 0.963724, 1.86669", \
+            "0.0868248, 0.133313, 0.196865, 0.306105, 0.522146, 0.963742, 1.86673", \
+            "0.0867802, 0.13334, 0.196805, 0.306109, 0.522229, 0.963748, 1.86681", \
+            "0.0866855, 0.13353, 0.196956, 0.306129, 0.522224, 0.963774, 1.86702", \
+            "0.0871948, 0.133641, 0.197288, 0.306416, 0.522431, 0.963847, 1.86753", \
+            "0.0874053, 0.134071, 0.19777, 0.306788, 0.52278, 0.964011, 1.86811", \
+            "0.0877139, 0.134407, 0.19806, 0.307225, 0.523004, 0.963974, 1.86837" \
           );
         }
         cell_fall (delay_7x7) {
@@ -703,13 +708,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "1.71235, 1.75502, 1.81033, 1.90573, 2.10131, 2.5172, 3.37767", \
-            "1.72056, 1.76323, 1.81851, 1.91392, 2.10951, 2.52539, 3.38587", \
-            "1.73473, 1.77741, 1.83269, 1.92815, 2.12374, 2.53963, 3.40007", \
-            "1.76459, 1.80726, 1.86254, 1.95796, 2.15354, 2.56943, 3.4299", \
-            "1.82688, 1.86955, 1.92482, 2.02026, 2.21584, 2.63174, 3.4922", \
-            "1.9492, 1.99189, 2.04718, 2.14264, 2.33823, 2.75413, 3.61458", \
-            "2.14598, 2.18863, 2.24392, 2.33933, 2.53492, 2.95084, 3.81132" \
+            "0.860297, 0.91086, 0.970226, 1.05795, 1.20142, 1.44748, 1.74241", \
+            "0.868579, 0.91913, 0.978489, 1.06622, 1.20969, 1.45576, 1.75053", \
+            "0.882939, 0.93348, 0.992854, 1.08058, 1.22405, 1.47012, 1.76457", \
+            "0.912635, 0.96326, 1.02263, 1.11035, 1.25382, 1.4999, 1.79373", \
+            "0.970693, 1.02122, 1.08059, 1.16832, 1.31179, 1.55787, 1.84993", \
+            "1.0575, 1.10806, 1.16743, 1.25517, 1.39861, 1.64469, 1.92942", \
+            "1.14889, 1.19943, 1.25878, 1.34644, 1.48991, 1.73604, 2.00688" \
           );
         }
         fall_transition (delay_7x7) {
@@ -720,13 +725,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.165838, 0.222504, 0.304042, 0.459972, 0.79023, 1.48134, 2.87735", \
-            "0.165855, 0.222505, 0.304047, 0.460037, 0.790225, 1.48133, 2.87735", \
-            "0.165844, 0.222526, 0.30388, 0.460057, 0.790234, 1.48132, 2.87734", \
-            "0.165854, 0.222617, 0.304167, 0.46004, 0.790233, 1.48133, 2.87735", \
-            "0.165702, 0.222627, 0.303991, 0.460019, 0.790238, 1.48133, 2.87736", \
-            "0.165845, 0.2225, 0.303981, 0.460057, 0.790229, 1.48133, 2.87734", \
-            "0.165863, 0.222519, 0.304063, 0.459988, 0.790224, 1.48133, 2.87735" \
+            "0.11718, 0.159119, 0.20638, 0.279557, 0.41496, 0.687039, 1.25948", \
+            "0.117177, 0.159139, 0.206481, 0.279578, 0.414909, 0.687068, 1.25948", \
+            "0.117168, 0.159144, 0.206464, 0.27958, 0.4149, 0.687068, 1.25948", \
+            "0.117093, 0.159136, 0.206472, 0.27958, 0.414959, 0.687039, 1.25948", \
+            "0.117117, 0.159187, 0.206474, 0.279506, 0.414982, 0.687057, 1.25948", \
+            "0.117775, 0.159716, 0.206967, 0.280056, 0.415313, 0.687197, 1.25972", \
+            "0.119523, 0.1615, 0.208518, 0.281433, 0.415999, 0.68773, 1.26032" \
           );
         }
       }
@@ -741,13 +746,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.604741, 0.636576, 0.662169, 0.687089, 0.715783, 0.754756, 0.802739", \
-            "0.605839, 0.637338, 0.662211, 0.68696, 0.715519, 0.754513, 0.802538", \
-            "0.607948, 0.63882, 0.66255, 0.686963, 0.715348, 0.754375, 0.802487", \
-            "0.61272, 0.64197, 0.663903, 0.687689, 0.715699, 0.754762, 0.803095", \
-            "0.623871, 0.648804, 0.668178, 0.690845, 0.718167, 0.757297, 0.806014", \
-            "0.647934, 0.664316, 0.680504, 0.701038, 0.726852, 0.765864, 0.816187", \
-            "0.685685, 0.696041, 0.708451, 0.725032, 0.74774, 0.785393, 0.841332" \
+            "0.640294, 0.637864, 0.636556, 0.635858, 0.63564, 0.635397, 0.630904", \
+            "0.640225, 0.637777, 0.636469, 0.63578, 0.63556, 0.635268, 0.630668", \
+            "0.64066, 0.638215, 0.636907, 0.63621, 0.636001, 0.635611, 0.630808", \
+            "0.642883, 0.640459, 0.639146, 0.638416, 0.638206, 0.637573, 0.632449", \
+            "0.650422, 0.647994, 0.646633, 0.645971, 0.645708, 0.64439, 0.638664", \
+            "0.636503, 0.634173, 0.632997, 0.632422, 0.63188, 0.628354, 0.622581", \
+            "0.623023, 0.62051, 0.618866, 0.616489, 0.610992, 0.606288, 0.603999" \
           );
         }
         fall_power (energy_7x7) {
@@ -758,13 +763,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.720055, 0.75076, 0.772881, 0.793839, 0.816622, 0.84686, 0.891012", \
-            "0.720868, 0.751141, 0.772767, 0.793581, 0.816337, 0.846533, 0.890667", \
-            "0.722506, 0.751974, 0.77286, 0.793473, 0.816148, 0.846281, 0.890379", \
-            "0.7264, 0.754005, 0.773742, 0.793958, 0.816487, 0.846515, 0.890547", \
-            "0.735954, 0.7593, 0.777519, 0.797027, 0.819337, 0.849127, 0.892958", \
-            "0.758217, 0.774861, 0.7913, 0.809708, 0.831691, 0.861106, 0.904472", \
-            "0.798569, 0.811571, 0.825611, 0.842581, 0.864333, 0.89358, 0.936343" \
+            "0.650241, 0.646176, 0.642615, 0.639318, 0.636645, 0.634479, 0.630837", \
+            "0.647601, 0.64353, 0.640023, 0.636753, 0.634098, 0.631941, 0.628176", \
+            "0.641739, 0.63774, 0.634254, 0.631032, 0.628419, 0.62625, 0.622287", \
+            "0.626328, 0.622389, 0.618939, 0.615756, 0.613134, 0.610959, 0.606528", \
+            "0.604326, 0.60024, 0.596721, 0.593406, 0.590733, 0.588357, 0.582798", \
+            "0.59463, 0.590478, 0.586791, 0.583296, 0.580407, 0.57705, 0.569307", \
+            "0.618564, 0.614157, 0.610167, 0.606018, 0.600729, 0.592359, 0.585963" \
           );
         }
       }
@@ -774,7 +779,7 @@ library (elmw_hv_slow_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "IE";
-      max_capacitance : 0.061;
+      max_capacitance : 0.07;
       timing () {
         related_pin : "CLK";
         timing_type : falling_edge;
@@ -786,9 +791,9 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.7902, 0.969849, 3.64841", \
-            "0.814065, 0.993697, 3.67221", \
-            "1.27046, 1.44795, 4.12707" \
+            "0.64388, 0.818841, 3.3856", \
+            "0.662593, 0.83754, 3.40426", \
+            "1.15519, 1.33066, 3.89544" \
           );
         }
         rise_transition (delay_3x3) {
@@ -799,9 +804,9 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.248442, 0.466743, 4.15736", \
-            "0.248408, 0.466726, 4.15737", \
-            "0.250716, 0.46765, 4.15737" \
+            "0.0801989, 0.285784, 3.93693", \
+            "0.0799022, 0.285783, 3.93694", \
+            "0.0849641, 0.285554, 3.93689" \
           );
         }
         cell_fall (delay_3x3) {
@@ -812,9 +817,9 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "1.35911, 1.64463, 5.19326", \
-            "1.3827, 1.66812, 5.21689", \
-            "1.86924, 2.15385, 5.70109" \
+            "0.854577, 1.02575, 2.90601", \
+            "0.873445, 1.04474, 2.9249", \
+            "1.39654, 1.56703, 3.44579" \
           );
         }
         fall_transition (delay_3x3) {
@@ -825,9 +830,9 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.396902, 0.603272, 3.53439", \
-            "0.396925, 0.60315, 3.53438", \
-            "0.397093, 0.603224, 3.53439" \
+            "0.102666, 0.254809, 2.71192", \
+            "0.102706, 0.254621, 2.71194", \
+            "0.101612, 0.25424, 2.71197" \
           );
         }
       }
@@ -837,7 +842,7 @@ library (elmw_hv_slow_3p00V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "IT";
-      max_capacitance : 0.078;
+      max_capacitance : 0.053;
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
@@ -849,9 +854,9 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "1.64797, 1.78806, 3.85997", \
-            "1.67035, 1.81045, 3.88235", \
-            "2.08159, 2.22162, 4.29347" \
+            "0.698569, 0.917611, 4.29869", \
+            "0.721233, 0.940261, 4.32134", \
+            "0.985322, 1.20428, 4.5853" \
           );
         }
         rise_transition (delay_3x3) {
@@ -862,9 +867,9 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.23918, 0.399148, 3.32118", \
-            "0.239123, 0.399181, 3.3212", \
-            "0.239172, 0.399144, 3.32119" \
+            "0.0798479, 0.355985, 5.17886", \
+            "0.0797491, 0.355951, 5.17886", \
+            "0.0801116, 0.356015, 5.17883" \
           );
         }
       }

@@ -1,4 +1,9 @@
-/* elmw_hv_typ_3p30V_25C.lib, written by elmwatch.characterise from build/extracted */
+/* elmw_hv_typ_3p30V_25C.lib, written by elmwatch.characterise from build/extracted
+   elmw_hv_settoff_1 is characterised at the rated high phase of CLK. Its constraints on D are taken
+   with 0.02 pF on Q and named by the direction of the D transition that each is about.
+   Delays and transitions of Q are the worse of the first capture after power-up and a normal one
+   where the two differ by more than 10 %, and min_pulse_width of CLK high is taken with
+   max_capacitance on Q. */
 library (elmw_hv_typ_3p30V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -404,7 +409,7 @@ library (elmw_hv_typ_3p30V_25C) {
     area : 191.1168;
     cell_footprint : "settoff";
     dont_use : true;
-    cell_leakage_power : 5.42651;
+    cell_leakage_power : 6.68945;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -414,82 +419,82 @@ library (elmw_hv_typ_3p30V_25C) {
       pg_type : primary_ground;
     }
     leakage_power () {
-      value : 4.98213;
+      value : 7.3893;
       when : "!D&!CLK&!Q&!Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 5.254;
+      value : 7.62567;
       when : "!D&!CLK&!Q&Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 5.96312;
+      value : 7.51172;
       when : "!D&!CLK&Q&!Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 5.46499;
+      value : 6.90082;
       when : "!D&!CLK&Q&Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 4.65446;
+      value : 6.07945;
       when : "!D&CLK&!Q&!Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 4.94566;
+      value : 6.01527;
       when : "!D&CLK&!Q&Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 5.6874;
+      value : 6.23111;
       when : "!D&CLK&Q&!Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 5.25611;
+      value : 5.91289;
       when : "!D&CLK&Q&Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 6.29522;
+      value : 7.89166;
       when : "D&!CLK&!Q&!Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 5.7972;
+      value : 7.2808;
       when : "D&!CLK&!Q&Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 5.69517;
+      value : 6.34287;
       when : "D&!CLK&Q&!Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 5.96708;
+      value : 6.57865;
       when : "D&!CLK&Q&Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 5.60683;
+      value : 7.03647;
       when : "D&CLK&!Q&!Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 5.17556;
+      value : 6.71761;
       when : "D&CLK&!Q&Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 4.89412;
+      value : 5.79035;
       when : "D&CLK&Q&!Error_SET";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 5.1851;
+      value : 5.72648;
       when : "D&CLK&Q&Error_SET";
       related_pg_pin : VDD;
     }
@@ -513,20 +518,20 @@ library (elmw_hv_typ_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0210307;
-      rise_capacitance : 0.022341;
-      fall_capacitance : 0.0197203;
+      capacitance : 0.00725692;
+      rise_capacitance : 0.00725555;
+      fall_capacitance : 0.0072583;
       max_transition : 1.6;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (scalar) {
           values ( \
-            "-0.00676823" \
+            "0.146189" \
           );
         }
         fall_power (scalar) {
           values ( \
-            "0.175515" \
+            "0.28522" \
           );
         }
       }
@@ -541,8 +546,8 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.05, 1.6" \
           );
           values ( \
-            "0.0202637, -0.0937363", \
-            "0.626764, 0.815264" \
+            "0.160156, 0.160156", \
+            "0.473656, 0.454156" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -553,8 +558,8 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.05, 1.6" \
           );
           values ( \
-            "-0.020752, -0.178252", \
-            "0.353248, 0.402748" \
+            "0.369141, 0.630141", \
+            "1.07672, 1.35172" \
           );
         }
       }
@@ -569,8 +574,8 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.05, 1.6" \
           );
           values ( \
-            "0.0356445, 0.186145", \
-            "-0.305855, -0.404355" \
+            "0.09375, 0.07775", \
+            "-0.15125, -0.17125" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -581,8 +586,8 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.05, 1.6" \
           );
           values ( \
-            "0.0766602, 0.19416", \
-            "-0.600872, -0.801972" \
+            "-0.163086, -0.221586", \
+            "-0.857269, -0.996269" \
           );
         }
       }
@@ -597,8 +602,8 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.05, 1.6" \
           );
           values ( \
-            "0.0305664, 0.463066", \
-            "-0.115, 0.213" \
+            "0.171191, 0.694191", \
+            "0.00921967, 0.55522" \
           );
         }
         fall_constraint (constraint_2x2) {
@@ -609,8 +614,8 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.05, 1.6" \
           );
           values ( \
-            "0.208984, 0.654484", \
-            "-0.0951425, 0.304357" \
+            "0.0859375, 0.601438", \
+            "-0.115, 0.2845" \
           );
         }
       }
@@ -620,20 +625,20 @@ library (elmw_hv_typ_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00339958;
-      rise_capacitance : 0.00339961;
-      fall_capacitance : 0.00339955;
+      capacitance : 0.00672262;
+      rise_capacitance : 0.00671991;
+      fall_capacitance : 0.00672533;
       max_transition : 1.6;
       internal_power () {
         related_pg_pin : VDD;
         rise_power (scalar) {
           values ( \
-            "0.19513" \
+            "0.161274" \
           );
         }
         fall_power (scalar) {
           values ( \
-            "0.217294" \
+            "0.225347" \
           );
         }
       }
@@ -642,12 +647,12 @@ library (elmw_hv_typ_3p30V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
           values ( \
-            "1.8438" \
+            "1.14053" \
           );
         }
         fall_constraint (scalar) {
           values ( \
-            "0.580383" \
+            "0.422656" \
           );
         }
       }
@@ -657,7 +662,7 @@ library (elmw_hv_typ_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "!(IQ ^ TD)";
-      max_capacitance : 0.102;
+      max_capacitance : 0.176;
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
@@ -669,13 +674,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.666741, 0.706116, 0.762917, 0.861424, 1.04545, 1.39454, 2.06298", \
-            "0.673643, 0.713027, 0.769801, 0.868312, 1.05236, 1.40146, 2.06995", \
-            "0.68604, 0.725419, 0.782225, 0.880716, 1.06476, 1.41385, 2.08241", \
-            "0.712538, 0.751944, 0.808707, 0.907145, 1.09117, 1.44028, 2.10902", \
-            "0.766184, 0.805537, 0.86224, 0.960605, 1.14451, 1.49362, 2.16264", \
-            "0.8461, 0.885384, 0.941974, 1.04013, 1.22381, 1.57286, 2.24224", \
-            "0.938182, 0.977382, 1.03383, 1.13175, 1.31513, 1.66396, 2.33356" \
+            "0.477165, 0.508462, 0.547596, 0.610019, 0.722044, 0.931709, 1.34202", \
+            "0.48511, 0.516382, 0.555509, 0.617981, 0.729981, 0.939658, 1.34996", \
+            "0.499599, 0.530916, 0.57006, 0.632537, 0.744556, 0.954241, 1.36452", \
+            "0.530804, 0.562132, 0.601308, 0.663791, 0.77588, 0.985585, 1.39589", \
+            "0.589469, 0.620857, 0.660087, 0.722693, 0.834834, 1.04456, 1.45482", \
+            "0.662653, 0.694131, 0.733397, 0.796045, 0.908253, 1.11802, 1.52826", \
+            "0.705895, 0.737399, 0.776715, 0.839432, 0.951708, 1.16147, 1.57171" \
           );
         }
         rise_transition (delay_7x7) {
@@ -686,13 +691,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.27961, 0.328796, 0.404718, 0.544893, 0.823844, 1.4039, 2.60836", \
-            "0.27961, 0.328797, 0.404654, 0.544924, 0.823861, 1.40392, 2.60836", \
-            "0.279612, 0.328805, 0.404713, 0.544886, 0.823844, 1.40392, 2.60836", \
-            "0.27961, 0.328809, 0.404662, 0.544846, 0.823847, 1.40393, 2.60838", \
-            "0.279626, 0.328817, 0.404694, 0.544964, 0.823824, 1.40392, 2.60837", \
-            "0.279635, 0.328869, 0.404812, 0.544938, 0.823842, 1.40394, 2.60835", \
-            "0.279906, 0.329157, 0.405166, 0.545079, 0.823896, 1.40395, 2.60835" \
+            "0.0566542, 0.0858086, 0.126091, 0.19561, 0.332368, 0.612508, 1.1868", \
+            "0.0566091, 0.0857407, 0.126162, 0.195605, 0.332409, 0.612514, 1.1868", \
+            "0.0566958, 0.0857646, 0.126218, 0.19563, 0.332443, 0.61253, 1.18681", \
+            "0.0566122, 0.0858491, 0.126358, 0.195773, 0.332509, 0.612571, 1.18681", \
+            "0.0567678, 0.0861929, 0.126585, 0.196126, 0.332729, 0.612671, 1.18684", \
+            "0.0572708, 0.0865291, 0.126959, 0.19641, 0.333018, 0.61286, 1.18687", \
+            "0.0573988, 0.08673, 0.127311, 0.196774, 0.333361, 0.613047, 1.18686" \
           );
         }
         cell_fall (delay_7x7) {
@@ -703,13 +708,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "1.10379, 1.13126, 1.16673, 1.22782, 1.35312, 1.62161, 2.17971", \
-            "1.1107, 1.13818, 1.17364, 1.23474, 1.36003, 1.62853, 2.18662", \
-            "1.12317, 1.15059, 1.18608, 1.24716, 1.37244, 1.64092, 2.19903", \
-            "1.14967, 1.17709, 1.21254, 1.27365, 1.39894, 1.66743, 2.22554", \
-            "1.20485, 1.23227, 1.26775, 1.32884, 1.45413, 1.72263, 2.28074", \
-            "1.30131, 1.32872, 1.36418, 1.42526, 1.55064, 1.81912, 2.37717", \
-            "1.43095, 1.45837, 1.49385, 1.55498, 1.68026, 1.94874, 2.50682" \
+            "0.553845, 0.586242, 0.625131, 0.683743, 0.780731, 0.949562, 1.15809", \
+            "0.560762, 0.593192, 0.632086, 0.690687, 0.787689, 0.956519, 1.16525", \
+            "0.573202, 0.605561, 0.644454, 0.70306, 0.800058, 0.968886, 1.17793", \
+            "0.598511, 0.630905, 0.669795, 0.7284, 0.825402, 0.994229, 1.20395", \
+            "0.640813, 0.673197, 0.712084, 0.770698, 0.867684, 1.03652, 1.24523", \
+            "0.6845, 0.71703, 0.755949, 0.814576, 0.911584, 1.08042, 1.28457", \
+            "0.707634, 0.740013, 0.778897, 0.837486, 0.934436, 1.1032, 1.2963" \
           );
         }
         fall_transition (delay_7x7) {
@@ -720,13 +725,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.104351, 0.140689, 0.193189, 0.293122, 0.504488, 0.947716, 1.84407", \
-            "0.104374, 0.140883, 0.193156, 0.293121, 0.504435, 0.947724, 1.84408", \
-            "0.104592, 0.140722, 0.193088, 0.293125, 0.504436, 0.947715, 1.84408", \
-            "0.104571, 0.140772, 0.193131, 0.293116, 0.504437, 0.947715, 1.84408", \
-            "0.104588, 0.140715, 0.193072, 0.293095, 0.504437, 0.947686, 1.84408", \
-            "0.10457, 0.140646, 0.193078, 0.293105, 0.504446, 0.947695, 1.84408", \
-            "0.104534, 0.140705, 0.193062, 0.293055, 0.504432, 0.947706, 1.84408" \
+            "0.0729367, 0.101239, 0.133908, 0.184223, 0.276224, 0.46287, 0.857539", \
+            "0.0729744, 0.101268, 0.133879, 0.184178, 0.276243, 0.462879, 0.857482", \
+            "0.0729625, 0.101275, 0.133837, 0.184178, 0.276218, 0.462882, 0.857468", \
+            "0.0729515, 0.101211, 0.133817, 0.184239, 0.276245, 0.462873, 0.857485", \
+            "0.0731318, 0.101385, 0.134051, 0.184332, 0.276368, 0.462925, 0.857488", \
+            "0.0739685, 0.10242, 0.134859, 0.18533, 0.277046, 0.463172, 0.857639", \
+            "0.0758878, 0.104527, 0.136982, 0.186874, 0.277994, 0.463543, 0.857654" \
           );
         }
       }
@@ -741,13 +746,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.830075, 0.840764, 0.8547, 0.875939, 0.90979, 0.955043, 1.0083", \
-            "0.830032, 0.840645, 0.854512, 0.875665, 0.909513, 0.954743, 1.00807", \
-            "0.830676, 0.841173, 0.854911, 0.875952, 0.909698, 0.954987, 1.00839", \
-            "0.833623, 0.843939, 0.857436, 0.878226, 0.911813, 0.957129, 1.01075", \
-            "0.844315, 0.854188, 0.867217, 0.887446, 0.92068, 0.966273, 1.02034", \
-            "0.871164, 0.880176, 0.892109, 0.911028, 0.94317, 0.990822, 1.04659", \
-            "0.930102, 0.937876, 0.948255, 0.965092, 0.994914, 1.04564, 1.10605" \
+            "0.803596, 0.799791, 0.797524, 0.79591, 0.795257, 0.79523, 0.794644", \
+            "0.803791, 0.800029, 0.797749, 0.796118, 0.795429, 0.795445, 0.794783", \
+            "0.805761, 0.801979, 0.799722, 0.798108, 0.797422, 0.797388, 0.796634", \
+            "0.813556, 0.809784, 0.807503, 0.805896, 0.805137, 0.805146, 0.804052", \
+            "0.838909, 0.835042, 0.832722, 0.831121, 0.830314, 0.830194, 0.828301", \
+            "0.893627, 0.889736, 0.88735, 0.885661, 0.884766, 0.884325, 0.880193", \
+            "0.968664, 0.964905, 0.962567, 0.960937, 0.9599, 0.956032, 0.948376" \
           );
         }
         fall_power (energy_7x7) {
@@ -758,13 +763,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.942751, 0.957053, 0.973879, 0.99694, 1.03063, 1.08091, 1.1609", \
-            "0.942477, 0.956762, 0.973599, 0.996649, 1.03033, 1.08058, 1.16053", \
-            "0.94281, 0.957089, 0.973893, 0.996933, 1.03057, 1.08078, 1.16065", \
-            "0.945169, 0.959386, 0.976206, 0.999273, 1.03288, 1.08298, 1.16267", \
-            "0.956244, 0.97048, 0.987353, 1.01051, 1.04411, 1.094, 1.17329", \
-            "0.988637, 1.00293, 1.01997, 1.04341, 1.07718, 1.12687, 1.20568", \
-            "1.05984, 1.07426, 1.09158, 1.11552, 1.14984, 1.19971, 1.27814" \
+            "0.824838, 0.819449, 0.814641, 0.810127, 0.806365, 0.803349, 0.800893", \
+            "0.824356, 0.818954, 0.81414, 0.809629, 0.80588, 0.80285, 0.800365", \
+            "0.82467, 0.819274, 0.814456, 0.809926, 0.806167, 0.803154, 0.800662", \
+            "0.829092, 0.82371, 0.818852, 0.814308, 0.810526, 0.807513, 0.804969", \
+            "0.846087, 0.840685, 0.835804, 0.831154, 0.8273, 0.824257, 0.821538", \
+            "0.884631, 0.879136, 0.874068, 0.869217, 0.865092, 0.861874, 0.858257", \
+            "0.886707, 0.88113, 0.875873, 0.870675, 0.866187, 0.861937, 0.852766" \
           );
         }
       }
@@ -774,7 +779,7 @@ library (elmw_hv_typ_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "IE";
-      max_capacitance : 0.103;
+      max_capacitance : 0.113;
       timing () {
         related_pin : "CLK";
         timing_type : falling_edge;
@@ -786,9 +791,9 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.507896, 0.621812, 2.32422", \
-            "0.532672, 0.646622, 2.34904", \
-            "0.961962, 1.07317, 2.77538" \
+            "0.409161, 0.519052, 2.14119", \
+            "0.430463, 0.540358, 2.1625", \
+            "0.912891, 1.02388, 2.64361" \
           );
         }
         rise_transition (delay_3x3) {
@@ -799,9 +804,9 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.161228, 0.298583, 2.61231", \
-            "0.161234, 0.298588, 2.61231", \
-            "0.164343, 0.299756, 2.61233" \
+            "0.0505339, 0.17868, 2.46429", \
+            "0.0505207, 0.178681, 2.46429", \
+            "0.0560264, 0.179664, 2.46434" \
           );
         }
         cell_fall (delay_3x3) {
@@ -812,9 +817,9 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.812887, 0.983973, 3.20842", \
-            "0.837647, 1.00881, 3.23319", \
-            "1.31282, 1.48387, 3.70652" \
+            "0.526653, 0.638574, 1.93589", \
+            "0.547939, 0.659809, 1.95714", \
+            "1.06851, 1.17928, 2.47536" \
           );
         }
         fall_transition (delay_3x3) {
@@ -825,9 +830,9 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.242568, 0.37745, 2.35322", \
-            "0.242564, 0.377462, 2.35322", \
-            "0.244466, 0.378742, 2.3532" \
+            "0.0678877, 0.166571, 1.84919", \
+            "0.0678964, 0.16662, 1.84919", \
+            "0.0672023, 0.166376, 1.84924" \
           );
         }
       }
@@ -837,7 +842,7 @@ library (elmw_hv_typ_3p30V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "IT";
-      max_capacitance : 0.131;
+      max_capacitance : 0.087;
       timing () {
         related_pin : "CLK";
         timing_type : rising_edge;
@@ -849,9 +854,9 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "1.06671, 1.15517, 2.47009", \
-            "1.08605, 1.17445, 2.48939", \
-            "1.39384, 1.48222, 2.79703" \
+            "0.463233, 0.600377, 2.71899", \
+            "0.482551, 0.619696, 2.7383", \
+            "0.614609, 0.75164, 2.87028" \
           );
         }
         rise_transition (delay_3x3) {
@@ -862,9 +867,9 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.15435, 0.254236, 2.09182", \
-            "0.15439, 0.254236, 2.09182", \
-            "0.154406, 0.254249, 2.0918" \
+            "0.0498029, 0.220776, 3.21189", \
+            "0.0499571, 0.220767, 3.21199", \
+            "0.0504593, 0.220885, 3.21194" \
           );
         }
       }

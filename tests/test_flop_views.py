@@ -163,9 +163,9 @@ def test_the_later_edge_sets_the_check_in_either_order(rise, fall):
 # ---- helpers ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("state, levels", [
-    ({"D": 0, "CLK": 0, "Q": 1, "Error_SET": 0}, {"n": 0, "master": 0, "error_master": 0, "error_slave": 1}),
-    ({"D": 1, "CLK": 1, "Q": 0, "Error_SET": 1}, {"n": 1, "master": 0, "error_master": 1, "error_slave": 0}),
-    ({"D": 1, "CLK": 1, "Q": 1, "Error_SET": 0}, {"n": 0, "master": 1, "error_master": 0, "error_slave": 1}),
+    ({"D": 0, "CLK": 0, "Q": 1, "Error_SET": 0}, {"n": 1, "master": 1, "error_master": 0, "error_slave": 1}),
+    ({"D": 1, "CLK": 1, "Q": 0, "Error_SET": 1}, {"n": 0, "master": 1, "error_master": 1, "error_slave": 0}),
+    ({"D": 1, "CLK": 1, "Q": 1, "Error_SET": 0}, {"n": 1, "master": 0, "error_master": 0, "error_slave": 1}),
 ])
 def test_latch_nodes_hold_each_state(state, levels):
     found = flop.inner_levels(state)
@@ -295,7 +295,7 @@ SIZING_CASES = {
 @pytest.mark.parametrize("case", SIZING_CASES)
 def test_the_sizing_run_adds_three_transitions_to_the_slowest_arc(case, tmp_path):
     values, expected = SIZING_CASES[case]
-    found = flop.sizing(bench(tmp_path, lambda name: values.get(name, DEFAULT[name[0]]) * 1e-9))
+    found = max(flop.sizing(bench(tmp_path, lambda name: values.get(name, DEFAULT[name[0]]) * 1e-9)).values())
     assert found == pytest.approx(expected, abs=1e-9), f"sizing gives {found:.4f} ns where {expected:g} ns leads"
 
 
@@ -327,7 +327,7 @@ def test_each_clocked_arc_is_timed_from_its_clock_edge(name, k, output, clock_ed
     slew, phase = 0.1, 4.0
     kind = "q" if k == 0 else "error"
     lines = flop.arc_measures(bench(tmp_path), k, kind, slew, phase)[0]
-    rises, falls, clock, *_ = flop.sequence(kind, slew, phase)
+    rises, falls, clock, *_ = flop.sequence(kind, slew, phase, float(SLOW.params["thigh_ns"]))
     line = next((line for line in lines if line.startswith(f"d{name}{k} ")), "")
     found = re.fullmatch(rf"d{name}{k} trig v\(clk_{k}\) val=\S+ (rise|fall)=1 td=(\S+)n "
                          rf"targ v\({output}_{k}\) val=\S+ (rise|fall)=1 td=(\S+)n", line)
@@ -372,7 +372,7 @@ def test_q_is_judged_at_one_tenth_past_the_nominal_clock_to_q(kind, edge, tmp_pa
     with pytest.raises(Recorded):
         flop.rising_check(flop_bench, kind, edge, 0.05, 0.05, delay, 0.1)
     (text,) = flop_bench.runner.decks
-    second = [(begin + end) / 2 for begin, end, rising in ramps(source(text, "vclk_0")) if rising][1]
+    second = [(begin + end) / 2 for begin, end, rising in ramps(source(text, "vclk_0")) if rising][-1]
     judged = times(measure_line(text, "at0"), "at")
     assert judged == pytest.approx(second + SLOWDOWN * delay, abs=1e-5), \
         f"Q is judged {judged - second:.4f} ns after the rising edge, not {SLOWDOWN} times {delay} ns"

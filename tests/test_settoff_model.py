@@ -97,7 +97,7 @@ def test_unknown_case_reports_fail(tmp_path):
 
 # Each broken model copy must turn its case to FAIL.
 BROKEN = [
-    ("capture",    "xor (Q, td, N);",       "xnor (Q, td, N);"),
+    ("capture",    "xnor (Q, td, N);",      "xor (Q, td, N);"),
     ("power_up",   "initial td = 1'b0;",    "initial td = 1'b1;"),
     ("late_d",     "always @(negedge CLK)", "always @(posedge CLK)"),
     ("after_fall", "always @(negedge CLK)", "always @(negedge CLK) #0.2"),

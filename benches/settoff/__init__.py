@@ -1,3 +1,3 @@
 # ----------------------------------------------------------------------------
-# settoff    schematic timing study of elmw_hv_settoff_1
+# settoff    timing and strike study of elmw_hv_settoff_1
 # ----------------------------------------------------------------------------

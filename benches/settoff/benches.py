@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from . import deck
 from .deck import Measures
-from .judge import CLASSES, StudyError, bisect, classify, level, widest, windows, worst
+from .judge import CLASSES, HIGH, TD_OUTCOMES, StudyError, bisect, classify, level, td_outcome, widest, windows, worst
 from .pool import CHAIN, SCAN, Job
 
 # ---- timeline and criteria (ns) -----------------------------------------------
@@ -27,22 +27,52 @@ OTHER = {"rise": "fall", "fall": "rise"}
 STRIKE_FC      = 300
 CHARGE_BAND    = 0.02
 SCAN_NETS      = ("master", "master_bar", "n", "n_bar")
-SCAN_FROM      = -1.2
-SCAN_TO        = 0.4
+SCAN_TO        = 0.4    # last strike after the falling edge; the first is at the rising edge
 SCAN_STEP      = 0.05
 LOW_STRIKE     = 2.0    # falling edge to a strike in the low phase
+SWEEP_NETS     = ("n", "n_bar")
 COARSE_FC      = tuple(range(10, 301, 10))
 FINE_FC        = 2
 
+TD_NETS        = ("td_node", "td_bar", "td_fall", "td_rise", "td_foot")
+TD_FC          = (100, 300)
+TD_STEP        = 0.25   # strike times from the rising edge to the falling edge
+TD_ENDED       = 2.0    # strikes that end this far into the high phase...
+TD_RESTORED    = 1.0    # ...must see the TD node restored within this long
 
-def stored_levels(stored):
-    """Level of each struck net once D = stored is captured."""
-    return {"master": stored, "master_bar": 1 - stored, "n": 1 - stored, "n_bar": stored}
+# A TD strike is judged 10 ns into the low phase rather than at its end. With no further strike
+# nothing in the flop moves later in a low phase, and the droop bench covers the whole of it.
+TD_LOW         = 10.0
+
+# Nets whose level after a capture the levels bench measures, and the pairs among them that are
+# each other's complement.
+HELD_NETS = ("master", "master_bar", "n", "n_bar", "td_node", "td_bar")
+PAIRS     = (("master", "master_bar"), ("n", "n_bar"), ("td_node", "td_bar"))
+
+# The branch nodes of the TD are n diffusions only, so a strike can pull them only towards VSS,
+# whatever they hold.
+BRANCH_NODES = ("td_fall", "td_rise", "td_foot")
 
 
-def scan_times():
-    count = round((SCAN_TO - SCAN_FROM) / SCAN_STEP)
-    return [round(SCAN_FROM + k * SCAN_STEP, 3) for k in range(count + 1)]
+def struck_level(held, net):
+    """The level a strike on net pulls away from, given the levels held after a capture."""
+    if net in BRANCH_NODES:
+        return 1
+    if net not in held:
+        raise StudyError(f"no strike polarity for {net}")
+    return held[net]
+
+
+def scan_times(high):
+    """Strike times against the falling edge, from the rising edge to SCAN_TO after the falling edge."""
+    count = round((SCAN_TO + high) / SCAN_STEP)
+    return [round(-high + k * SCAN_STEP, 3) for k in range(count + 1)]
+
+
+def td_times(high):
+    """Strike times into the high phase, from the rising edge to the falling edge."""
+    count = round(high / TD_STEP)
+    return [round(k * TD_STEP, 3) for k in range(count + 1)]
 
 
 # ---- study context -------------------------------------------------------------
@@ -66,12 +96,19 @@ class Study:
     def need(self, name, corner):
         return self.future(name, corner).result()
 
-    def job(self, bench, corner, name, title, clock, data, start, stop, measures, extra=(), struck=False):
+    def held(self, corner, stored):
+        """Level of each of HELD_NETS once D = stored is captured, from the levels bench."""
+        return self.need("levels", corner)["held"][stored]
+
+    def job(self, bench, corner, name, title, clock, data, start, stop, measures, extra=(), struck=False,
+            settled=True):
+        """A deck of a flop that has held D = start; with settled False the operating point sets N."""
         vdd = corner.vdd
-        text = deck.text(corner, title, deck.wave(clock, vdd), deck.wave(data, vdd, start), start, stop, measures,
+        n_level = self.held(corner, start)["n"] if settled else None
+        text = deck.text(corner, title, deck.wave(clock, vdd), deck.wave(data, vdd, start), n_level, stop, measures,
                          extra, struck)
         retry = text.replace(deck.STRIKE_OPTIONS, deck.RETRY_OPTIONS) if struck else ""
-        return Job(bench, corner.name, name, text, list(measures.names), retry)
+        return Job(bench, corner.name, name, text, measures.required, retry, list(measures.optional))
 
     def close(self):
         self.drivers.shutdown(wait=True)
@@ -88,6 +125,52 @@ def nanoseconds(seconds):
     return seconds * 1e9
 
 
+# ---- 0. levels after a capture -----------------------------------------------------
+
+def held_levels(found, vdd):
+    """Levels of HELD_NETS after a capture of D = 0 and of D = 1, from the values of each run.
+
+    A net between levels, a net that does not follow D, a pair that is not complementary, a td_node
+    that is not precharged or a Q that does not take D stops the study, since every strike direction
+    and the initial state of N follow from these levels.
+    """
+    held = []
+    for stored, values in enumerate(found):
+        levels = {net: level(values.get(f"at_{net}"), vdd, f"{net} after capturing D = {stored}")
+                  for net in (*HELD_NETS, "q")}
+        between = [net for net, value in levels.items() if value is None]
+        if between:
+            raise StudyError(f"{', '.join(between)} between levels after capturing D = {stored}")
+        if levels.pop("q") != stored:
+            raise StudyError(f"Q does not take D = {stored} at a capture")
+        for one, other in PAIRS:
+            if levels[one] == levels[other]:
+                raise StudyError(f"{one} and {other} both at {levels[one]} after capturing D = {stored}")
+        if levels["td_node"] != 1:
+            raise StudyError(f"td_node is not precharged in the high phase after capturing D = {stored}")
+        held.append(levels)
+    if len(held) != 2:
+        raise StudyError(f"levels of {len(held)} captures, not of D = 0 and D = 1")
+    fixed = [net for net in ("master", "n") if held[0][net] == held[1][net]]
+    if fixed:
+        raise StudyError(f"{', '.join(fixed)} does not follow D")
+    return held
+
+
+def levels(study, corner):
+    """Level of each net that a strike or the initial state needs, late in the high phase after a capture."""
+    high = deck.rated(corner).high_ns
+    fall = FIRST + high
+    jobs = []
+    for stored in (0, 1):
+        measures = Measures()
+        for net in (*HELD_NETS, "q"):
+            measures.at(f"at_{net}", net, fall - 0.1)
+        jobs.append(study.job("levels", corner, f"levels_{stored}", f"levels after capturing D = {stored}",
+                              deck.clock([FIRST], high), [], stored, fall, measures, settled=False))
+    return {"held": held_levels(study.pool.run(jobs, CHAIN), corner.vdd)}
+
+
 # ---- 1. clock to Q and clock to N ------------------------------------------------
 
 def toggling(high):
@@ -97,25 +180,31 @@ def toggling(high):
     return rises, deck.clock(rises, high), data, rises[2] + high + 1.0
 
 
+def n_edges(study, corner, one, zero):
+    """(rise, fall) of N from its changes at the captures of D = 1 and of D = 0."""
+    return (one, zero) if study.held(corner, 1)["n"] == 1 else (zero, one)
+
+
 def clock_to_q(study, corner):
     high, half = deck.rated(corner).high_ns, corner.vdd / 2
     rises, clock, data, stop = toggling(high)
     measures = (Measures()
-                .when("clock_up",    "clk", half, "rise", rises[1] - LEAD)
-                .when("q_up",        "q",   half, "rise", rises[1] - LEAD)
-                .when("n_down",      "n",   half, "fall", rises[1] - LEAD)
-                .when("clock_again", "clk", half, "rise", rises[2] - LEAD)
-                .when("q_down",      "q",   half, "fall", rises[2] - LEAD)
-                .when("n_up",        "n",   half, "rise", rises[2] - LEAD)
+                .when("clock_up",    "clk", half, "rise",  rises[1] - LEAD)
+                .when("q_up",        "q",   half, "rise",  rises[1] - LEAD)
+                .when("n_one",       "n",   half, "cross", rises[1] - LEAD)
+                .when("clock_again", "clk", half, "rise",  rises[2] - LEAD)
+                .when("q_down",      "q",   half, "fall",  rises[2] - LEAD)
+                .when("n_zero",      "n",   half, "cross", rises[2] - LEAD)
                 .extreme("flag_most", "max", "error_set", rises[0] + high + LEAD, stop)
                 .extreme("seu_least", "min", "error_seu_bar", rises[0] + high, stop))
     job = study.job("clock_to_q", corner, "clock_to_q", "clock to Q", clock, data, 0, stop, measures)
     (found,) = study.pool.run([job], CHAIN)
+    rise, fall = n_edges(study, corner, found["n_one"] - found["clock_up"], found["n_zero"] - found["clock_again"])
     return {
         "clock_to_q_rise": nanoseconds(found["q_up"] - found["clock_up"]),
         "clock_to_q_fall": nanoseconds(found["q_down"] - found["clock_again"]),
-        "clock_to_n_rise": nanoseconds(found["n_up"] - found["clock_again"]),
-        "clock_to_n_fall": nanoseconds(found["n_down"] - found["clock_up"]),
+        "clock_to_n_rise": nanoseconds(rise),
+        "clock_to_n_fall": nanoseconds(fall),
         "error_set_most":  found["flag_most"],
         "error_seu_bar_least": found["seu_least"],
     }
@@ -132,17 +221,19 @@ def dcomp(study, corner):
                 .when("after_d_up",  "compare", half, "rise", falls[0])
                 .when("d_down",      "d",       half, "fall", falls[1])
                 .when("after_d_down", "compare", half, "rise", falls[1])
-                .when("n_down",      "n",       half, "fall", rises[1] - LEAD)
-                .when("after_n_down", "compare", half, "fall", rises[1] - LEAD)
-                .when("n_up",        "n",       half, "rise", rises[2] - LEAD)
-                .when("after_n_up",  "compare", half, "fall", rises[2] - LEAD))
+                .when("n_one",       "n",       half, "cross", rises[1] - LEAD)
+                .when("after_n_one", "compare", half, "fall",  rises[1] - LEAD)
+                .when("n_zero",      "n",       half, "cross", rises[2] - LEAD)
+                .when("after_n_zero", "compare", half, "fall", rises[2] - LEAD))
     job = study.job("dcomp", corner, "dcomp", "detection XOR delay", clock, data, 0, stop, measures)
     (found,) = study.pool.run([job], CHAIN)
+    rise, fall = n_edges(study, corner, found["after_n_one"] - found["n_one"],
+                         found["after_n_zero"] - found["n_zero"])
     delays = {
         "d_rise": nanoseconds(found["after_d_up"] - found["d_up"]),
         "d_fall": nanoseconds(found["after_d_down"] - found["d_down"]),
-        "n_rise": nanoseconds(found["after_n_up"] - found["n_up"]),
-        "n_fall": nanoseconds(found["after_n_down"] - found["n_down"]),
+        "n_rise": nanoseconds(rise),
+        "n_fall": nanoseconds(fall),
     }
     edge = worst(delays)
     return {**{f"dcomp_{name}": delay for name, delay in delays.items()}, "dcomp": delays[edge], "dcomp_edge": edge}
@@ -262,16 +353,21 @@ def strike_job(study, corner, bench, name, net, stored, start, charge, check, me
     # a measure named after a node would hide the node's vector from every later measure
     (measures.at("q_end", "q", check).at("flag_end", "error_set", check).at("seu_bar_end", "error_seu_bar", check)
      .at("n_end", "n", check).charge("charge", start, check))
-    struck_high = stored_levels(stored)[net] == 1
+    struck_high = struck_level(study.held(corner, stored), net) == 1
     extra = deck.strike(net, struck_high, charge, start)
     return study.job(bench, corner, name, f"{charge:g} fC on {net} at {start:g} ns, D = {stored}",
                      deck.clock([FIRST], high), [], stored, check + 0.02, measures, extra, struck=True)
 
 
-def judged(found, stored, charge, corner, where):
-    """Class of a strike run, after the charge it injected is checked."""
+def injected(found, charge, where):
+    """Stops a run whose strike did not inject its charge."""
     if abs(abs(found["charge"]) * 1e15 - charge) > CHARGE_BAND * charge:
         raise StudyError(f"{where}: the strike injected {abs(found['charge']) * 1e15:.1f} fC, not {charge:g} fC")
+
+
+def judged(found, stored, charge, corner, where):
+    """Class of a strike run, after the charge it injected is checked."""
+    injected(found, charge, where)
     levels = {"q": found["q_end"], "error_set": found["flag_end"], "error_seu_bar": found["seu_bar_end"]}
     return classify(levels, stored, corner.vdd)
 
@@ -408,8 +504,9 @@ def droop(study, corner):
 # ---- 9. strike scan around the falling edge ----------------------------------------------
 
 def strike_scan(study, corner):
-    fall = FIRST + deck.rated(corner).high_ns
-    cases = [(net, stored, delta) for net in SCAN_NETS for stored in (0, 1) for delta in scan_times()]
+    high = deck.rated(corner).high_ns
+    fall = FIRST + high
+    cases = [(net, stored, delta) for net in SCAN_NETS for stored in (0, 1) for delta in scan_times(high)]
     jobs = [strike_job(study, corner, "strike_scan", f"strike_{net}_{stored}_{delta:+.2f}", net, stored,
                        fall + delta, STRIKE_FC, fall + SETTLE) for net, stored, delta in cases]
     runs = []
@@ -462,12 +559,13 @@ def strike_settle(study, corner):
     return {"checked": checked, "agree": all(run["class"] == run["long_class"] for run in checked)}
 
 
-# ---- 10. charge sweep on N in the low phase ------------------------------------------------
+# ---- 10. charge sweep on N and N_bar in the low phase --------------------------------------
 
-def fine_charges(outcomes, stored):
+def fine_charges(outcomes, net, stored):
     """Charges in FINE_FC steps over each coarse interval whose ends differ, and one coarse step either side."""
     def outcome(charge):
-        return outcomes[(stored, charge)]["class"], outcomes[(stored, charge)]["flipped"]
+        found = outcomes[(net, stored, charge)]
+        return found["class"], found["flipped"]
 
     step = COARSE_FC[1] - COARSE_FC[0]
     fine = set()
@@ -478,17 +576,25 @@ def fine_charges(outcomes, stored):
 
 
 def charge_summary(outcomes):
-    """Least charge that flips N and least that fires the TD, and the charges that leave Q wrong, per stored value."""
-    result = {"runs": [{"stored": stored, "charge": charge, **found} for (stored, charge), found in sorted(outcomes.items())]}
-    for stored in (0, 1):
-        series = {charge: found for (value, charge), found in outcomes.items() if value == stored}
-        flipped = [charge for charge, found in series.items() if found["flipped"]]
-        fired = [charge for charge, found in series.items() if found["class"] in ("corrected", "miscorrected")]
-        result[f"critical_{stored}"] = min(flipped, default=None)
-        result[f"td_fires_{stored}"] = min(fired, default=None)
-        result[f"q_wrong_{stored}"] = sorted(charge for charge, found in series.items()
-                                             if found["class"] in ("miscorrected", "silent"))
-        result[f"unsettled_{stored}"] = sorted(charge for charge, found in series.items() if found["class"] == "unsettled")
+    """Least charge that flips the slave and least that fires the TD, and the charges that leave Q wrong,
+    per struck net and stored value."""
+    result = {"runs": [{"net": net, "stored": stored, "charge": charge, **found}
+                       for (net, stored, charge), found in sorted(outcomes.items())]}
+    for net in SWEEP_NETS:
+        for stored in (0, 1):
+            series = {charge: found for (struck, value, charge), found in outcomes.items()
+                      if struck == net and value == stored}
+            if not series:
+                continue
+            flipped = [charge for charge, found in series.items() if found["flipped"]]
+            fired = [charge for charge, found in series.items() if found["class"] in ("corrected", "miscorrected")]
+            key = f"{net}_{stored}"
+            result[f"critical_{key}"] = min(flipped, default=None)
+            result[f"td_fires_{key}"] = min(fired, default=None)
+            result[f"q_wrong_{key}"] = sorted(charge for charge, found in series.items()
+                                              if found["class"] in ("miscorrected", "silent"))
+            result[f"unsettled_{key}"] = sorted(charge for charge, found in series.items()
+                                                if found["class"] == "unsettled")
     return result
 
 
@@ -497,21 +603,90 @@ def charge_sweep(study, corner):
     start = FIRST + high + LOW_STRIKE
     outcomes = {}
 
-    def sweep(stored, charges):
-        charges = [charge for charge in charges if (stored, charge) not in outcomes]
-        jobs = [strike_job(study, corner, "charge_sweep", f"charge_{stored}_{charge:03d}", "n", stored, start,
+    def sweep(net, stored, charges):
+        charges = [charge for charge in charges if (net, stored, charge) not in outcomes]
+        jobs = [strike_job(study, corner, "charge_sweep", f"charge_{net}_{stored}_{charge:03d}", net, stored, start,
                            charge, start + SETTLE) for charge in charges]
         for charge, found in zip(charges, study.pool.run(jobs, SCAN)):
-            kind = judged(found, stored, charge, corner, f"{charge} fC on N, D = {stored}")
-            flipped = level(found["n_end"], vdd, "N") == stored
-            outcomes[(stored, charge)] = {"class": kind, "flipped": flipped, "retried": "retried" in found}
+            kind = judged(found, stored, charge, corner, f"{charge} fC on {net}, D = {stored}")
+            flipped = level(found["n_end"], vdd, "N") != study.held(corner, stored)["n"]
+            outcomes[(net, stored, charge)] = {"class": kind, "flipped": flipped, "retried": "retried" in found}
 
-    together({stored: (lambda stored=stored: sweep(stored, COARSE_FC)) for stored in (0, 1)})
-    together({stored: (lambda stored=stored: sweep(stored, fine_charges(outcomes, stored))) for stored in (0, 1)})
+    cases = [(net, stored) for net in SWEEP_NETS for stored in (0, 1)]
+    together({case: (lambda case=case: sweep(*case, COARSE_FC)) for case in cases})
+    together({case: (lambda case=case: sweep(*case, fine_charges(outcomes, *case))) for case in cases})
     return charge_summary(outcomes)
 
 
+# ---- 11. high-phase strikes on the TD part ------------------------------------------------
+
+def td_restore(found, start_ns, vdd):
+    """Time from the strike's end until td_node is back above 90 % of vdd (ns).
+
+    0 where td_node stayed above it or was back before the strike ended, None where it was not back
+    by the end of the run.
+    """
+    if found.get("td_least") is None:
+        raise StudyError("no least td_node after the strike")
+    if found["td_least"] >= HIGH * vdd:
+        return 0.0
+    if found.get("td_back") is None:
+        return None
+    return max(0.0, nanoseconds(found["td_back"]) - start_ns - deck.STRIKE_END_NS)
+
+
+def td_job(study, corner, net, stored, into, charge):
+    """A strike into ns after the rising edge, judged just before the next rising edge."""
+    rated, vdd = deck.rated(corner), corner.vdd
+    fall, end = FIRST + rated.high_ns, FIRST + rated.high_ns + TD_LOW
+    start = FIRST + into
+    measures = Measures().when("q_turn", "q", vdd / 2, "cross", fall, optional=True)
+    if into + deck.STRIKE_END_NS <= TD_ENDED + 1e-9:
+        (measures.extreme("td_least", "min", "td_node", start, fall)
+         .when("td_back", "td_node", HIGH * vdd, "rise", start, optional=True))
+    return strike_job(study, corner, "td_strike", f"td_{net}_{stored}_{charge}_{into:.2f}", net, stored, start,
+                      charge, end, measures)
+
+
+def td_summary(runs):
+    """Outcome counts, the misses, and the longest restore of td_node per struck net and over all nets."""
+    result = {"runs": runs, "counts": {kind: sum(run["outcome"] == kind for run in runs) for kind in TD_OUTCOMES},
+              "misses": [run for run in runs if run["outcome"] == "miss"]}
+    timed = [run for run in runs if "restore" in run]
+    for net in [*TD_NETS, None]:
+        series = [run for run in timed if net is None or run["net"] == net]
+        key = f"restore_{net}" if net else "restore"
+        if not series:
+            result[key] = None
+            continue
+        lasting = [run for run in series if run["restore"] is None]
+        longest = lasting[0] if lasting else max(series, key=lambda run: run["restore"])
+        result[key] = {field: longest[field] for field in ("net", "stored", "charge", "into", "restore")}
+    return result
+
+
+def td_strike(study, corner):
+    rated, vdd = deck.rated(corner), corner.vdd
+    fall, end = FIRST + rated.high_ns, FIRST + rated.high_ns + TD_LOW
+    cases = [(net, stored, into, charge) for net in TD_NETS for stored in (0, 1) for charge in TD_FC
+             for into in td_times(rated.high_ns)]
+    jobs = [td_job(study, corner, *case) for case in cases]
+    runs = []
+    for (net, stored, into, charge), found in zip(cases, study.pool.run(jobs, SCAN)):
+        where = f"{charge} fC on {net} {into:.2f} ns into the high phase, D = {stored}"
+        injected(found, charge, where)
+        run = {"net": net, "stored": stored, "into": into, "charge": charge,
+               "outcome": td_outcome(found, stored, vdd, end),
+               "q_turn": None if found["q_turn"] is None else nanoseconds(found["q_turn"]) - fall,
+               "retried": "retried" in found}
+        if "td_least" in found:
+            run["restore"] = td_restore(found, FIRST + into, vdd)
+        runs.append(run)
+    return td_summary(runs)
+
+
 BENCHES = {
+    "levels":        levels,
     "clock_to_q":    clock_to_q,
     "setup_hold":    setup_hold,
     "dcomp":         dcomp,
@@ -524,4 +699,5 @@ BENCHES = {
     "strike_scan":   strike_scan,
     "strike_settle": strike_settle,
     "charge_sweep":  charge_sweep,
+    "td_strike":     td_strike,
 }

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import hashlib
 import re
 from pathlib import Path
 
@@ -14,6 +15,7 @@ ROOT      = Path(__file__).resolve().parents[2]
 CELL      = "elmw_hv_settoff_1"
 SCHEMATIC = ROOT / "cells" / CELL / f"{CELL}.spice"
 NETLIST   = f"{CELL}.spice"
+EXTRACTED = Path("extracted") / NETLIST
 INSTANCE  = "xflop"
 
 EDGE_NS   = 0.1
@@ -28,6 +30,9 @@ STEP_PS   = 20
 STRIKE_RISE_PS = 10
 STRIKE_FALL_PS = 50
 
+# A strike counts as ended once it has delivered 99 % of its charge, 0.24 ns after its start.
+STRIKE_END_NS  = 0.25
+
 # A strike drives several mA into a node of a few fF within 10 ps. At the characteriser's reltol
 # of 1e-4 ngspice then stops with 'timestep too small'. A reltol of 1e-3 and a 1e12 ohm shunt on
 # every node let it step through. The shunt leaks 3 pA at 3 V, far below the devices' own leakage.
@@ -39,32 +44,89 @@ STRIKE_OPTIONS = ".option rshunt=1e12 method=gear reltol=1e-3"
 STRIKE_STEP_PS = 5
 RETRY_OPTIONS  = ".option rshunt=1e12 method=gear reltol=3e-3"
 
-# ---- inner nets ------------------------------------------------------------
+# ---- netlist and probed nets ----------------------------------------------
 
 PORTS = ("d", "clk", "q", "error_set", "error_seu_bar")
-INNER = ("clk_bar", "clk_buf", "master", "master_bar", "n", "n_bar", "n_fresh", "n_delayed_bar", "n_delayed",
-         "td_node", "td_bar", "compare", "error_master", "error_master_bar", "error_slave")
+PINS  = (*PORTS, "vdd", "vss")
+
+# Every inner net that a bench measures, strikes or sets with .ic. A netlist that lacks one is refused
+# before the first run.
+PROBED = ("master", "master_bar", "n", "n_bar", "compare", "error_master",
+          "td_node", "td_bar", "td_fall", "td_rise", "td_foot")
 
 
 def node(name):
-    """ngspice vector of a port or an inner net of the flop."""
+    """ngspice vector of a port or a probed inner net of the flop."""
     name = name.lower()
     if name in PORTS:
         return f"v({name})"
-    if name in INNER:
+    if name in PROBED:
         return f"v({INSTANCE}.{name})"
-    raise StudyError(f"{CELL} has no net {name}")
+    raise StudyError(f"{CELL} has no probed net {name}")
 
 
-def netlist_text(path=SCHEMATIC):
-    """The schematic with its M cards as X cards, since the kit's hv devices are subcircuits."""
+@dataclasses.dataclass(frozen=True)
+class Netlist:
+    path:   Path
+    text:   str
+    sha256: str
+
+    @property
+    def shown(self):
+        """The path as a record names it, from the repository root where it lies inside it."""
+        path = self.path.resolve()
+        return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def cards(text):
+    """Lines of text with continuation lines joined and comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def subcircuit(text, where):
+    """Pins and the nets named on the cards of the cell's .subckt."""
+    lines = cards(text)
+    heads = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", CELL]]
+    if len(heads) != 1:
+        raise StudyError(f"{where} holds {len(heads) or 'no'} .subckt {CELL}" + (" definitions" if heads else ""))
+    head = heads[0]
+    ends = next((k for k in range(head + 1, len(lines)) if lines[k].lower().startswith(".ends")), None)
+    if ends is None:
+        raise StudyError(f"{where}: .subckt {CELL} has no .ends")
+    pins = [word.lower() for word in lines[head].split()[2:] if "=" not in word]
+    nets = set(pins)
+    for line in lines[head + 1:ends]:
+        nets.update(word.lower() for word in line.split()[1:] if "=" not in word)
+    return pins, nets
+
+
+def netlist(path):
+    """The cell at path, its M cards as X cards since the kit's hv devices are subcircuits.
+
+    Its pins must come in the order of the bench's instance, and every probed net must be on a card.
+    An extracted netlist has X cards already and passes unchanged.
+    """
+    path = Path(path)
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise StudyError(f"schematic: {error}") from error
-    if f".SUBCKT {CELL}".lower() not in text.lower():
-        raise StudyError(f"{path} holds no .subckt {CELL}")
-    return re.sub(r"(?m)^M", "XM", text)
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise StudyError(f"netlist {path}: {error}") from error
+    pins, nets = subcircuit(text, path)
+    if pins != list(PINS):
+        raise StudyError(f"{path}: .subckt {CELL} has the pins {' '.join(pins)}, not {' '.join(PINS)}")
+    lost = [net for net in PROBED if net not in nets]
+    if lost:
+        raise StudyError(f"{path}: .subckt {CELL} has no net {', '.join(lost)}, which the benches probe")
+    return Netlist(path, re.sub(r"(?m)^M", "XM", text), hashlib.sha256(text.encode()).hexdigest())
 
 
 # ---- rated clock -----------------------------------------------------------
@@ -107,6 +169,8 @@ def strike(net, high, charge_fc, start_ns):
 
     The source returns through a 0 V source, whose current the charge measure integrates.
     """
+    if net.lower() not in PROBED:
+        raise StudyError(f"{CELL} has no probed net {net} to strike")
     amplitude = charge_fc * 1e-15 / ((STRIKE_FALL_PS - STRIKE_RISE_PS) * 1e-12)
     inner = f"{INSTANCE}.{net.lower()}"
     ends = f"{inner} strike_return" if high else f"strike_return {inner}"
@@ -117,19 +181,27 @@ def strike(net, high, charge_fc, start_ns):
 # ---- measures --------------------------------------------------------------
 
 class Measures:
-    def __init__(self):
-        self.lines, self.names = [], []
+    """Measures of one deck. An optional measure may find nothing, and its value is then None."""
 
-    def add(self, name, text):
+    def __init__(self):
+        self.lines, self.names, self.optional = [], [], []
+
+    def add(self, name, text, optional=False):
         if name in self.names:
             raise StudyError(f"measure {name} twice in one deck")
         self.lines.append(f"meas tran {name} {text}")
         self.names.append(name)
+        if optional:
+            self.optional.append(name)
         return self
 
-    def when(self, name, net, volts, edge, after_ns, count=1):
+    @property
+    def required(self):
+        return [name for name in self.names if name not in self.optional]
+
+    def when(self, name, net, volts, edge, after_ns, count=1, optional=False):
         """Time of the count-th edge ('rise', 'fall' or 'cross') of net through volts after after_ns."""
-        return self.add(name, f"when {node(net)}={volts:g} {edge}={count} td={after_ns:.6g}n")
+        return self.add(name, f"when {node(net)}={volts:g} {edge}={count} td={after_ns:.6g}n", optional)
 
     def at(self, name, net, time_ns):
         return self.add(name, f"find {node(net)} at={time_ns:.6g}n")
@@ -141,17 +213,18 @@ class Measures:
         return self.add(name, f"integ i(vstrike) from={start_ns:.6g}n to={stop_ns:.6g}n")
 
 
-def rest(start, vdd):
-    """Initial state of a flop that has held D = start for a while.
+def rest(vdd, n_level=None):
+    """Initial state of a flop that has held one value of D for a while, N at n_level (0 or 1).
 
     Without it the operating point may leave a latch at either level, or between, until its first
-    transparent phase, and Error_SET of the first low phase would show that level.
+    transparent phase, and Error_SET of the first low phase would show that level. With n_level None
+    the operating point sets N.
     """
-    return (f".ic v({INSTANCE}.n)={vdd * (1 - start):g} v({INSTANCE}.error_master)=0 "
-            f"v({INSTANCE}.td_node)={vdd:g}")
+    held = "" if n_level is None else f"v({INSTANCE}.n)={vdd * n_level:g} "
+    return f".ic {held}v({INSTANCE}.error_master)=0 v({INSTANCE}.td_node)={vdd:g}"
 
 
-def text(corner, title, clock_wave, data_wave, start, stop_ns, measures, extra=(), struck=False):
+def text(corner, title, clock_wave, data_wave, n_level, stop_ns, measures, extra=(), struck=False):
     lines = [f"* {CELL} {title} at {corner.name}", spice.header(corner)]
     step = STRIKE_STEP_PS if struck else STEP_PS
     if struck:
@@ -164,7 +237,7 @@ def text(corner, title, clock_wave, data_wave, start, stop_ns, measures, extra=(
         f"vd   d   0 {data_wave}",
         f"cq   q   0 {LOAD_F:g}",
         *extra,
-        rest(start, corner.vdd),
+        rest(corner.vdd, n_level),
         ".control",
         f"tran {step / 10:g}p {stop_ns:.6g}n 0 {step}p",
         *measures.lines,

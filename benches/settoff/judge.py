@@ -2,6 +2,8 @@
 # judge.py    bisection, strike classes and window widths
 # ----------------------------------------------------------------------------
 
+import math
+
 from elmwatch.characterise import CharacteriseError
 
 HIGH = 0.9
@@ -9,6 +11,9 @@ LOW  = 0.1
 
 CLASSES = ("ok", "flagged", "corrected", "miscorrected", "silent", "unsettled")
 LEVELS  = ("q", "error_set", "error_seu_bar")
+
+TD_OUTCOMES = ("right", "flagged", "seen", "miss")
+TD_VALUES   = ("q_end", "flag_end", "q_turn")
 
 
 class StudyError(CharacteriseError):
@@ -44,10 +49,16 @@ def bisect(evaluate, one_end, other_end, resolution):
 
 # ---- levels and strike classes ----------------------------------------------
 
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def level(volts, vdd, what):
     """1 above 90 % of vdd, 0 below 10 %, None between."""
     if volts is None:
         raise StudyError(f"no value of {what}")
+    if not number(volts):
+        raise StudyError(f"{what} is no number: {volts!r}")
     if volts >= HIGH * vdd:
         return 1
     if volts <= LOW * vdd:
@@ -68,6 +79,31 @@ def classify(values, stored, vdd):
     if not seu_bar:
         return "corrected" if q == stored else "miscorrected"
     return "ok" if q == stored else "silent"
+
+
+def td_outcome(found, stored, vdd, end_ns):
+    """Outcome of a high-phase strike on the TD part.
+
+    right    Q holds D = stored just before the next rising edge
+    flagged  else Error_SET is high there
+    seen     else Q crossed VDD / 2 after the falling edge, where a self-checker sees it
+    miss     none of these
+
+    q_turn is the time (s) of Q's first crossing after the falling edge, None where it did not cross.
+    """
+    lost = [name for name in TD_VALUES if name not in found]
+    if lost:
+        raise StudyError(f"TD strike run without {', '.join(lost)}")
+    q, flag, turn = level(found["q_end"], vdd, "Q"), level(found["flag_end"], vdd, "Error_SET"), found["q_turn"]
+    if turn is not None and not number(turn):
+        raise StudyError(f"the crossing time of Q is no number: {turn!r}")
+    if q == stored:
+        return "right"
+    if flag == 1:
+        return "flagged"
+    if turn is not None and turn * 1e9 < end_ns:
+        return "seen"
+    return "miss"
 
 
 # ---- worst of several ---------------------------------------------------------

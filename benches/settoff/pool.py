@@ -35,15 +35,16 @@ class Job:
     name:     str
     text:     str
     expected: list
-    retry:    str = ""
+    retry:    str  = ""
+    optional: list = dataclasses.field(default_factory=list)
 
 
 class Pool:
-    def __init__(self, root, workers):
+    def __init__(self, root, workers, netlist):
         if workers < 1:
             raise StudyError(f"--workers {workers}: at least one worker is needed")
         self.root     = Path(root)
-        self.netlist  = deck.netlist_text()
+        self.netlist  = netlist
         self.seconds  = collections.Counter()
         self.runs     = collections.Counter()
         self.lock     = threading.Lock()
@@ -92,12 +93,12 @@ class Pool:
         folder = self.root / job.corner / job.bench / job.name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text("\n".join(spice.init_lines()) + "\n")
-        (folder / deck.NETLIST).write_text(self.netlist)
+        (folder / deck.NETLIST).write_text(self.netlist.text)
         log, status = self.ngspice(job, folder, "deck", job.text)
         if job.retry and TOO_SMALL.search(log):
             log, status = self.ngspice(job, folder, "retry", job.retry)
-            return spice.parse(log, job.expected, folder / "retry.log", status) | {"retried": 1}
-        return spice.parse(log, job.expected, folder / "deck.log", status)
+            return values(log, job, folder / "retry.log", status) | {"retried": 1}
+        return values(log, job, folder / "deck.log", status)
 
     def ngspice(self, job, folder, stem, text):
         """Log and exit status of one ngspice run of text in folder, its CPU time booked to the job's bench."""
@@ -114,3 +115,28 @@ class Pool:
             self.seconds[(job.bench, job.corner)] += usage.ru_utime + usage.ru_stime
             self.runs[(job.bench, job.corner)] += 1
         return (folder / f"{stem}.log").read_text(), process.returncode
+
+
+def values(log, job, where, status):
+    """Values of a job's measures, None for an optional measure that ngspice reports as failed.
+
+    Only the reported failure of an optional measure is forgiven. An optional measure with neither
+    a value nor a failure, and any other failure or missing value, still stops the job.
+    """
+    optional = {name.lower() for name in job.optional}
+    kept, failed = [], set()
+    for line in log.splitlines():
+        match = spice.FAILED.match(line)
+        if match and next(filter(None, match.groups())).lower() in optional:
+            failed.add(next(filter(None, match.groups())).lower())
+            continue
+        kept.append(line)
+    found = spice.parse("\n".join(kept), job.expected, where, status)
+    for name in job.optional:
+        taken = [float(match[2]) for match in map(spice.VALUE.match, kept) if match and match[1].lower() == name.lower()]
+        if taken and name.lower() in failed:
+            raise StudyError(f"ngspice gave both a value and a failure for {name}; see {where}")
+        if not taken and name.lower() not in failed:
+            raise StudyError(f"ngspice took no value for {name} and reported no failure of it; see {where}")
+        found[name] = taken[-1] if taken else None
+    return found

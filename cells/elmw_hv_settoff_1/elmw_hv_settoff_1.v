@@ -21,7 +21,7 @@ module elmw_hv_settoff_1 (D, CLK, Q, Error_SET, Error_SEU_bar);
 
   // ---- main flop
   always @(posedge CLK)
-    N <= !D;
+    N <= D;
 
   // ---- TD part
   always @(CLK)
@@ -34,25 +34,27 @@ module elmw_hv_settoff_1 (D, CLK, Q, Error_SET, Error_SEU_bar);
     if (!CLK)
       td <= 1'b0;
 
-  xor (Q, td, N);
+  xnor (Q, td, N);
   buf (Error_SEU_bar, td);
 
   // ---- TRD part
+  // The detection XOR compares D with the corrected output, so a TD discharged in the
+  // high phase raises Error_SET.
   always @(negedge CLK)
-    error <= D ^ !N;
+    error <= D ^ Q;
 
   buf (Error_SET, error);
 
   // ---- written by elmwatch.characterise.specify from lib/elmw_hv_typ_3p30V_25C.lib, slew 0.1 ns, load 0.011 pF
   specify
-    (posedge CLK => (Q +: D)) = (0.7822, 1.1861);
-    (negedge CLK => (Error_SET +: D)) = (0.6466, 1.0088);
-    (posedge CLK => (Error_SEU_bar +: 1'b1)) = (1.1744);
-    $setup(D, posedge CLK, 0.0203);
-    $hold(posedge CLK, D, 0.0767);
-    $hold(negedge CLK, D, 0.2090);
-    $width(posedge CLK, 1.8438);
-    $width(negedge CLK, 0.5804);
+    (posedge CLK => (Q +: D)) = (0.5701, 0.6445);
+    (negedge CLK => (Error_SET +: D)) = (0.5404, 0.6598);
+    (posedge CLK => (Error_SEU_bar +: 1'b1)) = (0.6197);
+    $setup(D, posedge CLK, 0.3691);
+    $hold(posedge CLK, D, 0.0938);
+    $hold(negedge CLK, D, 0.1712);
+    $width(posedge CLK, 1.1405);
+    $width(negedge CLK, 0.4227);
   endspecify
   // ---- end of written lines
 endmodule

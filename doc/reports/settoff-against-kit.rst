@@ -52,7 +52,7 @@ The table names the file and the run behind every figure of sections 3 to 6.
      - elm-watch
      - 3.30 V, 25 C
      - lib/elmw_hv_typ_3p30V_25C.lib
-     - ``e59664aff973``
+     - ``eedfabdbd65a``
      - ``make lib``, which runs ``build/venv/bin/python -m elmwatch.characterise`` on build/extracted from ``signoff extract``, copied into lib/ by ``make views``
    * - typical
      - kit
@@ -64,7 +64,7 @@ The table names the file and the run behind every figure of sections 3 to 6.
      - elm-watch
      - 3.00 V, 125 C
      - lib/elmw_hv_slow_3p00V_125C.lib
-     - ``ac55a3bf46b3``
+     - ``e42891ae81e3``
      - ``make lib``, which runs ``build/venv/bin/python -m elmwatch.characterise`` on build/extracted from ``signoff extract``, copied into lib/ by ``make views``
    * - slow
      - kit
@@ -91,33 +91,33 @@ The table gives the figures of both flops at the typical corner, from the two ty
      - 48.99
      - 3.90
    * - Clock to Q, Q rising (ps)
-     - 782.2
+     - 570.1
      - 224.3
-     - 3.49
+     - 2.54
    * - Clock to Q, Q falling (ps)
-     - 1186
+     - 644.5
      - 217.5
-     - 5.45
+     - 2.96
    * - Setup of D to the rising CLK edge (ps)
-     - 36.47
+     - 400.4
      - 126.7
-     - -90.22
+     - +273.7
    * - Hold of D after the rising CLK edge (ps)
-     - 58.26
+     - 85.33
      - -43.20
-     - +101.5
+     - +128.5
    * - Clock energy per CLK edge (fJ)
-     - 206.2
+     - 193.3
      - 15.50
-     - 13.3
+     - 12.5
    * - Q energy per capture pair (fJ)
-     - 1829
+     - 1614
      - 50.70
-     - 36.1
+     - 31.8
    * - Leakage (pW)
-     - 5.427
+     - 6.689
      - 510.5
-     - 0.0106
+     - 0.0131
 
 4. Slow corner
 ==============
@@ -137,33 +137,33 @@ The table gives the figures of both flops at the slow corner, from the two slow 
      - 48.99
      - 3.90
    * - Clock to Q, Q rising (ps)
-     - 1194
+     - 864.9
      - 332.8
-     - 3.59
+     - 2.60
    * - Clock to Q, Q falling (ps)
-     - 1833
+     - 992.9
      - 326.5
-     - 5.61
+     - 3.04
    * - Setup of D to the rising CLK edge (ps)
-     - 90.99
+     - 680.6
      - 207.6
-     - -116.7
+     - +473.0
    * - Hold of D after the rising CLK edge (ps)
-     - 66.52
+     - 242.6
      - -58.24
-     - +124.8
+     - +300.9
    * - Clock energy per CLK edge (fJ)
-     - 169.5
+     - 157.5
      - 12.47
-     - 13.6
+     - 12.6
    * - Q energy per capture pair (fJ)
-     - 1435
+     - 1271
      - 40.31
-     - 35.6
+     - 31.5
    * - Leakage (pW)
-     - 673.0
+     - 819.1
      - 2384
-     - 0.282
+     - 0.344
 
 5. Falling edge and pulse widths of the SETTOFF flop
 ====================================================
@@ -178,14 +178,14 @@ The SETTOFF flop also samples D at the falling CLK edge, and its checks need a m
      - Typical, 3.30 V, 25 C
      - Slow, 3.00 V, 125 C
    * - Hold of D after the falling CLK edge (ps)
-     - 213.5
-     - 327.8
+     - 182.9
+     - 287.0
    * - Minimum CLK high width (ps)
-     - 1844
-     - 2837
+     - 1141
+     - 1744
    * - Minimum CLK low width (ps)
-     - 580.4
-     - 987.3
+     - 422.7
+     - 651.7
 
 6. TMR of kit flops
 ===================
@@ -223,8 +223,8 @@ The area of a TMR bit is the sum of the areas of its cells. Its clock energy is 
    * - typical
      - ``elmw_hv_settoff_1``
      - 191.1
-     - 206.2
-     - 5.427
+     - 193.3
+     - 6.689
    * - typical
      - TMR, NAND voter
      - 170.6
@@ -238,13 +238,13 @@ The area of a TMR bit is the sum of the areas of its cells. Its clock energy is 
    * - typical
      - Ratio, elm-watch / TMR with NAND voter
      - 1.12
-     - 4.44
-     - 0.00298
+     - 4.16
+     - 0.00367
    * - slow
      - ``elmw_hv_settoff_1``
      - 191.1
-     - 169.5
-     - 673.0
+     - 157.5
+     - 819.1
    * - slow
      - TMR, NAND voter
      - 170.6
@@ -258,7 +258,7 @@ The area of a TMR bit is the sum of the areas of its cells. Its clock energy is 
    * - slow
      - Ratio, elm-watch / TMR with NAND voter
      - 1.12
-     - 4.53
-     - 0.0813
+     - 4.21
+     - 0.0989
 
 "elm-watch architecture", section 5, states 177.8 um2 for TMR of kit flops. With the NAND voter (``sg13g2_nand2_1`` x 2, ``sg13g2_o21ai_1``) the bit takes 170.6 um2, which differs from it. With the AND-OR voter (``sg13g2_and2_1``, ``sg13g2_or2_1``, ``sg13g2_a21o_1``) the bit takes 177.8 um2, which rounds to the stated figure.

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import CharacteriseError, cells, measure, spice
+from . import CharacteriseError, cells, liberty, measure, spice
 from .measure import ramp
 
 CELL = "elmw_hv_settoff_1"
@@ -26,18 +26,28 @@ DATA_SLEW        = 0.1
 QUICK_SLEW       = 0.05
 SIDE_LOAD        = 0.001
 
+# Q of every constraint bench carries the load of the clock-to-Q relation
+CONSTRAINT_LOAD  = 0.02
+
 # ---- timeline (ns) --------------------------------------------------------------
 
 FIRST         = 1.0
 LOW_NS        = 3.0
 SETTLE_NS     = 2.5
 MISMATCH_LEAD = 1.5
-PHASE_FLOOR   = 3.5
+SETTLE_FLOOR  = 3.5
+AFTER_FALL    = 0.5
 SIZING_NS     = 40.0
 SHORT_LOW     = 3.0
-ERROR_HIGH    = 4.0
+LEAD_NS       = 1.0
 
-# A table phase holds the slowest 50 % crossing plus this many 20-80 % transitions, scaled with
+# Longest time steps in ps. Edges take steps as short as the truncation error asks, so a deck
+# that times crossings or reads levels may stride 50 ps through its quiet stretches. A deck that
+# integrates a charge keeps 20 ps, since a fast edge after a quiet stretch then takes too few steps.
+STEP_PS        = 50
+CHARGE_STEP_PS = 20
+
+# A table window holds the slowest 50 % crossing plus this many 20-80 % transitions, scaled with
 # the load from the sizing run. An RC edge is within 2 % of its rail 2.3 transitions after 50 %.
 PHASE_SLEWS = 3
 
@@ -49,26 +59,56 @@ RESOLUTION = 0.001
 START_SPAN = 0.032
 MOST_RUNS  = 40
 
-# Power-up nets of Liberty's state 0, as signoff's start key sets them. N is high, so the main
-# flop holds 0, the error flop holds 0, and the TD dynamic node is discharged.
-START = {"n": "vdd", "error_master": "0", "td_node": "0"}
+# A first capture after power-up that is slower than a normal one by more than this sets the entry
+AGREE = 0.10
 
-# ---- stored states for leakage ----------------------------------------------------
+# max_capacitance of Q is never stated below this, in pF
+LEAST_Q_LIMIT = 0.057
+
+# ---- the drawn circuit ------------------------------------------------------------
+
+# Power-up nets of Liberty's state 0, as signoff's start key sets them. N is low, so the main
+# flop holds 0, the error flop holds 0, and the TD dynamic node is discharged.
+START = {"n": "0", "error_master": "0", "td_node": "0"}
 
 STATE_PINS = ("D", "CLK", "Q", "Error_SET")
-
-
-def leakage_states():
-    return [dict(zip(STATE_PINS, levels)) for levels in itertools.product((0, 1), repeat=len(STATE_PINS))]
 
 
 def inner_levels(state):
     """Levels of the latch nodes that hold a state of D, CLK, Q and Error_SET."""
     d, clk, q, error = (state[pin] for pin in STATE_PINS)
-    master, error_master = (q if clk else d), ((d ^ q) if clk else error)
-    return {"n": 1 - q, "n_bar": q, "n_fresh": 1 - q, "n_delayed_bar": q, "n_delayed": 1 - q,
-            "master": master, "master_bar": 1 - master, "error_master": error_master,
-            "error_master_bar": 1 - error_master, "error_slave": 1 - error, "td_node": 1, "td_bar": 0}
+    master, error_master = ((1 - q) if clk else (1 - d)), ((d ^ q) if clk else error)
+    return {"n": q, "n_bar": 1 - q, "n_fresh": q, "n_delayed_bar": 1 - q, "n_delayed": q,
+            "q_int": 1 - q, "q_int_bar": q, "master": master, "master_bar": 1 - master,
+            "error_master": error_master, "error_master_bar": 1 - error_master, "error_slave": 1 - error,
+            "td_node": 1, "td_bar": 0}
+
+
+# ---- stored states ----------------------------------------------------------------
+
+def leakage_states():
+    return [dict(zip(STATE_PINS, levels)) for levels in itertools.product((0, 1), repeat=len(STATE_PINS))]
+
+
+def power_up(held):
+    """Power-up nets with the main flop holding held, the TD node discharged.
+
+    A net of START at its level in the settled state 0 is a state net and takes its level in the
+    state that holds held. The others stay as START sets them, and must not depend on held."""
+    settled = {value: inner_levels({"D": value, "CLK": 0, "Q": value, "Error_SET": 0}) for value in (0, 1)}
+    found = {}
+    for net, value in START.items():
+        if net not in settled[0] or value not in ("0", "vdd"):
+            raise CharacteriseError(f"START sets {net} to {value!r}, where inner_levels must hold the net and "
+                                    f"START must give 0 or vdd")
+        if settled[0][net] == (value == "vdd"):
+            found[net] = "vdd" if settled[held][net] else "0"
+        elif settled[0][net] != settled[1][net]:
+            raise CharacteriseError(f"START sets {net} to {value} and inner_levels holds it at {settled[0][net]} in "
+                                    f"state 0, so one of the two has the other polarity of the main flop")
+        else:
+            found[net] = value
+    return found
 
 
 # ---- sources ----------------------------------------------------------------------
@@ -118,7 +158,7 @@ def instance_lines(netlist, k, item, vdd):
     return lines
 
 
-def deck(corner, netlist, title, items, stop, measures, step_ps=20):
+def deck(corner, netlist, title, items, stop, measures, step_ps=STEP_PS):
     lines = [measure.title(cells.SEQUENTIAL[CELL], corner, netlist, title)]
     for k, item in enumerate(items):
         lines += instance_lines(netlist, k, item, corner.vdd)
@@ -133,6 +173,17 @@ def clock_edges(rises, highs):
 
 # ---- runner ------------------------------------------------------------------------
 
+class Claimed:
+    """A folder registry for runs whose folder the runner has claimed already."""
+
+    @staticmethod
+    def claim(folder):
+        return None
+
+
+CLAIMED = Claimed()
+
+
 class Runner:
     """Runs ngspice decks from many threads, at most workers at once, and counts runs and seconds by kind."""
 
@@ -146,14 +197,17 @@ class Runner:
         return sum(runs for runs, _ in self.spent.values())
 
     def run(self, text, folder, expected, kind):
+        # claimed here, so that a refused folder is not counted as a run
+        spice.FOLDERS.claim(folder)
         with self.slots:
             start = time.time()
-            found = spice.run(text, folder, "deck", expected)
-            seconds = time.time() - start
-        with self.lock:
-            runs, total = self.spent.get(kind, (0, 0.0))
-            self.spent[kind] = (runs + 1, total + seconds)
-        return found
+            try:
+                return spice.run(text, folder, "deck", expected, folders=CLAIMED)
+            finally:
+                seconds = time.time() - start
+                with self.lock:
+                    runs, total = self.spent.get(kind, (0, 0.0))
+                    self.spent[kind] = (runs + 1, total + seconds)
 
 
 def level(volts, vdd):
@@ -247,9 +301,9 @@ class Bench:
             raise CharacteriseError(f"corner {self.corner.name} has no thigh_ns, the rated high phase")
         return float(self.corner.params["thigh_ns"])
 
-    def run(self, name, title, items, stop, measures, expected):
+    def run(self, name, title, items, stop, measures, expected, step_ps=STEP_PS):
         """Values of one deck, run in the folder name under the corner's folder, which no other run names."""
-        text = deck(self.corner, self.netlist, title, items, stop, measures)
+        text = deck(self.corner, self.netlist, title, items, stop, measures, step_ps)
         return self.runner.run(text, self.folder / name, expected, name.split("_")[0])
 
 
@@ -259,36 +313,44 @@ def first_rise(slew):
 
 # ---- sizing and tables of the clocked arcs -------------------------------------------------
 
-def sequence(kind, slew, phase):
-    """(rises, falls, clock, data, stop) of three clock cycles from power-up.
+CYCLES_OF = {"q": 3, "first": 1, "error": 3}
 
-    Kind q captures 0, then 1, then 0, with high phases of phase in which Q settles and short
-    low phases in which D moves. Kind error precharges the TD node in its first high phase, moves
-    D away from the captured 1 in the middle of the second, so that the error flop takes a
-    mismatch at the second falling edge, and clears it at the third, with low phases of phase."""
-    gap = SHORT_LOW + ramp(slew)
-    rise = first_rise(slew)
+
+def sequence(kind, slew, settle, high):
+    """(rises, falls, clock, data, stop, ends) of the clock cycles of a deck of kind.
+
+    Every high phase is high, the rated one. The outputs of cycle k have settled by ends[k], settle
+    after the edge they follow and never before the falling clock has passed, and a low phase goes
+    on past that for D to move. Kind q captures 0 from power-up, then 1, then 0. Kind first
+    captures 1 from power-up with the main flop holding 1. Kind error precharges the TD node in
+    its first high phase, moves D away from the captured 1 in the middle of the second, so that
+    the error flop takes a mismatch at the second falling edge, and clears it at the third."""
+    full, gap = ramp(slew), SHORT_LOW + ramp(slew)
+    rises, falls, ends = [first_rise(slew)], [], []
+    for k in range(CYCLES_OF[kind]):
+        falls.append(rises[k] + high)
+        after = falls[k] if kind == "error" and k else rises[k]
+        ends.append(max(after + settle, falls[k] + full / 2 + AFTER_FALL))
+        if k + 1 < CYCLES_OF[kind]:
+            rises.append(ends[k] + gap)
     if kind == "q":
-        highs, lows = [phase] * 3, [gap, gap]
+        data = [(ends[0] + gap / 2, 1), (ends[1] + gap / 2, 0)]
+    elif kind == "error":
+        data = [(ends[0] + gap / 2, 1), (rises[1] + high / 2, 0)]
     else:
-        wide = ERROR_HIGH + ramp(slew)
-        highs, lows = [phase, wide, wide], [gap, phase]
-    rises = [rise, rise + highs[0] + lows[0]]
-    rises.append(rises[1] + highs[1] + lows[1])
-    falls = [start + high for start, high in zip(rises, highs)]
-    if kind == "q":
-        data = [(falls[0] + gap / 2, 1), (falls[1] + gap / 2, 0)]
-        stop = falls[2]
-    else:
-        data = [(falls[0] + gap / 2, 1), (rises[1] + highs[1] / 2, 0)]
-        stop = falls[2] + phase
-    return rises, falls, clock_edges(rises, highs), data, stop
+        data = []
+    stop = ends[-1] if kind == "error" else ends[-1] + gap
+    return rises, falls, clock_edges(rises, [high] * len(rises)), data, stop, ends
 
 
-def arc_measures(bench, k, kind, slew, phase):
-    """(lines, windows) of instance k: Q arcs and energies (kind q) or the error outputs (kind error)."""
+def arc_measures(bench, k, kind, slew, settle):
+    """(lines, windows) of instance k: Q arcs, the levels they settle at and energies (kinds q and
+    first), or the error outputs (kind error).
+
+    The energy window of a capture closes as the falling clock starts. Q may still move then, and
+    what its load has taken so far is read from its level there."""
     full, half, vdd = ramp(slew), bench.half, bench.vdd
-    rises, falls, _, _, stop = sequence(kind, slew, phase)
+    rises, falls, _, _, stop, ends = sequence(kind, slew, settle, bench.high)
     clk, lines = f"v(clk_{k})", []
 
     def arc(name, out, edge_in, start, edge_out):
@@ -300,22 +362,27 @@ def arc_measures(bench, k, kind, slew, phase):
         ])
 
     windows = {}
-    if kind == "q":
-        arc("first", "q", "rise", rises[0], "fall")
-        arc("up", "q", "rise", rises[1], "rise")
-        arc("down", "q", "rise", rises[2], "fall")
-        windows = {"up": (rises[1] - full / 2, falls[1] - full / 2), "down": (rises[2] - full / 2, falls[2] - full / 2)}
-        for name, (start, until) in windows.items():
-            lines += [f"e{name}{k} integ i(vvdd_{k}) from={start:.6g}n to={until:.6g}n",
-                      f"l{name}{k} find v(q_{k}) at={until:.6g}n"]
-        lines.append(f"lfirst{k} find v(q_{k}) at={falls[0] - full / 2:.6g}n")
+    if kind in ("q", "first"):
+        captures = [("first", "fall"), ("up", "rise"), ("down", "fall")] if kind == "q" else [("first", "rise")]
+        limits = [rises[cycle + 1] - full / 2 for cycle in range(len(rises) - 1)] + [stop - 0.01]
+        for cycle, (name, edge) in enumerate(captures):
+            arc(name, "q", "rise", rises[cycle], edge)
+            lines += [f"l{name}{k} find v(q_{k}) at={ends[cycle]:.6g}n",
+                      f"h{name}{k} {'min' if edge == 'rise' else 'max'} v(q_{k}) from={ends[cycle]:.6g}n to={limits[cycle]:.6g}n"]
+        if kind == "q":
+            windows = {"up": (rises[1] - full / 2, falls[1] - full / 2), "down": (rises[2] - full / 2, falls[2] - full / 2)}
+            for name, (start, until) in windows.items():
+                lines += [f"e{name}{k} integ i(vvdd_{k}) from={start:.6g}n to={until:.6g}n",
+                          f"v{name}{k} find v(q_{k}) at={until:.6g}n"]
+            lines += [f"flag{k} max v(error_set_{k}) from={falls[0]:.6g}n to={stop - 0.01:.6g}n",
+                      f"seu{k} min v(error_seu_bar_{k}) from={ends[0]:.6g}n to={stop - 0.01:.6g}n"]
     else:
         arc("setup", "error_set", "fall", falls[1], "rise")
         arc("clear", "error_set", "fall", falls[2], "fall")
         arc("seu", "error_seu_bar", "rise", rises[0], "rise")
         lines += [f"lsetup{k} find v(error_set_{k}) at={rises[2] - full / 2:.6g}n",
                   f"lclear{k} find v(error_set_{k}) at={stop - 0.01:.6g}n",
-                  f"lseu{k} find v(error_seu_bar_{k}) at={falls[0] - full / 2:.6g}n"]
+                  f"lseu{k} find v(error_seu_bar_{k}) at={ends[0]:.6g}n"]
     return lines, windows
 
 
@@ -327,116 +394,214 @@ def settled_level(volts, wanted, vdd, where):
 
 
 def sizing(bench):
-    """The slowest delay plus PHASE_SLEWS of its transition at the largest slew and load, in ns."""
+    """{kind: ns} of the decks of Q (kind q) and of the error outputs (kind error): the slowest delay
+    of their arcs plus PHASE_SLEWS of its transition, at the largest slew and load."""
     slew, load = max(cells.SLEWS_X1), max(cells.LOADS_X1)
     items, lines, stop = [], [], 0.0
     for k, kind in enumerate(("q", "error")):
-        *_, clock, data, end = sequence(kind, slew, SIZING_NS)
+        *_, clock, data, end, _ = sequence(kind, slew, SIZING_NS, bench.high)
         pins = ("Q",) if kind == "q" else ("Error_SET", "Error_SEU_bar")
         items.append(Instance(clock, data, slew, loads={pin: load for pin in pins}))
-        lines += [line for line in arc_measures(bench, k, kind, slew, SIZING_NS)[0] if line[0] in "ds"]
+        lines += [line for line in arc_measures(bench, k, kind, slew, SIZING_NS)[0] if " trig " in line]
         stop = max(stop, end)
     values = bench.run("sizing", "sizing at the largest slew and load", items, stop, lines,
                        [line.split()[0] for line in lines])
-    return max(values[name] + PHASE_SLEWS * values["s" + name[1:]] for name in values if name[0] == "d") * 1e9
+    return {kind: max(values[name] + PHASE_SLEWS * values["s" + name[1:]] for name in values
+                      if name[0] == "d" and name.endswith(str(k))) * 1e9
+            for k, kind in enumerate(("q", "error"))}
 
 
-def phase_for(slew, load, need):
-    return PHASE_FLOOR + ramp(slew) + need * load / max(cells.LOADS_X1)
+def settle_for(slew, load, need):
+    """ns after an edge in which the outputs of a table point settle."""
+    return SETTLE_FLOOR + ramp(slew) + need * load / max(cells.LOADS_X1)
 
 
 def table_deck(bench, kind, i, j, slew, load, need):
     """One flop at one point of a table: a deck of its own, since ngspice slows with every copy."""
-    phase = phase_for(slew, load, need)
-    *_, clock, data, stop = sequence(kind, slew, phase)
-    pins = ("Q",) if kind == "q" else ("Error_SET", "Error_SEU_bar")
-    lines = arc_measures(bench, 0, kind, slew, phase)[0]
-    return bench.run(f"{kind}_{i}_{j}", f"clocked arcs of {kind} at {slew:g} ns into {load:g} pF",
-                     [Instance(clock, data, slew, loads={pin: load for pin in pins})], stop, lines,
-                     [line.split()[0] for line in lines])
+    settle = settle_for(slew, load, need)
+    *_, clock, data, stop, _ = sequence(kind, slew, settle, bench.high)
+    pins = ("Error_SET", "Error_SEU_bar") if kind == "error" else ("Q",)
+    held = 1 if kind == "first" else 0
+    item = Instance(clock, data, slew, loads={pin: load for pin in pins}, start=power_up(held), data_start=held)
+    lines = arc_measures(bench, 0, kind, slew, settle)[0]
+    return bench.run(f"{kind}_{i}_{j}", f"clocked arcs of {kind} at {slew:g} ns into {load:g} pF", [item], stop, lines,
+                     [line.split()[0] for line in lines], CHARGE_STEP_PS if kind == "q" else STEP_PS)
 
 
-def tables(bench, need, leakage):
-    """Q over the 7 by 7 grid and the error outputs over their 3 by 3 grid, with Q's energy."""
+def worse(first, normal, partial=False):
+    """The first capture's figure where it exceeds the normal one by more than AGREE, else the normal one.
+
+    Tables with empty points are refused unless partial, for the record of a failed run."""
+    first, normal = np.asarray(first, dtype=float), np.asarray(normal, dtype=float)
+    if first.shape != normal.shape:
+        raise CharacteriseError(f"a first capture table of shape {first.shape} against a normal one of {normal.shape}")
+    if not partial and not (np.isfinite(first).all() and np.isfinite(normal).all()):
+        raise CharacteriseError("a first or normal capture table holds a figure that is not a number")
+    return np.where(first > (1 + AGREE) * normal, first, normal)
+
+
+def capture_failures(values, captures, vdd, where):
+    """Why the captures of a deck are not legal ones at the rated clock, [] where they are.
+
+    Q must be within 2 % of its new rail when its window closes and stay within 10 % of it until
+    the next rising edge; after the first capture Error_SET stays low and Error_SEU_bar high."""
+    found = []
+    for name, wanted in captures:
+        try:
+            settled_level(values[f"l{name}0"], wanted, vdd, f"{where}, Q {name}")
+        except CharacteriseError as error:
+            found.append(str(error))
+        if level(values[f"h{name}0"], vdd) != wanted:
+            found.append(f"{where}: Q leaves {wanted} after the {name} capture, reaching {values[f'h{name}0']:.3g} V "
+                         f"before the next rising edge")
+    if "flag0" in values and level(values["flag0"], vdd) != 0:
+        found.append(f"{where}: Error_SET reaches {values['flag0']:.3g} V after legal captures")
+    if "seu0" in values and level(values["seu0"], vdd) != 1:
+        found.append(f"{where}: Error_SEU_bar falls to {values['seu0']:.3g} V after legal captures")
+    return found
+
+
+def tables(bench, needs, leakage):
+    """Q over the 7 by 7 grid and the error outputs over their 3 by 3 grid, with Q's energy.
+
+    Each delay and transition of Q is the worse of the first capture after power-up and a normal
+    one, as worse() picks. A point whose captures are not legal at the rated clock is listed in
+    failures and keeps what it measured."""
     slews, loads, vdd = cells.SLEWS_X1, cells.LOADS_X1, bench.vdd
-    plan = [("q", i, j, slew, load) for i, slew in enumerate(slews) for j, load in enumerate(loads)]
+    plan = [(kind, i, j, slew, load) for kind in ("q", "first") for i, slew in enumerate(slews) for j, load in enumerate(loads)]
     plan += [("error", i, j, slew, load) for i, slew in enumerate(ERROR_SLEWS) for j, load in enumerate(ERROR_LOADS)]
-    with ThreadPoolExecutor(len(plan)) as threads:
-        futures = [threads.submit(table_deck, bench, *point, need) for point in plan]
-    results = [future.result() for future in futures]
 
-    q = {edge: {kind: np.zeros((len(slews), len(loads))) for kind in ("delay", "slew", "energy")} for edge in ("rise", "fall")}
-    first, normal = np.zeros((len(slews), len(loads))), np.zeros((len(slews), len(loads)))
-    errors = {edge: {kind: np.zeros((len(ERROR_SLEWS), len(ERROR_LOADS))) for kind in ("delay", "slew")} for edge in ("rise", "fall")}
-    seu = {kind: np.zeros((len(ERROR_SLEWS), len(ERROR_LOADS))) for kind in ("delay", "slew")}
-    for (kind, i, j, slew, load), values in zip(plan, results):
+    def one(point):
+        try:
+            return table_deck(bench, *point, needs["error" if point[0] == "error" else "q"]), None
+        except CharacteriseError as error:
+            kind, i, j, *_ = point
+            return None, f"{bench.folder / f'{kind}_{i}_{j}'}: {error}"
+
+    with ThreadPoolExecutor(len(plan)) as threads:
+        results = list(threads.map(one, plan))
+
+    grid = lambda shape: np.full(shape, np.nan)
+    shape, small = (len(slews), len(loads)), (len(ERROR_SLEWS), len(ERROR_LOADS))
+    normal = {edge: {kind: grid(shape) for kind in ("delay", "slew", "energy")} for edge in ("rise", "fall")}
+    first = {edge: {kind: grid(shape) for kind in ("delay", "slew")} for edge in ("rise", "fall")}
+    errors = {edge: {kind: grid(small) for kind in ("delay", "slew")} for edge in ("rise", "fall")}
+    seu = {kind: grid(small) for kind in ("delay", "slew")}
+    failures = []
+    for (kind, i, j, slew, load), (values, failed) in zip(plan, results):
         where = f"{bench.folder / f'{kind}_{i}_{j}'}"
+        if failed:
+            failures.append(failed)
+            continue
         if kind == "q":
-            settled_level(values["lfirst0"], 0, vdd, f"{where}, first capture")
-            windows = arc_measures(bench, 0, kind, slew, phase_for(slew, load, need))[1]
-            for name, edge, wanted, after in (("up", "rise", 1, {"D": 1, "CLK": 1, "Q": 1, "Error_SET": 0}),
-                                              ("down", "fall", 0, {"D": 0, "CLK": 1, "Q": 0, "Error_SET": 0})):
-                settled_level(values[f"l{name}0"], wanted, vdd, f"{where}, Q {edge}")
+            failures += capture_failures(values, (("first", 0), ("up", 1), ("down", 0)), vdd, where)
+            windows = arc_measures(bench, 0, kind, slew, settle_for(slew, load, needs["q"]))[1]
+            for name, edge, after in (("up", "rise", {"D": 1, "CLK": 1, "Q": 1, "Error_SET": 0}),
+                                      ("down", "fall", {"D": 0, "CLK": 1, "Q": 0, "Error_SET": 0})):
                 start, until = windows[name]
                 drawn = -vdd * values[f"e{name}0"] - leakage[cells.when(after)].watts * (until - start) * 1e-9
-                q[edge]["delay"][i, j] = values[f"d{name}0"] * 1e9
-                q[edge]["slew"][i, j] = values[f"s{name}0"] * 1e9
-                q[edge]["energy"][i, j] = (drawn - (load * 1e-12 * vdd ** 2 if edge == "rise" else 0.0)) * 1e12
-            first[i, j] = values["dfirst0"] * 1e9
-            normal[i, j] = q["fall"]["delay"][i, j]
-
-            # the first capture after power-up waits for the TD node's precharge
-            if first[i, j] > q["fall"]["delay"][i, j]:
-                q["fall"]["delay"][i, j] = first[i, j]
-                q["fall"]["slew"][i, j] = values["sfirst0"] * 1e9
+                taken = load * 1e-12 * vdd * values[f"v{name}0"] if edge == "rise" else 0.0
+                normal[edge]["delay"][i, j] = values[f"d{name}0"] * 1e9
+                normal[edge]["slew"][i, j] = values[f"s{name}0"] * 1e9
+                normal[edge]["energy"][i, j] = (drawn - taken) * 1e12
+            first["fall"]["delay"][i, j] = values["dfirst0"] * 1e9
+            first["fall"]["slew"][i, j] = values["sfirst0"] * 1e9
+        elif kind == "first":
+            failures += capture_failures(values, (("first", 1),), vdd, where)
+            first["rise"]["delay"][i, j] = values["dfirst0"] * 1e9
+            first["rise"]["slew"][i, j] = values["sfirst0"] * 1e9
         else:
-            settled_level(values["lsetup0"], 1, vdd, f"{where}, Error_SET rise")
-            settled_level(values["lclear0"], 0, vdd, f"{where}, Error_SET fall")
-            settled_level(values["lseu0"], 1, vdd, f"{where}, Error_SEU_bar rise")
+            for name, pin, wanted in (("setup", "Error_SET", 1), ("clear", "Error_SET", 0), ("seu", "Error_SEU_bar", 1)):
+                try:
+                    settled_level(values[f"l{name}0"], wanted, vdd, f"{where}, {pin} {name}")
+                except CharacteriseError as error:
+                    failures.append(str(error))
             for name, edge in (("setup", "rise"), ("clear", "fall")):
                 errors[edge]["delay"][i, j] = values[f"d{name}0"] * 1e9
                 errors[edge]["slew"][i, j] = values[f"s{name}0"] * 1e9
             seu["delay"][i, j] = values["dseu0"] * 1e9
             seu["slew"][i, j] = values["sseu0"] * 1e9
-    return {"Q": q, "Q_first": first, "Q_normal_fall": normal, "Error_SET": errors, "Error_SEU_bar": seu}
+
+    # a point that took no values stays empty, and the run fails on it
+    q = {edge: {"energy": normal[edge]["energy"]} for edge in ("rise", "fall")}
+    for edge in ("rise", "fall"):
+        for kind in ("delay", "slew"):
+            q[edge][kind] = worse(first[edge][kind], normal[edge][kind], partial=bool(failures))
+    return {"Q": q, "Q_first": first, "Q_normal": normal, "Error_SET": errors, "Error_SEU_bar": seu, "failures": failures}
+
+
+def q_load_limit(found, where):
+    """max_capacitance of Q as Liberty states it, refused where a transition table is not whole."""
+    transitions = [found["Q"][edge]["slew"] for edge in ("rise", "fall")]
+    if not all(np.isfinite(table).all() for table in transitions):
+        raise CharacteriseError(f"{where}: a transition table of Q is not whole, so Q has no load limit")
+    return liberty.load_limit(cells.LOADS_X1, transitions, max(cells.SLEWS_X1), where)
+
+
+def q_settle(found, load):
+    """ns from a rising clock of QUICK_SLEW until Q settles into load, its slower 50 % crossing plus
+    PHASE_SLEWS of its transition, read from Q's tables."""
+    if QUICK_SLEW not in cells.SLEWS_X1:
+        raise CharacteriseError(f"the Q tables have no row at the CLK slew {QUICK_SLEW:g} ns of the pulse decks")
+    row = cells.SLEWS_X1.index(QUICK_SLEW)
+    at = lambda table: float(np.interp(load, cells.LOADS_X1, table[row]))
+    return max(at(found["Q"][edge]["delay"]) + PHASE_SLEWS * at(found["Q"][edge]["slew"]) for edge in ("rise", "fall"))
 
 
 # ---- setup and hold against the rising edge ---------------------------------------------
 
+def captured(kind, direction):
+    """The value the flop takes at the rising edge in a check of kind on a D transition in direction.
+
+    A rise_constraint or fall_constraint names the transition of D that the check is about, as
+    timing tools read it. A setup is about the transition before the edge, which the flop takes,
+    and a hold about the transition after it, away from the value taken."""
+    if kind not in ("setup", "hold") or direction not in ("rise", "fall"):
+        raise CharacteriseError(f"no rising-edge check {kind} of a D {direction}")
+    moved = 1 if direction == "rise" else 0
+    return moved if kind == "setup" else 1 - moved
+
+
+def settled(d, q):
+    """Start nets of a flop that settled with CLK low, D at d and Q at q, its TD node precharged."""
+    return {net: "vdd" if value else "0" for net, value in inner_levels({"D": d, "CLK": 0, "Q": q, "Error_SET": 0}).items()}
+
+
 def nominal(bench, edge, clock_slew):
-    """Clock to Q of a capture whose data settled long before the edge."""
+    """Clock to Q of a capture whose data settled long before the edge, with Q at CONSTRAINT_LOAD."""
     new = 1 if edge == "rise" else 0
-    rise = first_rise(clock_slew)
-    rises = [rise, rise + bench.high + LOW_NS]
-    clock = clock_edges(rises, [bench.high] * 2)
-    data = [(rise + bench.high + LOW_NS / 2, new)]
+    rise = first_rise(clock_slew) + LEAD_NS
     full = ramp(clock_slew)
-    lines = [f"c0 trig v(clk_0) val={bench.half:g} rise=1 td={rises[1] - full:.6g}n "
-             f"targ v(q_0) val={bench.half:g} {edge}=1 td={rises[1] - full:.6g}n"]
+    lines = [f"c0 trig v(clk_0) val={bench.half:g} rise=1 td={rise - full:.6g}n "
+             f"targ v(q_0) val={bench.half:g} {edge}=1 td={rise - full:.6g}n"]
+    item = Instance(clock_edges([rise], [bench.high]), [], clock_slew, loads={"Q": CONSTRAINT_LOAD}, start=settled(new, 1 - new),
+                    data_start=new)
     values = bench.run(f"nominal_{edge}_{clock_slew:g}", f"clock to Q {edge} at CLK slew {clock_slew:g} ns",
-                       [Instance(clock, data, clock_slew, data_start=1 - new)], rises[1] + SETTLE_NS, lines, ["c0"])
+                       [item], rise + SETTLE_NS, lines, ["c0"])
     return values["c0"] * 1e9
 
 
-def rising_check(bench, kind, edge, data_slew, clock_slew, delay, point):
-    """Whether Q takes the value D held at the second rising edge, in time and with no glitch."""
-    new = 1 if edge == "rise" else 0
-    rise = first_rise(max(clock_slew, data_slew))
-    rises = [rise, rise + bench.high + LOW_NS]
-    clock = clock_edges(rises, [bench.high] * 2)
+def rising_check(bench, kind, direction, data_slew, clock_slew, delay, point):
+    """Whether Q takes the value D held at the rising edge, in time and with no glitch.
+
+    direction is that of the D transition the check is about: before the edge for a setup, after
+    it for a hold. The flop starts settled, the value it takes not yet captured."""
+    new = captured(kind, direction)
+    rise = first_rise(max(clock_slew, data_slew)) + RISING_OUTER[1]
     if kind == "setup":
-        data = [(rises[1] - point, new)]
+        start, data = 1 - new, [(rise - point, new)]
     else:
-        data = [(rise + bench.high + 0.5, new, QUICK_SLEW), (rises[1] + point, 1 - new)]
-    check = rises[1] + SLOWDOWN * delay
-    stop = rises[1] + bench.high + SETTLE_NS
+        start, data = new, [(rise + point, 1 - new)]
+    check = rise + SLOWDOWN * delay
+    stop = rise + bench.high + SETTLE_NS
     extreme = "min" if new else "max"
     lines = [f"at0 find v(q_0) at={check:.6g}n",
              f"worst0 {extreme} v(q_0) from={check:.6g}n to={stop - 0.01:.6g}n",
              f"end0 find v(q_0) at={stop - 0.01:.6g}n"]
-    item = Instance(clock, data, clock_slew, data_slew, data_start=1 - new)
-    name = f"{kind}_{edge}_{data_slew:g}_{clock_slew:g}/at_{point:+.6f}"
-    values = bench.run(name, f"{kind} of D {edge} at slews {data_slew:g} and {clock_slew:g} ns, {point:+.4f} ns",
+    item = Instance(clock_edges([rise], [bench.high]), data, clock_slew, data_slew, loads={"Q": CONSTRAINT_LOAD},
+                    start=settled(start, 1 - new), data_start=start)
+    name = f"{kind}_{direction}_{data_slew:g}_{clock_slew:g}/at_{point:+.6f}"
+    values = bench.run(name, f"{kind} of D {direction} at slews {data_slew:g} and {clock_slew:g} ns, {point:+.4f} ns",
                        [item], stop, lines, ["at0", "worst0", "end0"])
     toward = (lambda volts: volts > bench.half) if new else (lambda volts: volts < bench.half)
     return toward(values["at0"]) and toward(values["worst0"]) and level(values["end0"], bench.vdd) == new
@@ -445,23 +610,24 @@ def rising_check(bench, kind, edge, data_slew, clock_slew, delay, point):
 def falling_check(bench, edge, direction, data_slew, clock_slew, point):
     """Whether the error flop keeps the value of D xor Q that stood before D moved by the falling edge.
 
-    In direction match, D and Q agree and D then moves, so Error_SET must stay low. In direction
-    mismatch, D moved away from Q MISMATCH_LEAD before the falling edge and comes back, so Error_SET
-    must rise. The later D leaves, the later it may come back, and a path that arrives late in the
-    high phase leaves about half the phase before the edge."""
+    edge is the direction of the D transition after the falling edge, which the check is about,
+    and Q carries CONSTRAINT_LOAD. In direction match, D and Q agree and D then moves, so Error_SET
+    must stay low. In direction mismatch, D moved away from Q MISMATCH_LEAD before the falling edge
+    and comes back, so Error_SET must rise. The later D leaves, the later it may come back, and a
+    path that arrives late in the high phase leaves about half the phase before the edge. The flop
+    starts settled at the value that the rising edge takes again."""
     old, new = (0, 1) if edge == "rise" else (1, 0)
-    rise = first_rise(max(clock_slew, data_slew))
-    rises = [rise, rise + bench.high + LOW_NS]
-    fall = rises[1] + bench.high
-    clock = clock_edges(rises, [bench.high] * 2)
+    rise = first_rise(max(clock_slew, data_slew)) + LEAD_NS
+    fall = rise + bench.high
     if direction == "match":
         start, data = old, [(fall + point, new)]
     else:
         start, data = new, [(fall - MISMATCH_LEAD, old, QUICK_SLEW), (fall + point, new)]
     stop = fall + SETTLE_NS
-    lines = [f"most0 max v(error_set_0) from={rises[1]:.6g}n to={stop - 0.01:.6g}n",
+    lines = [f"most0 max v(error_set_0) from={rise:.6g}n to={stop - 0.01:.6g}n",
              f"end0 find v(error_set_0) at={stop - 0.01:.6g}n"]
-    item = Instance(clock, data, clock_slew, data_slew, data_start=start)
+    item = Instance(clock_edges([rise], [bench.high]), data, clock_slew, data_slew, loads={"Q": CONSTRAINT_LOAD},
+                    start=settled(start, start), data_start=start)
     name = f"falling_{edge}_{direction}_{data_slew:g}_{clock_slew:g}/at_{point:+.6f}"
     values = bench.run(name, f"hold of D {edge} against the falling edge, {direction}, {point:+.4f} ns",
                        [item], stop, lines, ["most0", "end0"])
@@ -501,34 +667,51 @@ CYCLES       = 2
 PULSE_LOW_NS = 3.0
 
 
-def high_check(bench, width):
-    return all(high_outcomes(bench, width).values())
+def high_check(bench, width, load, low=PULSE_LOW_NS):
+    """Whether high phases of width keep every output right; the precharge runs only where toggling passes."""
+    return all(toggling(bench, width, load, low).values()) and precharged(bench, width, load, low)
 
 
-def high_outcomes(bench, width):
-    """Whether Q, Error_SET and Error_SEU_bar stay right with high phases of width and toggling D,
-    and whether one such phase precharges a TD node that power-up left discharged."""
+def high_outcomes(bench, width, load, low=PULSE_LOW_NS):
+    return toggling(bench, width, load, low) | {"precharged": precharged(bench, width, load, low)}
+
+
+def toggling(bench, width, load, low=PULSE_LOW_NS):
+    """Whether Q, Error_SET and Error_SEU_bar stay right with high phases of width, D toggling
+    every cycle and load on Q.
+
+    Q is judged 0.3 ns before the next rising edge, so the low phases after the narrow ones last
+    low, long enough for Q to settle at that load."""
     slew, vdd = QUICK_SLEW, bench.vdd
     rise = first_rise(slew)
     rises = [rise, rise + bench.high + PULSE_LOW_NS]
     for _ in range(CYCLES):
-        rises.append(rises[-1] + width + PULSE_LOW_NS)
+        rises.append(rises[-1] + width + low)
     highs = [bench.high] + [width] * CYCLES + [width]
+    lows = [PULSE_LOW_NS] + [low] * CYCLES
     clock = clock_edges(rises, highs)
-    data = [(rise + high + PULSE_LOW_NS / 2, 1 - k % 2) for k, (rise, high) in enumerate(zip(rises[:CYCLES], highs))]
+    data = [(start + high + gap / 2, 1 - k % 2) for k, (start, high, gap) in enumerate(zip(rises[:CYCLES], highs, lows))]
     stop = rises[-1] - 0.2
     lines = [f"q{k}_0 find v(q_0) at={rises[k + 1] - 0.3:.6g}n" for k in range(1, CYCLES + 1)]
     lines += [f"flag0 max v(error_set_0) from={rises[1]:.6g}n to={stop:.6g}n",
-              f"seu0 min v(error_seu_bar_0) from={rises[1]:.6g}n to={stop:.6g}n",
-              f"seu1 find v(error_seu_bar_1) at={stop:.6g}n",
-              f"q1 find v(q_1) at={stop:.6g}n"]
-    items = [Instance(clock, data, slew), Instance(clock_edges([rise], [width]), [], slew)]
-    values = bench.run(f"pulse_high/width_{width:.6f}", f"high phases of {width:.4f} ns", items, stop + 0.01, lines,
-                       [line.split()[0] for line in lines])
-    right = all(level(values[f"q{k}_0"], vdd) == k % 2 for k in range(1, CYCLES + 1))
-    toggling = right and level(values["flag0"], vdd) == 0 and level(values["seu0"], vdd) == 1
-    precharged = level(values["seu1"], vdd) == 1 and level(values["q1"], vdd) == 0
-    return {"toggling": toggling, "precharged": precharged}
+              f"seu0 min v(error_seu_bar_0) from={rises[1]:.6g}n to={stop:.6g}n"]
+    values = bench.run(f"pulse_high/width_{width:.6f}", f"high phases of {width:.4f} ns into {load:g} pF",
+                       [Instance(clock, data, slew, loads={"Q": load})], stop + 0.01, lines, [line.split()[0] for line in lines])
+    return {"Q right": all(level(values[f"q{k}_0"], vdd) == k % 2 for k in range(1, CYCLES + 1)),
+            "Error_SET low": level(values["flag0"], vdd) == 0,
+            "Error_SEU_bar high": level(values["seu0"], vdd) == 1}
+
+
+def precharged(bench, width, load, low=PULSE_LOW_NS):
+    """Whether one high phase of width precharges a TD node that power-up left discharged, and Q
+    then shows the main flop's 0."""
+    slew, vdd = QUICK_SLEW, bench.vdd
+    rise = first_rise(slew)
+    stop = rise + width + low
+    lines = [f"seu0 find v(error_seu_bar_0) at={stop:.6g}n", f"q0 find v(q_0) at={stop:.6g}n"]
+    values = bench.run(f"pulse_high/precharge_{width:.6f}", f"one high phase of {width:.4f} ns into {load:g} pF",
+                       [Instance(clock_edges([rise], [width]), [], slew, loads={"Q": load})], stop + 0.01, lines, ["seu0", "q0"])
+    return level(values["seu0"], vdd) == 1 and level(values["q0"], vdd) == 0
 
 
 def low_check(bench, width):
@@ -552,80 +735,91 @@ def low_check(bench, width):
 
 # ---- leakage, pin capacitance and pin energy ----------------------------------------------
 
+# An operating point loses a state that a node holds only dynamically while CLK is high, so each
+# state starts at its latch levels and is read a little later, when the start has died away.
+LEAKAGE_AT = 2.9
+
+
 def leakage(bench):
-    """[measure.Leakage] of every state of D, CLK, Q and Error_SET, each held by nodesets on its latches."""
+    """[measure.Leakage] of every state of D, CLK, Q and Error_SET, each started at the levels of its latches."""
     states, vdd = leakage_states(), bench.vdd
     lines = [measure.title(cells.SEQUENTIAL[CELL], bench.corner, bench.netlist, "leakage of the stored states")]
-    prints, expected = [], []
+    measures, expected = [], []
     for k, state in enumerate(states):
         names = {"D": f"d_{k}", "CLK": f"clk_{k}", "Q": f"q_{k}", "Error_SET": f"error_set_{k}",
                  "Error_SEU_bar": f"error_seu_bar_{k}", "VDD": f"vdd_{k}", "VSS": "0"}
         lines += [f"x{k} {' '.join(names[port] for port in bench.netlist.ports)} {CELL}",
                   f"vvdd_{k} vdd_{k} 0 {vdd:g}", f"vd_{k} d_{k} 0 {vdd * state['D']:g}",
                   f"vclk_{k} clk_{k} 0 {vdd * state['CLK']:g}",
-                  ".nodeset " + " ".join(f"v(x{k}.{net})={vdd * value:g}" for net, value in inner_levels(state).items())]
-        terms = [f"{vdd:g}*i(vvdd_{k})", f"{vdd * state['D']:g}*i(vd_{k})", f"{vdd * state['CLK']:g}*i(vclk_{k})"]
-        prints += [f"let p{k} = -({' + '.join(terms)})", f"let s{k} = i(vvdd_{k})", f"let q{k} = v(q_{k})",
-                   f"let e{k} = v(error_set_{k})", f"let t{k} = v(error_seu_bar_{k})"]
-        prints += [f"print {name}{k}" for name in "pseqt"]
-        expected += [f"{name}{k}" for name in "pseqt"]
-    lines += [f".option gmin={measure.GMIN:g}", ".control", "op", *prints, ".endc", ".end", ""]
+                  ".ic " + " ".join(f"v(x{k}.{net})={vdd * value:g}" for net, value in inner_levels(state).items())]
+        for name, probe in (("s", f"i(vvdd_{k})"), ("a", f"i(vd_{k})"), ("b", f"i(vclk_{k})"), ("q", f"v(q_{k})"),
+                            ("e", f"v(error_set_{k})"), ("t", f"v(error_seu_bar_{k})")):
+            measures.append(f"meas tran {name}{k} find {probe} at={LEAKAGE_AT:g}n")
+            expected.append(f"{name}{k}")
+    lines += [f".option gmin={measure.GMIN:g}", ".control", f"tran {STEP_PS / 10:g}p {LEAKAGE_AT + 0.1:g}n 0 {STEP_PS}p",
+              *measures, ".endc", ".end", ""]
     values = bench.runner.run("\n".join(lines), bench.folder / "leakage", expected, "leakage")
     found = []
     for k, state in enumerate(states):
         held = {"Q": level(values[f"q{k}"], vdd), "Error_SET": level(values[f"e{k}"], vdd),
                 "Error_SEU_bar": level(values[f"t{k}"], vdd)}
         if held != {"Q": state["Q"], "Error_SET": state["Error_SET"], "Error_SEU_bar": 1}:
-            raise CharacteriseError(f"{bench.folder / 'leakage'}: the operating point lost the state "
-                                    f"{cells.when(state)}, its outputs settled at {held}")
-        found.append(measure.Leakage(state, values[f"p{k}"], values[f"s{k}"], {}))
+            raise CharacteriseError(f"{bench.folder / 'leakage'}: the state {cells.when(state)} was lost, its outputs "
+                                    f"settled at {held}")
+        watts = -vdd * (values[f"s{k}"] + state["D"] * values[f"a{k}"] + state["CLK"] * values[f"b{k}"])
+        found.append(measure.Leakage(state, watts, values[f"s{k}"], {}))
     return found
 
 
 PIN_WINDOW = 5.0
+PIN_LEAD   = 0.5
 
 
 def pins(bench):
     """Capacitance of D and CLK as charge over swing, and the energy each of their edges draws.
 
     D moves with CLK low and high and either stored value; CLK moves with D equal to the stored
-    value, so that no output moves. The window's closing current stands for leakage."""
-    slew, vdd, full = QUICK_SLEW, bench.vdd, ramp(QUICK_SLEW)
+    value, so that no output moves. The window's closing current stands for leakage. Edges in a
+    high phase share its rated length, PIN_LEAD after the rising clock, and end before it falls."""
+    slew, vdd, full, high = QUICK_SLEW, bench.vdd, ramp(QUICK_SLEW), bench.high
     rise = first_rise(slew)
+    inside = (high - 2 * PIN_LEAD) / 2
     items, windows = [], []
     for stored, clock_level in itertools.product((0, 1), (0, 1)):
-        settle = rise + bench.high + LOW_NS / 2
+        settle = rise + high + LOW_NS / 2
         if clock_level:
-            clock = clock_edges([rise], [bench.high]) + [(settle - 1.0, 1)]
+            again = settle - PIN_LEAD
+            clock = clock_edges([rise, again], [high, high])
+            edges, spans = [settle, settle + inside], [inside, inside]
         else:
-            clock = clock_edges([rise], [bench.high])
-        edges = [settle, settle + PIN_WINDOW]
+            clock = clock_edges([rise], [high])
+            edges, spans = [settle, settle + PIN_WINDOW], [PIN_WINDOW, PIN_WINDOW]
         items.append(Instance(clock, [(edges[0], 1 - stored), (edges[1], stored)], slew, slew, data_start=stored))
-        windows.append(("D", stored, clock_level, edges))
+        windows.append(("D", stored, clock_level, edges, spans))
     for stored in (0, 1):
-        second = rise + bench.high + LOW_NS
-        clock = clock_edges([rise, second], [bench.high, PIN_WINDOW])
+        second = rise + high + LOW_NS
+        clock = clock_edges([rise, second], [high, high])
         items.append(Instance(clock, [], slew, data_start=stored))
-        windows.append(("CLK", stored, None, [second, second + PIN_WINDOW]))
-    stop = max(edges[1] for *_, edges in windows) + PIN_WINDOW
+        windows.append(("CLK", stored, None, [second, second + high], [high - 0.1, PIN_WINDOW]))
+    stop = max(edges[1] + spans[1] for *_, edges, spans in windows) + 0.1
     lines, expected = [], []
-    for k, (pin, stored, clock_level, edges) in enumerate(windows):
+    for k, (pin, stored, clock_level, edges, spans) in enumerate(windows):
         source = f"vd_{k}" if pin == "D" else f"vclk_{k}"
-        for n, edge in enumerate(edges):
-            start, until = edge - full / 2 - 0.02, edge - full / 2 - 0.02 + PIN_WINDOW
-            lines += [f"c{n}_{k} integ i({source}) from={start:.6g}n to={until:.6g}n",
-                      f"j{n}_{k} find i({source}) at={until:.6g}n",
-                      f"w{n}_{k} integ i(vvdd_{k}) from={start:.6g}n to={until:.6g}n",
-                      f"u{n}_{k} find i(vvdd_{k}) at={until:.6g}n",
-                      f"o{n}_{k} find v(q_{k}) at={until:.6g}n"]
+        for n, (edge, span) in enumerate(zip(edges, spans)):
+            start = edge - full / 2 - 0.02
+            lines += [f"c{n}_{k} integ i({source}) from={start:.6g}n to={start + span:.6g}n",
+                      f"j{n}_{k} find i({source}) at={start + span:.6g}n",
+                      f"w{n}_{k} integ i(vvdd_{k}) from={start:.6g}n to={start + span:.6g}n",
+                      f"u{n}_{k} find i(vvdd_{k}) at={start + span:.6g}n",
+                      f"o{n}_{k} find v(q_{k}) at={start + span:.6g}n"]
     expected = [line.split()[0] for line in lines]
-    values = bench.run("pins", "pin capacitance and energy", items, stop, lines, expected)
+    values = bench.run("pins", "pin capacitance and energy", items, stop, lines, expected, CHARGE_STEP_PS)
     found = {"D": {}, "CLK": {}}
-    for k, (pin, stored, clock_level, edges) in enumerate(windows):
+    for k, (pin, stored, clock_level, edges, spans) in enumerate(windows):
         for n, edge in enumerate(("rise", "fall") if pin == "CLK" or stored == 0 else ("fall", "rise")):
             settled_level(values[f"o{n}_{k}"], stored, vdd, f"{bench.folder / 'pins'}, {pin} {edge}, Q")
-            charge = abs(values[f"c{n}_{k}"] - values[f"j{n}_{k}"] * PIN_WINDOW * 1e-9)
-            energy = -vdd * (values[f"w{n}_{k}"] - values[f"u{n}_{k}"] * PIN_WINDOW * 1e-9)
+            charge = abs(values[f"c{n}_{k}"] - values[f"j{n}_{k}"] * spans[n] * 1e-9)
+            energy = -vdd * (values[f"w{n}_{k}"] - values[f"u{n}_{k}"] * spans[n] * 1e-9)
             found[pin].setdefault(edge, []).append({"stored": stored, "clock": clock_level,
                                                     "capacitance": charge / vdd * 1e12, "energy": energy * 1e12})
     return found
@@ -657,52 +851,100 @@ def falling_table(bench, edge):
 
 # ---- one corner -----------------------------------------------------------------------------
 
-RISING_OUTER = (-1.0, 2.0)
-HIGH_OUTER   = (0.3, 3.0)
+RISING_OUTER = (-2.0, 2.0)
 LOW_OUTER    = (0.1, 6.0)
+
+# The bracket reaches past the rated 3 ns, so that a flop that needs more gets its own figure
+HIGH_OUTER   = (0.3, 6.0)
+
+
+def listed(table):
+    return [[float(value) if np.isfinite(value) else None for value in line] for line in np.atleast_2d(table)]
+
+
+def apart(first, normal):
+    """The largest first over normal ratio of a table and its (slew, load) point, as a record entry."""
+    ratio = np.asarray(first, dtype=float) / np.asarray(normal, dtype=float)
+    if not np.isfinite(ratio).any():
+        return None
+    i, j = np.unravel_index(np.nanargmax(ratio), ratio.shape)
+    return {"ratio": float(ratio[i, j]), "slew": cells.SLEWS_X1[i], "load": cells.LOADS_X1[j]}
 
 
 def characterise(corner, netlist, folder, runner):
-    """Every figure of the flop at one corner."""
+    """Every figure of the flop at one corner, and its record in figures.json in folder.
+
+    Every part runs to its end. A part that fails, a table point whose captures are not legal at
+    the rated clock, or a max_capacitance of Q below LEAST_Q_LIMIT fails the corner once the record
+    is written."""
     bench = Bench(corner, netlist, Path(folder), runner)
     states = leakage(bench)
     by_state = {cells.when(item.state): item for item in states}
-    edges = ("rise", "fall")
+    directions = ("rise", "fall")
 
-    def rising(kind, edge):
-        delays = {slew: nominals[(edge, slew)].result() for slew in CONSTRAINT_SLEWS}
-        return constraint_table(bench, lambda data, clock, point: rising_check(bench, kind, edge, data, clock, delays[clock], point),
-                                RISING_OUTER, +1, f"{kind} of D {edge}")
+    def rising(kind, direction):
+        delays = {slew: nominals[("rise" if captured(kind, direction) else "fall", slew)].result() for slew in CONSTRAINT_SLEWS}
+        return constraint_table(bench, lambda data, clock, point: rising_check(bench, kind, direction, data, clock, delays[clock], point),
+                                RISING_OUTER, +1, f"{kind} of D {direction}")
 
     def pulse(check, outer, name):
         width = Bisection(lambda point: check(bench, point), f"min_pulse_width_{name}")
         return width.between(outer[1], outer[0])
 
-    calls = {("tables",): lambda: tables(bench, sizing(bench), by_state),
-             ("pins",): lambda: pins(bench),
-             ("high",): lambda: pulse(high_check, HIGH_OUTER, "high"),
-             ("low",): lambda: pulse(low_check, LOW_OUTER, "low")}
-    for edge in edges:
-        calls[("falling", edge)] = lambda edge=edge: falling_table(bench, edge)
-        for kind in ("setup", "hold"):
-            calls[(kind, edge)] = lambda kind=kind, edge=edge: rising(kind, edge)
+    # min_pulse_width_high needs Q's load limit, so it follows the tables
+    def clocked():
+        found = tables(bench, sizing(bench), by_state)
+        load = q_load_limit(found, f"{bench.folder}, Q")
+        low = max(PULSE_LOW_NS, q_settle(found, load))
+        return found, load, pulse(lambda bench, width: high_check(bench, width, load, low), HIGH_OUTER, "high")
 
-    # setup and hold of one edge share its settled-data clock to Q, run once
-    with ThreadPoolExecutor(len(calls) + len(edges) * len(CONSTRAINT_SLEWS)) as threads:
-        nominals = {(edge, slew): threads.submit(nominal, bench, edge, slew) for edge in edges for slew in CONSTRAINT_SLEWS}
+    calls = {("clocked",): clocked, ("pins",): lambda: pins(bench), ("low",): lambda: pulse(low_check, LOW_OUTER, "low")}
+    for direction in directions:
+        calls[("falling", direction)] = lambda direction=direction: falling_table(bench, direction)
+        for kind in ("setup", "hold"):
+            calls[(kind, direction)] = lambda kind=kind, direction=direction: rising(kind, direction)
+
+    # setup and hold share the settled-data clock to Q of each Q edge, run once
+    with ThreadPoolExecutor(len(calls) + len(directions) * len(CONSTRAINT_SLEWS)) as threads:
+        nominals = {(edge, slew): threads.submit(nominal, bench, edge, slew) for edge in ("rise", "fall") for slew in CONSTRAINT_SLEWS}
         futures = {key: threads.submit(call) for key, call in calls.items()}
-    found = {key: future.result() for key, future in futures.items()}
-    record = {"corner": corner.name, "constraint_slews": list(CONSTRAINT_SLEWS),
-              "clock_to_q_fall_first": found[("tables",)]["Q_first"].tolist(),
-              "clock_to_q_fall_normal": found[("tables",)]["Q_normal_fall"].tolist(),
-              "min_pulse_width": {"high": found[("high",)], "low": found[("low",)]}}
-    for edge in ("rise", "fall"):
-        values, mismatch, match = found[("falling", edge)]
-        found[("falling", edge)] = values
-        record[f"hold_falling_{edge}"] = {"mismatch": mismatch.tolist(),
-                                          "match_where_later": [[None if np.isnan(value) else value for value in line] for line in match]}
+    found, failures = {}, []
+    for key, future in futures.items():
+        try:
+            found[key] = future.result()
+        except CharacteriseError as error:
+            failures.append(f"{' '.join(key)}: {error}")
+
+    record = {"corner": corner.name, "constraint_slews": list(CONSTRAINT_SLEWS), "constraint_load": CONSTRAINT_LOAD,
+              "min_pulse_width": {"low": found.get(("low",))}}
+    if ("clocked",) in found:
+        tables_found, load, high = found[("clocked",)]
+        failures += tables_found["failures"]
+        if load < LEAST_Q_LIMIT:
+            failures.append(f"{bench.folder}, Q: a {max(cells.SLEWS_X1):g} ns transition at {load:g} pF puts max_capacitance "
+                            f"below {LEAST_Q_LIMIT:g} pF")
+        first, normal = tables_found["Q_first"], tables_found["Q_normal"]
+        record["q"] = {"slews": list(cells.SLEWS_X1), "loads": list(cells.LOADS_X1), "max_capacitance": load,
+                       "first": {edge: {kind: listed(first[edge][kind]) for kind in first[edge]} for edge in first},
+                       "normal": {edge: {kind: listed(normal[edge][kind]) for kind in ("delay", "slew")} for edge in normal},
+                       "first_over_normal": {edge: {kind: apart(first[edge][kind], normal[edge][kind]) for kind in first[edge]}
+                                             for edge in first}}
+        record["min_pulse_width"] |= {"high": high, "high_load": load}
+    for kind in ("setup", "hold"):
+        record[f"{kind}_rising"] = {direction: listed(found[(kind, direction)]) for direction in directions if (kind, direction) in found}
+    record["hold_falling"] = {}
+    for direction in directions:
+        if ("falling", direction) in found:
+            values, mismatch, match = found[("falling", direction)]
+            found[("falling", direction)] = values
+            record["hold_falling"][direction] = {"entry": listed(values), "mismatch": listed(mismatch),
+                                                 "match_where_later": listed(match)}
+    record["failures"] = failures
     (Path(folder) / "figures.json").write_text(json.dumps(record, indent=1) + "\n")
-    return {"leakage": states, "tables": found[("tables",)], "pins": found[("pins",)],
-            "pulse": {"high": found[("high",)], "low": found[("low",)]},
-            "constraints": {kind: {edge: found[(kind, edge)] for edge in ("rise", "fall")}
+    if failures:
+        raise CharacteriseError(f"{CELL} at {corner.name}: {len(failures)} failures, of which the first is: {failures[0]}; "
+                                f"all are listed in {Path(folder) / 'figures.json'}")
+    return {"leakage": states, "tables": tables_found, "pins": found[("pins",)],
+            "pulse": {"high": high, "low": found[("low",)]},
+            "constraints": {kind: {direction: found[(kind, direction)] for direction in directions}
                             for kind in ("setup", "hold", "falling")}}

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* settoff_bench.sp    one SETTOFF flop started in Liberty state 0
+* settoff_power_up.sp    one SETTOFF flop started from given power-up nets
 * ----------------------------------------------------------------------------
 
 .lib {models} {section}
@@ -16,8 +16,8 @@ cq    q    0 {load}p
 cset  eset 0 1f
 cseu  eseu 0 1f
 
-* N high, the error flop cleared and the TD node discharged, as at power-up
-.ic v(x1.n)={vdd} v(x1.error_master)=0 v(x1.td_node)=0
+* power-up nets, as the characteriser sets them
+.ic {start}
 
 .control
 tran 1p {stop}n 0 10p
