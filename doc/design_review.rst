@@ -620,7 +620,8 @@ FS-7. The findings below changed the circuit or its views, or remain against it.
        with Error_SEU_bar low. The window is 0.45 ns wide at the slow corner and 0.35 ns at
        typical.
      - The revision gates both branches by sharp inverter outputs behind a long stage that filters
-       short transients, which narrows the window to 0.05 to 0.10 ns (XR-3). The upset is not
+       short transients, which leaves a window of 0.30 ns at typical and 0.05 ns at the slow corner
+       (XR-3). The upset is not
        silent, since Error_SEU_bar falls and a register's self-checker sees the change of Q.
      - The strike_scan bench reports the window as miscorrected. The main_seu bench of the
        injection runner will judge it with the checker attached.

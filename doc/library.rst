@@ -369,10 +369,8 @@ and the rated clock, with Q loaded by 10 fF, 0.1 ns clock edges and straight-ram
 benches are in benches/settoff/, one run folder per run and one ngspice thread per run, and its
 record names the netlist by path and SHA-256. The table below sets the revised flop beside the
 first drawn flop, whose netlist was extracted from main at 3b618bc and is not kept in the
-repository. The revised column is the run ``build/venv/bin/python -m benches.settoff.study --workers 4`` on the netlist 0d6da4c8, and the first
-flop's column the same study on its netlist c4828e0e. The netlist 0d6da4c8 is the revised flop
-before the clock inverter's nmos and the slave's CLK-gated nmos were narrowed to 0.70 and 0.40 um,
-which brought the CLK capacitance under 7 fF, and the study has not yet run on the committed cell. The table was written by
+repository. The revised column is the run ``build/venv/bin/python -m benches.settoff.study --workers 3`` on the netlist e9899c02, and the first
+flop's column the same study on its netlist c4828e0e. The table was written by
 ``build/venv/bin/python -m benches.settoff.study --against OLD NEW`` from the two records. A strike
 window gives the strike times against the falling edge, in steps of 50 ps, and its width counts one
 step for each time. A high-phase strike on the TD part is judged 10 ns into the low phase.
@@ -384,58 +382,58 @@ step for each time. A high-phase strike on the TD part is judged 10 ns into the 
    * - Figure
      - Typical, first flop (c4828e0e)
      - Slow, first flop (c4828e0e)
-     - Typical, revised (0d6da4c8)
-     - Slow, revised (0d6da4c8)
+     - Typical, revised (e9899c02)
+     - Slow, revised (e9899c02)
    * - clock to Q, rise (ns)
      - 0.763
      - 1.167
-     - 0.538
-     - 0.823
+     - 0.552
+     - 0.843
    * - clock to Q, fall (ns)
      - 0.880
      - 1.377
-     - 0.499
-     - 0.781
+     - 0.511
+     - 0.798
    * - clock to Q, slower edge (ns)
      - 0.880
      - 1.377
-     - 0.538
-     - 0.823
+     - 0.552
+     - 0.843
    * - clock to N, rise (ns)
      - 0.497
      - 0.752
-     - 0.201
-     - 0.294
+     - 0.215
+     - 0.313
    * - clock to N, fall (ns)
      - 0.417
      - 0.623
-     - 0.100
-     - 0.140
+     - 0.108
+     - 0.151
    * - setup of D, rising edge, worse edge (ns)
      - 0.020
      - 0.068
-     - 0.380
-     - 0.668
+     - 0.376
+     - 0.663
    * - hold of D, rising edge, worse edge (ns)
      - 0.068
      - 0.076
-     - 0.054
-     - 0.116
+     - 0.059
+     - 0.123
    * - Dcomp, detection XOR, worst edge (ns)
      - 0.314
      - 0.487
-     - 0.311
-     - 0.507
+     - 0.315
+     - 0.513
    * - error flop setup plus Dcomp, at D (ns)
      - 0.463
      - 0.873
      - 0.411
-     - 0.790
+     - 0.791
    * - hold of D against the falling edge (ns)
      - -0.140
      - -0.291
      - -0.317
-     - -0.615
+     - -0.616
    * - D moved 0 to 1 ns after the falling edge, rising D disturbs at (ns)
      - none
      - none
@@ -454,28 +452,28 @@ step for each time. A high-phase strike on the TD part is judged 10 ns into the 
    * - least high phase, toggling data (ns)
      - 1.899
      - 2.928
-     - 1.130
-     - 1.731
+     - 1.143
+     - 1.748
    * - widest SET on D flagged at 3 ns, width (ns)
      - 2.558
      - 2.200
-     - 2.846
-     - 2.623
+     - 2.839
+     - 2.613
    * - the same, past the rising edge (ns)
      - 2.539
      - 2.132
-     - 2.676
-     - 2.373
+     - 2.675
+     - 2.372
    * - the same, bound from the error flop setup (ns)
      - 2.556
      - 2.195
-     - 2.845
-     - 2.622
+     - 2.837
+     - 2.612
    * - TD node droop over the low phase (mV)
      - 3.094
      - 5.587
-     - 5.640
-     - 10.4
+     - 5.553
+     - 10.1
    * - lowest Error_SEU_bar over the low phase (V)
      - 3.298
      - 2.998
@@ -524,7 +522,7 @@ step for each time. A high-phase strike on the TD part is judged 10 ns into the 
    * - miscorrected window, N_bar (ns)
      - 0.35 from -0.20 to +0.10 at D = 1
      - 0.55 from -0.25 to +0.25 at D = 1
-     - 0.10 from -0.45 to -0.40 at D = 0; 0.10 from -0.30 to -0.25 at D = 0
+     - 0.30 from -0.50 to -0.25 at D = 0
      - 0.05 from -0.25 to -0.25 at D = 0
    * - critical charge on N, D = 0 (fC)
      - 32
@@ -559,18 +557,18 @@ step for each time. A high-phase strike on the TD part is judged 10 ns into the 
    * - critical charge on N_bar, D = 0 (fC)
      - 168
      - 148
-     - 230
-     - 224
+     - 232
+     - 226
    * - least charge on N_bar that fires the TD, D = 0 (fC)
      - 156
      - 140
-     - 216
-     - 210
+     - 218
+     - 212
    * - charges on N_bar that leave Q wrong, D = 0 (fC)
      - 156 to 166
      - 140 to 146
-     - 216 to 228
-     - 210 to 222
+     - 218 to 230
+     - 212 to 224
    * - critical charge on N_bar, D = 1 (fC)
      - 212
      - 194
@@ -580,12 +578,12 @@ step for each time. A high-phase strike on the TD part is judged 10 ns into the 
      - 186
      - 162
      - 176
-     - 160
+     - 158
    * - charges on N_bar that leave Q wrong, D = 1 (fC)
      - 186 to 210
      - 162 to 192
      - none
-     - 158
+     - none
    * - high-phase strikes on the TD part, 100 and 300 fC, Q right at the next rising edge (runs)
      - 221
      - 216
@@ -614,13 +612,13 @@ step for each time. A high-phase strike on the TD part is judged 10 ns into the 
    * - td_node back above 90 % after a strike on it ending by 2 ns, longest (ns)
      - 0.743
      - 1.205
-     - 0.346
-     - 0.582
+     - 0.351
+     - 0.593
    * - the same, after a strike on any TD net (ns)
      - 0.774
      - 1.311
-     - 0.346
-     - 0.582
+     - 0.351
+     - 0.593
    * - td_node back within 1 ns of each such strike on it
      - yes
      - no
@@ -629,8 +627,9 @@ step for each time. A high-phase strike on the TD part is judged 10 ns into the 
 
 Clock to Q and clock to N fall by a third, since the load on Q now reaches only the output
 inverter and N falls one inverter after the edge through the slave's CLK-gated nmos. The least
-high phase with toggling data falls from 2.93 to about 1.7 ns at the slow corner, as the long stage
-drives one inverter and the TD no longer waits for Q's load. The setup and hold of D against the
+high phase with toggling data falls from 2.93 to 1.75 ns at the slow corner, as the long stage
+drives one inverter and the TD no longer waits for Q's load. The widest SET on D that is flagged
+grows to 2.61 ns at the slow corner. The setup and hold of D against the
 rising edge grow, because the slave opens with CLK while the master closes one and two inverters
 later, which the set_min_delay on every SETTOFF D covers many times over.
 
@@ -648,9 +647,10 @@ D = 0, 0.90 and 0.80 ns before the falling edge. There the master flips late in 
 the error master is not written before it closes, and the TD's delayed copy has already closed the
 branch when the foot conducts. The window stands as a pending row (release:fix:silent_window).
 
-Strikes on N_bar close to the falling edge still leave a correct Q inverted with Error_SEU_bar low,
-in windows of 0.05 to 0.10 ns against 0.35 and 0.55 ns for the first flop, and a register's
-self-checker sees the change of Q after the edge. Strikes on the TD part in the high phase at 100
+Strikes on N_bar before the falling edge still leave a correct Q inverted with Error_SEU_bar low,
+in a window of 0.30 ns at typical and 0.05 ns at the slow corner, both at D = 0, against 0.35 and
+0.55 ns at D = 1 for the first flop, and a register's self-checker sees the change of Q after the
+edge. Strikes on the TD part in the high phase at 100
 and 300 fC leave no miss at either corner, against 12 and 11 for the first flop, and td_node
 returns above 90 % of VDD within 0.6 ns of a strike that ends by 2.0 ns into the phase.
 

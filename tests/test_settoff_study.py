@@ -542,10 +542,10 @@ def test_the_table_names_its_netlist():
 
 
 def test_old_against_new_names_each_columns_netlist():
-    old, new = record("/tmp/old/cell.spice", "aaaa1111bb", 0.61), record("build/extracted/cell.spice", "cccc2222dd", 0.83)
+    old, new = record("first/cell.spice", "aaaa1111bb", 0.61), record("build/extracted/cell.spice", "cccc2222dd", 0.83)
     lines = study.rst_against(old, new).splitlines()
     header = lines[lines.index("   * - Figure"):][:5]
-    assert header[1:] == ["     - Typical, old /tmp/old/cell.spice (aaaa1111)", "     - Slow, old /tmp/old/cell.spice (aaaa1111)",
+    assert header[1:] == ["     - Typical, old first/cell.spice (aaaa1111)", "     - Slow, old first/cell.spice (aaaa1111)",
                           "     - Typical, new build/extracted/cell.spice (cccc2222)",
                           "     - Slow, new build/extracted/cell.spice (cccc2222)"]
     glitch = lines.index("   * - correction glitch at Q, upset of N (ns)")
