@@ -179,7 +179,8 @@ def main(argv=None):
             else:
                 group = liberty.cell_group(cells.PHYSICAL[name], area(name, build / "lef"))
             library.groups.append(group)
-        path = liberty.write(build / "lib" / f"{LIBRARY.format(corner=corner.name)}.lib", library)
+        path = liberty.write(build / "lib" / f"{LIBRARY.format(corner=corner.name)}.lib", library,
+                             flop.liberty_notes() if flops else ())
         print(f"wrote {path}")
 
     for kind, (runs, seconds) in sorted(runner.spent.items()):

@@ -173,6 +173,15 @@ def clock_edges(rises, highs):
 
 # ---- runner ------------------------------------------------------------------------
 
+def liberty_notes():
+    """Comment lines on how the flop's figures were taken, for the head of its Liberty."""
+    return [f"{CELL} is characterised at the rated high phase of CLK. Its constraints on D are taken",
+            f"with {CONSTRAINT_LOAD:g} pF on Q and named by the direction of the D transition that each is about.",
+            f"Delays and transitions of Q are the worse of the first capture after power-up and a normal one",
+            f"where the two differ by more than {AGREE * 100:g} %, and min_pulse_width of CLK high is taken with",
+            f"max_capacitance on Q."]
+
+
 class Claimed:
     """A folder registry for runs whose folder the runner has claimed already."""
 

@@ -355,23 +355,10 @@ def read_table(group, where):
     return axes[0], axes[1], values
 
 
-def notes(library):
-    """Comment lines on how the figures of the library's sequential cells were taken."""
-    from . import flop
-
-    if not any(group.group_name == "cell" and text(group.args[0]).strip('"') == flop.CELL for group in library.groups):
-        return []
-    return [f"{flop.CELL} is characterised at the rated high phase of CLK. Its constraints on D are taken",
-            f"with {flop.CONSTRAINT_LOAD:g} pF on Q and named by the direction of the D transition that each is about.",
-            f"Delays and transitions of Q are the worse of the first capture after power-up and a normal one",
-            f"where the two differ by more than {flop.AGREE * 100:g} %, and min_pulse_width of CLK high is taken with",
-            f"max_capacitance on Q."]
-
-
-def write(path, library):
+def write(path, library, notes=()):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = [f"{path.name}, written by elmwatch.characterise from build/extracted", *notes(library)]
+    lines = [f"{path.name}, written by elmwatch.characterise from build/extracted", *notes]
     text = "/* " + "\n   ".join(lines) + " */\n" + f"{library}\n"
     parse_liberty(text)
     path.write_text(text)
