@@ -732,8 +732,9 @@ The characteriser works on the extracted netlist, and every deck runs the rated 
 Q has 7 by 7 tables of clock to Q and of energy per capture, each point a deck of its own with the
 load of the point on Q. Each delay and transition entry is the worse of a first capture after
 power-up, in both directions, and a capture after a capture, unless the two agree within 10 %.
-Error_SET has 3 by 3 tables from the falling edge, and Error_SEU_bar a 3 by 3 table of its rise
-from the rising edge, over CLK slews of 0.02, 0.1 and 1.6 ns and loads of 0.001, 0.011 and
+Error_SET has 3 by 3 tables from the falling edge, each entry the later of a flag raised by D
+falling below a captured 1 and cleared by a 0 and of one raised by D rising above a captured 0 and
+cleared by a 1. Error_SEU_bar has a 3 by 3 table of its rise from the rising edge, over CLK slews of 0.02, 0.1 and 1.6 ns and loads of 0.001, 0.011 and
 0.176 pF. The setup and hold of D against both edges are 2 by 2 tables over D and CLK slews of
 0.05 and 1.6 ns with 0.02 pF on Q, each entry bisected to 1 ps and started from its neighbour's
 result. A rise_constraint or fall_constraint is written for the direction in which D moves in the
@@ -777,8 +778,8 @@ at slews of 0.05 ns for constraints, beside those of the first drawn flop.
      -
      -
    * - falling CLK to Error_SET, rise and fall (ns)
-     - 0.540 and 0.660
-     - 0.838 and 1.045
+     - 0.540 and 0.688
+     - 0.838 and 1.085
      - 0.647 and 1.009
      - 0.994 and 1.668
      -
@@ -813,8 +814,8 @@ at slews of 0.05 ns for constraints, beside those of the first drawn flop.
      - 2.837
      - Q, Error_SET, Error_SEU_bar
    * - least low phase, min_pulse_width fall_constraint (ns)
-     - 0.423
-     - 0.652
+     - 0.687
+     - 1.181
      - 0.580
      - 0.987
      - Q, Error_SET
@@ -862,7 +863,9 @@ toggling every cycle Q must be right before each rising edge, Error_SET must sta
 Error_SEU_bar high, and one high phase after power-up must precharge the TD node. The slow corner
 needs 1.744 ns with 0.149 pF on Q, 0.87 ns inside the 2.61 ns that the rated high phase leaves with
 15 % margin. min_pulse_width low is the least low phase that lets the master take D and the error
-flop's slave take a new mismatch and clear an old one.
+flop's slave take a new mismatch and clear an old one, bisected with D rising and with D falling in
+the high phase before it and the later kept. The master takes a falling D more slowly, 0.687 ns
+against 0.423 ns at typical and 1.181 ns against 0.652 ns at slow.
 
 The first capture after power-up, and after any corrected upset, still waits for the TD node's
 precharge when it lowers Q. Q falls 1.081 ns after the clock at the slow corner with 0.022 pF,
@@ -881,10 +884,10 @@ the Error_SET inverter draws 2.9 uA against the 670 pW that Liberty states for t
 slave holds its level through a 3 ns high phase, so the rated clock never meets that state, but a
 clock stopped high does, and the register's clock gate must therefore stop CLK low.
 
-The run took 958 ngspice runs, 642 s and 42.95 core-minutes for all cells at both corners on
-eight cores shared with other work, against the budget of 40. A second run on the final
-characteriser wrote the same two files byte for byte in 522 s and 40.94 core-minutes. The table decks at the rated high
-phase and the first captures in both directions took 23 of them. Verilog's specify block holds the
+The run took 1006 ngspice runs, 343 s and 39.61 core-minutes for all cells at both corners on
+eight cores shared with other work, against the budget of 40. The flop's table decks, its first
+captures and its error decks in both polarities took 11.4 of them, and its pulse widths 8.5.
+Verilog's specify block holds the
 delays at 0.1 ns and 0.011 pF and the checks at the grid point nearest 0.1 ns of the typical
 Liberty, with $setup, $hold against both edges and $width of both phases.
 
@@ -1104,6 +1107,16 @@ listed below.
        min_pulse_width at the slow corner, with toggling D and a precharge from power-up
      - fails at 0.7, passes from 1.0
      - test_least_high_phase_matches_a_stepped_high_phase
+   * - Least low phase
+     - tests/test_flop_directions.py, the low phase bisected to 2 ps after D rising and after D
+       falling in the high phase, both corners, against the later
+     - 5 % or 2 ps
+     - test_least_low_phase_holds_for_d_rising_and_falling
+   * - Error_SET
+     - tests/test_flop_directions.py, a flag raised by D falling and by D rising and then cleared,
+       at three grid points of both corners, against the later
+     - 5 % or 2 ps
+     - test_error_set_entries_are_the_later_flag_polarity
    * - Flop energy
      - tests/cases/settoff_bench.sp, the VDD charge of one rising clock edge that raises Q,
        typical, 0.1 ns, 0.011 pF

@@ -652,7 +652,7 @@ library (elmw_hv_slow_3p00V_125C) {
         }
         fall_constraint (scalar) {
           values ( \
-            "0.651685" \
+            "1.18104" \
           );
         }
       }
@@ -804,9 +804,9 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.0801989, 0.285784, 3.93693", \
-            "0.0799022, 0.285783, 3.93694", \
-            "0.0849641, 0.285554, 3.93689" \
+            "0.0801989, 0.285823, 3.9372", \
+            "0.0799915, 0.285783, 3.93718", \
+            "0.0850204, 0.285867, 3.93704" \
           );
         }
         cell_fall (delay_3x3) {
@@ -817,9 +817,9 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.854577, 1.02575, 2.90601", \
-            "0.873445, 1.04474, 2.9249", \
-            "1.39654, 1.56703, 3.44579" \
+            "0.895787, 1.06636, 2.94642", \
+            "0.914524, 1.08513, 2.96523", \
+            "1.44294, 1.61303, 3.49167" \
           );
         }
         fall_transition (delay_3x3) {
@@ -831,7 +831,7 @@ library (elmw_hv_slow_3p00V_125C) {
           );
           values ( \
             "0.102666, 0.254809, 2.71192", \
-            "0.102706, 0.254621, 2.71194", \
+            "0.102706, 0.254621, 2.71195", \
             "0.101612, 0.25424, 2.71197" \
           );
         }

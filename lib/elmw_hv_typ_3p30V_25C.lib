@@ -652,7 +652,7 @@ library (elmw_hv_typ_3p30V_25C) {
         }
         fall_constraint (scalar) {
           values ( \
-            "0.422656" \
+            "0.686975" \
           );
         }
       }
@@ -804,9 +804,9 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.0505339, 0.17868, 2.46429", \
-            "0.0505207, 0.178681, 2.46429", \
-            "0.0560264, 0.179664, 2.46434" \
+            "0.0505339, 0.17878, 2.46441", \
+            "0.0505207, 0.178784, 2.46441", \
+            "0.0560689, 0.179692, 2.46444" \
           );
         }
         cell_fall (delay_3x3) {
@@ -817,9 +817,9 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.526653, 0.638574, 1.93589", \
-            "0.547939, 0.659809, 1.95714", \
-            "1.06851, 1.17928, 2.47536" \
+            "0.555293, 0.666409, 1.96349", \
+            "0.576374, 0.687507, 1.98458", \
+            "1.10345, 1.21364, 2.50963" \
           );
         }
         fall_transition (delay_3x3) {
@@ -831,7 +831,7 @@ library (elmw_hv_typ_3p30V_25C) {
           );
           values ( \
             "0.0678877, 0.166571, 1.84919", \
-            "0.0678964, 0.16662, 1.84919", \
+            "0.0678964, 0.16662, 1.84923", \
             "0.0672023, 0.166376, 1.84924" \
           );
         }

@@ -38,7 +38,7 @@ SIDE_LOAD = 0.001
 STEP_PS   = 20
 RAIL      = 0.1
 WAVES     = "waves.txt"
-PROBES    = ("v(clk)", "v(d)", "v(q)", "v(error_set)", "v(error_seu_bar)", "i(vd)")
+PROBES    = ("v(clk)", "v(d)", "v(q)", "v(error_set)", "v(error_seu_bar)", "i(vd)", "i(vvdd)")
 NODES     = {"D": "d", "CLK": "clk", "Q": "q", "Error_SET": "error_set", "Error_SEU_bar": "error_seu_bar",
              "VDD": "vdd", "VSS": "0"}
 
@@ -206,7 +206,15 @@ def plant(source, bug, target):
 
     library = liberty.read(source)
     cell = library.get_group("cell", CELL)
-    group = timing(cell, change["pin"], change["timing"]) if "timing" in change else pin_group(cell, change["pin"])
+    if "timing" in change:
+        group = timing(cell, change["pin"], change["timing"])
+    elif change.get("power"):
+        found = pin_group(cell, change["pin"]).get_groups("internal_power")
+        if len(found) != 1:
+            raise CheckError(f"{bug}: pin {change['pin']} has {len(found)} internal_power groups")
+        group = found[0]
+    else:
+        group = pin_group(cell, change["pin"])
     if "tables" in change:
         for name in change["tables"]:
             table = table_group(group, name, str(bug))
@@ -262,6 +270,7 @@ class Sources:
     data_slew:  float = 0.1
     load:       float = SIDE_LOAD
     start:      dict  = None
+    error_load: float = SIDE_LOAD
 
 
 def deck(corner, cell, sources):
@@ -277,8 +286,8 @@ def deck(corner, cell, sources):
         f"vd    d   0 {pwl(vdd, sources.data_start, sources.data, sources.data_slew)}",
         f"vclk  clk 0 {pwl(vdd, 0, sources.clock, sources.clock_slew)}",
         f"cq    q             0 {sources.load:g}p",
-        f"cset  error_set     0 {SIDE_LOAD:g}p",
-        f"cseu  error_seu_bar 0 {SIDE_LOAD:g}p",
+        f"cset  error_set     0 {sources.error_load:g}p",
+        f"cseu  error_seu_bar 0 {sources.error_load:g}p",
         "",
         ".ic " + " ".join(f"v(x1.{net})={volts:g}" for net, volts in start.items()),
         ".option gmin=1e-15",

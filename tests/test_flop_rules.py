@@ -98,7 +98,8 @@ def every_deck(tmp_path):
     for direction in ("match", "mismatch"):
         keep(f"falling_{direction}", lambda b, direction=direction: flop.falling_check(b, "rise", direction, 1.6, 1.6, 0.2))
     keep("pins", flop.pins)
-    keep("pulse_low", lambda b: flop.low_check(b, 1.0))
+    for direction in ("rise", "fall"):
+        keep(f"pulse_low_{direction}", lambda b, direction=direction: flop.low_check(b, 1.0, direction))
     keep("pulse_high", lambda b: flop.high_outcomes(b, RATED, 0.057, 6.0))
     return found
 
@@ -220,9 +221,10 @@ def test_a_falling_edge_hold_moves_d_in_its_direction_after_the_edge(direction, 
     assert d_transition(text, edge, after=True) == direction
 
 
-def stub_corner(monkeypatch, rising=None, tables=None, load=0.06):
+def stub_corner(monkeypatch, rising=None, tables=None, load=0.06, low=None):
     """characterise() with every deck replaced by made-up figures; rising(kind, direction) gives the constraints."""
     grid = np.full((2, 2), 0.0)
+    low = low or {"rise": 1.0, "fall": 1.0}
     made = {"Q": {edge: {kind: np.ones((7, 7)) for kind in ("delay", "slew", "energy")} for edge in ("rise", "fall")},
             "Q_first": {edge: {kind: np.ones((7, 7)) for kind in ("delay", "slew")} for edge in ("rise", "fall")},
             "Q_normal": {edge: {kind: np.ones((7, 7)) for kind in ("delay", "slew", "energy")} for edge in ("rise", "fall")},
@@ -235,7 +237,7 @@ def stub_corner(monkeypatch, rising=None, tables=None, load=0.06):
     monkeypatch.setattr(flop, "nominal", lambda bench, edge, slew: {"rise": 1.0, "fall": 2.0}[edge])
     monkeypatch.setattr(flop, "falling_table", lambda bench, direction: (grid + 0.3, grid + 0.3, grid * np.nan))
     monkeypatch.setattr(flop, "high_check", lambda bench, width, load, low: width >= 2.0)
-    monkeypatch.setattr(flop, "low_check", lambda bench, width: width >= 1.0)
+    monkeypatch.setattr(flop, "low_check", lambda bench, width, direction: width >= low[direction])
     monkeypatch.setattr(flop, "constraint_table", lambda bench, check, outer, sense, where:
                         np.full((2, 2), rising[tuple(where.split(" of D "))] if rising else 0.1))
 
@@ -257,6 +259,59 @@ def test_the_least_high_phase_is_bisected_at_the_load_limit(monkeypatch, tmp_pat
     found = flop.characterise(SLOW, None, tmp_path, flop.Runner(1))
     assert set(seen) == {0.06} and found["pulse"]["high"] == pytest.approx(2.0, abs=flop.RESOLUTION)
     assert json.loads((tmp_path / "figures.json").read_text())["min_pulse_width"]["high_load"] == 0.06
+
+
+@pytest.mark.parametrize("low", [{"rise": 0.4, "fall": 0.7}, {"rise": 0.7, "fall": 0.4}], ids=["fall_later", "rise_later"])
+def test_the_least_low_phase_is_the_later_direction_of_d(low, monkeypatch, tmp_path):
+    stub_corner(monkeypatch, low=low)
+    found = flop.characterise(SLOW, None, tmp_path, flop.Runner(1))
+    assert found["pulse"]["low"] == pytest.approx(0.7, abs=flop.RESOLUTION)
+    record = json.loads((tmp_path / "figures.json").read_text())["min_pulse_width"]
+    assert record["low_by_direction"] == {direction: pytest.approx(value, abs=flop.RESOLUTION) for direction, value in low.items()}
+
+
+@pytest.mark.parametrize("given, says", [({"rise": 0.4}, "both rise and fall"), ({}, "of D nothing"),
+                                         ({"rise": 0.4, "fall": float("nan")}, "not a number"),
+                                         ({"rise": 0.4, "fall": None}, "not a number")])
+def test_a_least_low_phase_missing_or_garbled_is_refused(given, says):
+    with pytest.raises(CharacteriseError, match=says):
+        flop.least_low(given)
+
+
+@pytest.mark.parametrize("direction, moved", [("rise", (0, 1)), ("fall", (1, 0))])
+def test_the_low_phase_decks_move_d_in_their_direction_from_the_value_held(direction, moved, tmp_path):
+    recording = bench(tmp_path)
+    try:
+        flop.low_check(recording, 0.6, direction)
+    except (CharacteriseError, KeyError, TypeError, ValueError):
+        pass
+    (text,) = recording.runner.decks
+    for k in (0, 1):
+        ramps = centres(source(text, f"vd_{k}"))
+        assert [int(rising) for _, rising in ramps] == [moved[1]], f"instance {k}: D moves {ramps}"
+        assert source(text, f"vd_{k}")[0][1] == pytest.approx(SLOW.vdd * moved[0])
+        held = float(re.search(rf"v\(x{k}\.n\)=(\S+)", text)[1])
+        assert held == pytest.approx(SLOW.vdd * moved[0]), f"instance {k} powers up holding {held} V"
+
+
+def test_a_low_phase_check_of_an_unknown_direction_is_refused(tmp_path):
+    with pytest.raises(CharacteriseError, match="no low-phase check"):
+        flop.low_check(bench(tmp_path), 0.6, "up")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["second_larger", "first_larger"])
+def test_the_larger_of_two_tables_is_taken_at_each_point(order):
+    tables = [np.array([[1.0, 3.0], [2.0, 2.0]]), np.array([[2.0, 1.0], [2.5, 1.5]])]
+    found = flop.larger([tables[k] for k in order])
+    assert found == pytest.approx(np.array([[2.0, 3.0], [2.5, 2.0]]))
+
+
+@pytest.mark.parametrize("tables, says", [([np.ones((3, 3))], "1 tables"),
+                                          ([np.ones((3, 3)), np.ones((3, 2))], "shapes"),
+                                          ([np.ones((2, 2)), np.array([[1.0, np.nan], [1.0, 1.0]])], "not a number")])
+def test_tables_that_cannot_give_a_larger_are_refused(tables, says):
+    with pytest.raises(CharacteriseError, match=says):
+        flop.larger(tables)
 
 
 STA_LIBRARY = CASES / "hold_directions.lib"

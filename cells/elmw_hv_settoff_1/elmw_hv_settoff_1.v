@@ -48,13 +48,13 @@ module elmw_hv_settoff_1 (D, CLK, Q, Error_SET, Error_SEU_bar);
   // ---- written by elmwatch.characterise.specify from lib/elmw_hv_typ_3p30V_25C.lib, slew 0.1 ns, load 0.011 pF
   specify
     (posedge CLK => (Q +: D)) = (0.5701, 0.6445);
-    (negedge CLK => (Error_SET +: D)) = (0.5404, 0.6598);
+    (negedge CLK => (Error_SET +: D)) = (0.5404, 0.6875);
     (posedge CLK => (Error_SEU_bar +: 1'b1)) = (0.6197);
     $setup(D, posedge CLK, 0.3691);
     $hold(posedge CLK, D, 0.0938);
     $hold(negedge CLK, D, 0.1712);
     $width(posedge CLK, 1.1405);
-    $width(negedge CLK, 0.4227);
+    $width(negedge CLK, 0.6870);
   endspecify
   // ---- end of written lines
 endmodule

@@ -52,7 +52,7 @@ The table names the file and the run behind every figure of sections 3 to 6.
      - elm-watch
      - 3.30 V, 25 C
      - lib/elmw_hv_typ_3p30V_25C.lib
-     - ``eedfabdbd65a``
+     - ``ac714ade68d3``
      - ``make lib``, which runs ``build/venv/bin/python -m elmwatch.characterise`` on build/extracted from ``signoff extract``, copied into lib/ by ``make views``
    * - typical
      - kit
@@ -64,7 +64,7 @@ The table names the file and the run behind every figure of sections 3 to 6.
      - elm-watch
      - 3.00 V, 125 C
      - lib/elmw_hv_slow_3p00V_125C.lib
-     - ``e42891ae81e3``
+     - ``582a1d0a8bd5``
      - ``make lib``, which runs ``build/venv/bin/python -m elmwatch.characterise`` on build/extracted from ``signoff extract``, copied into lib/ by ``make views``
    * - slow
      - kit
@@ -184,8 +184,8 @@ The SETTOFF flop also samples D at the falling CLK edge, and its checks need a m
      - 1141
      - 1744
    * - Minimum CLK low width (ps)
-     - 422.7
-     - 651.7
+     - 687.0
+     - 1181
 
 6. TMR of kit flops
 ===================

@@ -322,7 +322,8 @@ def first_rise(slew):
 
 # ---- sizing and tables of the clocked arcs -------------------------------------------------
 
-CYCLES_OF = {"q": 3, "first": 1, "error": 3}
+CYCLES_OF = {"q": 3, "first": 1, "error": 3, "error_rising": 3}
+ERROR_KINDS = ("error", "error_rising")
 
 
 def sequence(kind, slew, settle, high):
@@ -333,12 +334,13 @@ def sequence(kind, slew, settle, high):
     on past that for D to move. Kind q captures 0 from power-up, then 1, then 0. Kind first
     captures 1 from power-up with the main flop holding 1. Kind error precharges the TD node in
     its first high phase, moves D away from the captured 1 in the middle of the second, so that
-    the error flop takes a mismatch at the second falling edge, and clears it at the third."""
+    the error flop takes a mismatch at the second falling edge, and clears it at the third. Kind
+    error_rising does the same with D rising away from a captured 0, so the flag clears on a 1."""
     full, gap = ramp(slew), SHORT_LOW + ramp(slew)
     rises, falls, ends = [first_rise(slew)], [], []
     for k in range(CYCLES_OF[kind]):
         falls.append(rises[k] + high)
-        after = falls[k] if kind == "error" and k else rises[k]
+        after = falls[k] if kind in ERROR_KINDS and k else rises[k]
         ends.append(max(after + settle, falls[k] + full / 2 + AFTER_FALL))
         if k + 1 < CYCLES_OF[kind]:
             rises.append(ends[k] + gap)
@@ -346,9 +348,11 @@ def sequence(kind, slew, settle, high):
         data = [(ends[0] + gap / 2, 1), (ends[1] + gap / 2, 0)]
     elif kind == "error":
         data = [(ends[0] + gap / 2, 1), (rises[1] + high / 2, 0)]
+    elif kind == "error_rising":
+        data = [(rises[1] + high / 2, 1)]
     else:
         data = []
-    stop = ends[-1] if kind == "error" else ends[-1] + gap
+    stop = ends[-1] if kind in ERROR_KINDS else ends[-1] + gap
     return rises, falls, clock_edges(rises, [high] * len(rises)), data, stop, ends
 
 
@@ -429,7 +433,7 @@ def table_deck(bench, kind, i, j, slew, load, need):
     """One flop at one point of a table: a deck of its own, since ngspice slows with every copy."""
     settle = settle_for(slew, load, need)
     *_, clock, data, stop, _ = sequence(kind, slew, settle, bench.high)
-    pins = ("Error_SET", "Error_SEU_bar") if kind == "error" else ("Q",)
+    pins = ("Error_SET", "Error_SEU_bar") if kind in ERROR_KINDS else ("Q",)
     held = 1 if kind == "first" else 0
     item = Instance(clock, data, slew, loads={pin: load for pin in pins}, start=power_up(held), data_start=held)
     lines = arc_measures(bench, 0, kind, slew, settle)[0]
@@ -447,6 +451,20 @@ def worse(first, normal, partial=False):
     if not partial and not (np.isfinite(first).all() and np.isfinite(normal).all()):
         raise CharacteriseError("a first or normal capture table holds a figure that is not a number")
     return np.where(first > (1 + AGREE) * normal, first, normal)
+
+
+def larger(found, partial=False):
+    """The larger entry of equal tables at each point, as for the later of two ways to one edge.
+
+    Tables with empty points are refused unless partial, for the record of a failed run."""
+    found = [np.asarray(table, dtype=float) for table in found]
+    if len(found) < 2:
+        raise CharacteriseError(f"{len(found)} tables given where the larger of two or more is taken")
+    if any(table.shape != found[0].shape for table in found):
+        raise CharacteriseError(f"tables of shapes {[table.shape for table in found]} where one shape is needed")
+    if not partial and not all(np.isfinite(table).all() for table in found):
+        raise CharacteriseError("a table holds a figure that is not a number")
+    return np.fmax.reduce(found) if partial else np.maximum.reduce(found)
 
 
 def capture_failures(values, captures, vdd, where):
@@ -478,11 +496,12 @@ def tables(bench, needs, leakage):
     failures and keeps what it measured."""
     slews, loads, vdd = cells.SLEWS_X1, cells.LOADS_X1, bench.vdd
     plan = [(kind, i, j, slew, load) for kind in ("q", "first") for i, slew in enumerate(slews) for j, load in enumerate(loads)]
-    plan += [("error", i, j, slew, load) for i, slew in enumerate(ERROR_SLEWS) for j, load in enumerate(ERROR_LOADS)]
+    plan += [(kind, i, j, slew, load) for kind in ERROR_KINDS
+             for i, slew in enumerate(ERROR_SLEWS) for j, load in enumerate(ERROR_LOADS)]
 
     def one(point):
         try:
-            return table_deck(bench, *point, needs["error" if point[0] == "error" else "q"]), None
+            return table_deck(bench, *point, needs["error" if point[0] in ERROR_KINDS else "q"]), None
         except CharacteriseError as error:
             kind, i, j, *_ = point
             return None, f"{bench.folder / f'{kind}_{i}_{j}'}: {error}"
@@ -494,8 +513,9 @@ def tables(bench, needs, leakage):
     shape, small = (len(slews), len(loads)), (len(ERROR_SLEWS), len(ERROR_LOADS))
     normal = {edge: {kind: grid(shape) for kind in ("delay", "slew", "energy")} for edge in ("rise", "fall")}
     first = {edge: {kind: grid(shape) for kind in ("delay", "slew")} for edge in ("rise", "fall")}
-    errors = {edge: {kind: grid(small) for kind in ("delay", "slew")} for edge in ("rise", "fall")}
-    seu = {kind: grid(small) for kind in ("delay", "slew")}
+    errors = {flag: {edge: {kind: grid(small) for kind in ("delay", "slew")} for edge in ("rise", "fall")}
+              for flag in ERROR_KINDS}
+    seu = {flag: {kind: grid(small) for kind in ("delay", "slew")} for flag in ERROR_KINDS}
     failures = []
     for (kind, i, j, slew, load), (values, failed) in zip(plan, results):
         where = f"{bench.folder / f'{kind}_{i}_{j}'}"
@@ -526,17 +546,24 @@ def tables(bench, needs, leakage):
                 except CharacteriseError as error:
                     failures.append(str(error))
             for name, edge in (("setup", "rise"), ("clear", "fall")):
-                errors[edge]["delay"][i, j] = values[f"d{name}0"] * 1e9
-                errors[edge]["slew"][i, j] = values[f"s{name}0"] * 1e9
-            seu["delay"][i, j] = values["dseu0"] * 1e9
-            seu["slew"][i, j] = values["sseu0"] * 1e9
+                errors[kind][edge]["delay"][i, j] = values[f"d{name}0"] * 1e9
+                errors[kind][edge]["slew"][i, j] = values[f"s{name}0"] * 1e9
+            seu[kind]["delay"][i, j] = values["dseu0"] * 1e9
+            seu[kind]["slew"][i, j] = values["sseu0"] * 1e9
 
     # a point that took no values stays empty, and the run fails on it
     q = {edge: {"energy": normal[edge]["energy"]} for edge in ("rise", "fall")}
     for edge in ("rise", "fall"):
         for kind in ("delay", "slew"):
             q[edge][kind] = worse(first[edge][kind], normal[edge][kind], partial=bool(failures))
-    return {"Q": q, "Q_first": first, "Q_normal": normal, "Error_SET": errors, "Error_SEU_bar": seu, "failures": failures}
+
+    # a flag raised by either direction of D clears by the later of the two
+    partial = bool(failures)
+    flags = {edge: {kind: larger([errors[flag][edge][kind] for flag in ERROR_KINDS], partial) for kind in ("delay", "slew")}
+             for edge in ("rise", "fall")}
+    seu_worse = {kind: larger([seu[flag][kind] for flag in ERROR_KINDS], partial) for kind in ("delay", "slew")}
+    return {"Q": q, "Q_first": first, "Q_normal": normal, "Error_SET": flags, "Error_SET_by_flag": errors,
+            "Error_SEU_bar": seu_worse, "failures": failures}
 
 
 def q_load_limit(found, where):
@@ -723,23 +750,42 @@ def precharged(bench, width, load, low=PULSE_LOW_NS):
     return level(values["seu0"], vdd) == 1 and level(values["q0"], vdd) == 0
 
 
-def low_check(bench, width):
-    """Whether a low phase of width takes the master and the error flop's slave both ways."""
+def low_check(bench, width, direction):
+    """Whether a low phase of width takes the master and the error flop's slave both ways, with D
+    moving in direction in the high phase before it.
+
+    Instance 0 takes a new D into the master and a new mismatch into the error slave, instance 1
+    clears an old mismatch. The master takes a falling D more slowly than a rising one."""
+    if direction not in ("rise", "fall"):
+        raise CharacteriseError(f"no low-phase check of a D {direction}")
     slew, vdd, high = QUICK_SLEW, bench.vdd, bench.high
+    new = 1 if direction == "rise" else 0
     rise = first_rise(slew)
     setting = [rise, rise + high + LOW_NS]
     second = setting[1] + high + width
     taking = [setting[1], second]
-    items = [Instance(clock_edges(taking, [high, high]), [(taking[0] + high / 2, 1)], slew),
-             Instance(clock_edges([setting[0], setting[1], second], [high] * 3), [(setting[0] + high / 2, 1)], slew)]
+    start = dict(start=power_up(1 - new), data_start=1 - new)
+    items = [Instance(clock_edges(taking, [high, high]), [(taking[0] + high / 2, new)], slew, **start),
+             Instance(clock_edges([setting[0], setting[1], second], [high] * 3), [(setting[0] + high / 2, new)], slew, **start)]
     check = second + high - 0.1
     lines = [f"{pin}{k} find v({pin}_{k}) at={check:.6g}n" for k in (0, 1) for pin in ("q", "error_set")]
     lines += [f"seu{k} min v(error_seu_bar_{k}) from={setting[1] + high:.6g}n to={check:.6g}n" for k in (0, 1)]
-    values = bench.run(f"pulse_low/width_{width:.6f}", f"low phase of {width:.4f} ns", items, check + 0.01, lines,
-                       [line.split()[0] for line in lines])
-    return (level(values["q0"], vdd) == 1 and level(values["error_set0"], vdd) == 1
-            and level(values["q1"], vdd) == 1 and level(values["error_set1"], vdd) == 0
+    values = bench.run(f"pulse_low/{direction}_{width:.6f}", f"low phase of {width:.4f} ns after D {direction}", items,
+                       check + 0.01, lines, [line.split()[0] for line in lines])
+    return (level(values["q0"], vdd) == new and level(values["error_set0"], vdd) == 1
+            and level(values["q1"], vdd) == new and level(values["error_set1"], vdd) == 0
             and level(values["seu0"], vdd) == 1 and level(values["seu1"], vdd) == 1)
+
+
+def least_low(by_direction):
+    """min_pulse_width low as the later of the least low phases after D rising and falling."""
+    if sorted(by_direction) != ["fall", "rise"]:
+        raise CharacteriseError(f"least low phases of D {' and '.join(sorted(by_direction)) or 'nothing'}, "
+                                f"where both rise and fall are needed")
+    values = [by_direction[direction] for direction in ("rise", "fall")]
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in values):
+        raise CharacteriseError(f"a least low phase is not a number: {by_direction}")
+    return max(values)
 
 
 # ---- leakage, pin capacitance and pin energy ----------------------------------------------
@@ -907,8 +953,10 @@ def characterise(corner, netlist, folder, runner):
         low = max(PULSE_LOW_NS, q_settle(found, load))
         return found, load, pulse(lambda bench, width: high_check(bench, width, load, low), HIGH_OUTER, "high")
 
-    calls = {("clocked",): clocked, ("pins",): lambda: pins(bench), ("low",): lambda: pulse(low_check, LOW_OUTER, "low")}
+    calls = {("clocked",): clocked, ("pins",): lambda: pins(bench)}
     for direction in directions:
+        calls[("low", direction)] = lambda direction=direction: pulse(lambda bench, width: low_check(bench, width, direction),
+                                                                      LOW_OUTER, f"low, D {direction}")
         calls[("falling", direction)] = lambda direction=direction: falling_table(bench, direction)
         for kind in ("setup", "hold"):
             calls[(kind, direction)] = lambda kind=kind, direction=direction: rising(kind, direction)
@@ -924,8 +972,14 @@ def characterise(corner, netlist, folder, runner):
         except CharacteriseError as error:
             failures.append(f"{' '.join(key)}: {error}")
 
+    lows = {direction: found[("low", direction)] for direction in directions if ("low", direction) in found}
+    try:
+        low = least_low(lows)
+    except CharacteriseError as error:
+        low = None
+        failures.append(f"low: {error}")
     record = {"corner": corner.name, "constraint_slews": list(CONSTRAINT_SLEWS), "constraint_load": CONSTRAINT_LOAD,
-              "min_pulse_width": {"low": found.get(("low",))}}
+              "min_pulse_width": {"low": low, "low_by_direction": lows}}
     if ("clocked",) in found:
         tables_found, load, high = found[("clocked",)]
         failures += tables_found["failures"]
@@ -954,6 +1008,6 @@ def characterise(corner, netlist, folder, runner):
         raise CharacteriseError(f"{CELL} at {corner.name}: {len(failures)} failures, of which the first is: {failures[0]}; "
                                 f"all are listed in {Path(folder) / 'figures.json'}")
     return {"leakage": states, "tables": tables_found, "pins": found[("pins",)],
-            "pulse": {"high": high, "low": found[("low",)]},
+            "pulse": {"high": high, "low": low},
             "constraints": {kind: {direction: found[(kind, direction)] for direction in directions}
                             for kind in ("setup", "hold", "falling")}}
