@@ -25,7 +25,7 @@ Six cells are drawn so far. They are elmw_hv_inv_1, elmw_hv_tap_1, elmw_hv_fill_
 elmw_hv_buf_1, elmw_hv_tie_1 and the SETTOFF flop elmw_hv_settoff_1. ``signoff run
 signoff/elm_watch.toml`` runs the checks drc, abutment, lvs, pex, lef, original and rebuilt on each
 of them, and .ci/run prints the stage times and signoff/pending after every run. Table 6 holds the
-findings FS-1 to FS-8 of the flop's own study and characterisation, Table 7 the findings XR-7,
+findings FS-1 to FS-9 of the flop's own study and characterisation, Table 7 the findings XR-7,
 XR-9 and XR-10 of the probes on the drawn flop, and Table 8 the findings on the flop's circuit and
 its Liberty that its revision answers. Section 10 gives the meaning of the status words.
 
@@ -575,9 +575,9 @@ fix and the test that now fails on the old code or the statement that answers th
 
 The circuit of elmw_hv_settoff_1 was tuned on the schematic before its study was written, and
 the study then ran as benches/settoff. The characterisation of the extracted flop found FS-5 to
-FS-8. The findings below changed the circuit or its views, or remain against it.
+FS-9. The findings below changed the circuit or its views, or remain against it.
 
-.. list-table:: Table 6. Findings FS-1 to FS-8
+.. list-table:: Table 6. Findings FS-1 to FS-9
    :header-rows: 1
    :widths: 5 7 26 22 24 16
 
@@ -667,6 +667,13 @@ FS-8. The findings below changed the circuit or its views, or remain against it.
        up to 81 % more low phase.
      - Both directions and both flag polarities run, the later kept.
      - tests/test_flop_directions.py at both corners.
+     - fixed
+   * - FS-9
+     - medium
+     - Q's energy held the CLK rise that the CLK pin states too, so a cycle with a capture was
+       booked 13 to 15 % over its supply energy.
+     - Q holds what the cycle adds, and CLK is tabled over its slew.
+     - tests/test_flop_energy.py at both corners.
      - fixed
 
 8. Findings of the probes on the first drawn flop

@@ -730,7 +730,10 @@ map a plain flop onto it.
 
 The characteriser works on the extracted netlist, and every deck runs the rated 3 ns high phase.
 Q has 7 by 7 tables of clock to Q and of energy per capture, each point a deck of its own with the
-load of the point on Q. Each delay and transition entry is the worse of a first capture after
+load of the point on Q. CLK states the energy of its rise and of its fall with no output change,
+over its own slew at the slews of Q's tables. Q's energy is what a whole cycle with a capture draws
+beyond those two, so that a tool that books CLK on each of its edges and Q on each of its own adds
+up to the supply energy of the cycle. Each delay and transition entry is the worse of a first capture after
 power-up, in both directions, and a capture after a capture, unless the two agree within 10 %.
 Error_SET has 3 by 3 tables from the falling edge, each entry the later of a flag raised by D
 falling below a captured 1 and cleared by a 0 and of one raised by D rising above a captured 0 and
@@ -831,11 +834,17 @@ at slews of 0.05 ns for constraints, beside those of the first drawn flop.
      - 21.0 and 3.40
      - 20.7 and 3.28
      -
-   * - energy of a CLK pulse with no output change (fJ)
-     - 387
+   * - energy of a CLK pulse with no output change, at 0.05 ns (fJ)
+     - 386
      - 315
      - 412
      - 339
+     -
+   * - energy that a cycle with a capture adds, Q rising and falling (fJ)
+     - 673 and 657
+     - 534 and 526
+     -
+     -
      -
    * - cell leakage, mean of 16 states (pW)
      - 6.69
@@ -844,8 +853,8 @@ at slews of 0.05 ns for constraints, beside those of the first drawn flop.
      - 673
      -
 
-The first flop's hold entries were keyed by the captured value, so they are not set beside the
-new ones. A setup or a rising-edge hold passes where Q takes the value that D held at the edge
+The first flop's hold entries were keyed by the captured value, and its Q energy held a CLK rise
+that its CLK pin stated as well, so neither is set beside the new figures. A setup or a rising-edge hold passes where Q takes the value that D held at the edge
 within 1.1 times its clock to Q with D settled long before, and stays there. The setup and the
 rising-edge hold are longer than the first flop's because the slave opens with CLK itself while the
 master closes one and two inverters later, and D reaches the master through the input inverter.
@@ -884,9 +893,9 @@ the Error_SET inverter draws 2.9 uA against the 670 pW that Liberty states for t
 slave holds its level through a 3 ns high phase, so the rated clock never meets that state, but a
 clock stopped high does, and the register's clock gate must therefore stop CLK low.
 
-The run took 1006 ngspice runs, 343 s and 39.61 core-minutes for all cells at both corners on
-eight cores shared with other work, against the budget of 40. The flop's table decks, its first
-captures and its error decks in both polarities took 11.4 of them, and its pulse widths 8.5.
+The run took 1020 ngspice runs, 367 s and 42.66 core-minutes for all cells at both corners on
+eight cores, against the budget of 40. The flop's table decks, its first captures, its error decks
+in both polarities and its clock decks took 11.8 of them, and its pulse widths 9.8.
 Verilog's specify block holds the
 delays at 0.1 ns and 0.011 pF and the checks at the grid point nearest 0.1 ns of the typical
 Liberty, with $setup, $hold against both edges and $width of both phases.
@@ -1119,9 +1128,15 @@ listed below.
      - test_error_set_entries_are_the_later_flag_polarity
    * - Flop energy
      - tests/cases/settoff_bench.sp, the VDD charge of one rising clock edge that raises Q,
-       typical, 0.1 ns, 0.011 pF
+       typical, 0.1 ns, 0.011 pF, against Q's rise_power and CLK's rise_power
      - 10 %
      - test_q_rise_energy_matches_a_supply_charge_deck
+   * - Flop energy per cycle
+     - tests/test_flop_energy.py, the VDD energy of a cycle with one capture in each direction of Q
+       at CLK slews of 0.02, 0.1 and 1.6 ns, both corners, against CLK rise_power and fall_power
+       plus Q's rise_power or fall_power
+     - 5 %
+     - test_a_period_with_one_capture_draws_what_liberty_adds_up
 
 5. Routed block
 ===============

@@ -3,7 +3,8 @@
    with 0.02 pF on Q and named by the direction of the D transition that each is about.
    Delays and transitions of Q are the worse of the first capture after power-up and a normal one
    where the two differ by more than 10 %, and min_pulse_width of CLK high is taken with
-   max_capacitance on Q. */
+   max_capacitance on Q. Q's energy is what a cycle with a capture draws beyond the energy of both
+   CLK edges, which the CLK pin states over the CLK slew. */
 library (elmw_hv_slow_3p00V_125C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -78,6 +79,12 @@ library (elmw_hv_slow_3p00V_125C) {
     );
     index_2 ( \
       "0.001, 0.011, 0.176" \
+    );
+  }
+  power_lut_template (energy_7) {
+    variable_1 : input_transition_time;
+    index_1 ( \
+      "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
     );
   }
   cell (elmw_hv_inv_1) {
@@ -631,14 +638,20 @@ library (elmw_hv_slow_3p00V_125C) {
       max_transition : 1.6;
       internal_power () {
         related_pg_pin : VDD;
-        rise_power (scalar) {
+        rise_power (energy_7) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
+          );
           values ( \
-            "0.131584" \
+            "0.131717, 0.131355, 0.131108, 0.131365, 0.134058, 0.143183, 0.166426" \
           );
         }
-        fall_power (scalar) {
+        fall_power (energy_7) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
+          );
           values ( \
-            "0.183324" \
+            "0.1844, 0.18331, 0.182294, 0.181883, 0.18387, 0.192686, 0.216865" \
           );
         }
       }
@@ -674,13 +687,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.729589, 0.778417, 0.840086, 0.938152, 1.11346, 1.44124, 2.08166", \
-            "0.738541, 0.787388, 0.849055, 0.947134, 1.12245, 1.45023, 2.09067", \
-            "0.754328, 0.803169, 0.864856, 0.962945, 1.13828, 1.46606, 2.1065", \
-            "0.78809, 0.836946, 0.898641, 0.996737, 1.17209, 1.49988, 2.14036", \
-            "0.857252, 0.906203, 0.967953, 1.06612, 1.24156, 1.5694, 2.20987", \
-            "0.977126, 1.0262, 1.08807, 1.18641, 1.36195, 1.68982, 2.33029", \
-            "1.10538, 1.15451, 1.21645, 1.31487, 1.4905, 1.81832, 2.45857" \
+            "0.729573, 0.778415, 0.840084, 0.938149, 1.11346, 1.44124, 2.08166", \
+            "0.738551, 0.787385, 0.849051, 0.947128, 1.12246, 1.45023, 2.09067", \
+            "0.754338, 0.803178, 0.864854, 0.962951, 1.13828, 1.46606, 2.1065", \
+            "0.788052, 0.836938, 0.898656, 0.996751, 1.17209, 1.49988, 2.14036", \
+            "0.857269, 0.906218, 0.967943, 1.06614, 1.24157, 1.5694, 2.20987", \
+            "0.977094, 1.02619, 1.08805, 1.1864, 1.36195, 1.68982, 2.33029", \
+            "1.10537, 1.15452, 1.21647, 1.31488, 1.4905, 1.81832, 2.45857" \
           );
         }
         rise_transition (delay_7x7) {
@@ -691,13 +704,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0867538, 0.133392, 0.19695, 0.306058, 0.522188, 0.963724, 1.86669", \
-            "0.0868248, 0.133313, 0.196865, 0.306105, 0.522146, 0.963742, 1.86673", \
-            "0.0867802, 0.13334, 0.196805, 0.306109, 0.522229, 0.963748, 1.86681", \
-            "0.0866855, 0.13353, 0.196956, 0.306129, 0.522224, 0.963774, 1.86702", \
-            "0.0871948, 0.133641, 0.197288, 0.306416, 0.522431, 0.963847, 1.86753", \
-            "0.0874053, 0.134071, 0.19777, 0.306788, 0.52278, 0.964011, 1.86811", \
-            "0.0877139, 0.134407, 0.19806, 0.307225, 0.523004, 0.963974, 1.86837" \
+            "0.0867873, 0.133367, 0.19695, 0.306045, 0.522187, 0.963724, 1.86669", \
+            "0.0867792, 0.133315, 0.196865, 0.306082, 0.522187, 0.963742, 1.86673", \
+            "0.0867801, 0.13334, 0.196889, 0.306109, 0.522209, 0.963748, 1.86681", \
+            "0.0868803, 0.133535, 0.196869, 0.306223, 0.522224, 0.963774, 1.86702", \
+            "0.0869679, 0.133644, 0.197201, 0.306291, 0.522388, 0.963847, 1.86753", \
+            "0.0874382, 0.134063, 0.197763, 0.306788, 0.52278, 0.964011, 1.86811", \
+            "0.0877391, 0.134406, 0.197989, 0.307227, 0.523004, 0.963974, 1.86837" \
           );
         }
         cell_fall (delay_7x7) {
@@ -725,13 +738,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.11718, 0.159119, 0.20638, 0.279557, 0.41496, 0.687039, 1.25948", \
-            "0.117177, 0.159139, 0.206481, 0.279578, 0.414909, 0.687068, 1.25948", \
-            "0.117168, 0.159144, 0.206464, 0.27958, 0.4149, 0.687068, 1.25948", \
-            "0.117093, 0.159136, 0.206472, 0.27958, 0.414959, 0.687039, 1.25948", \
-            "0.117117, 0.159187, 0.206474, 0.279506, 0.414982, 0.687057, 1.25948", \
-            "0.117775, 0.159716, 0.206967, 0.280056, 0.415313, 0.687197, 1.25972", \
-            "0.119523, 0.1615, 0.208518, 0.281433, 0.415999, 0.68773, 1.26032" \
+            "0.117179, 0.159117, 0.2064, 0.279497, 0.414954, 0.687039, 1.25948", \
+            "0.117212, 0.159143, 0.206464, 0.279578, 0.414898, 0.687068, 1.25948", \
+            "0.117162, 0.15914, 0.206461, 0.27958, 0.414913, 0.687068, 1.25948", \
+            "0.11711, 0.159113, 0.206417, 0.279583, 0.414918, 0.687039, 1.25948", \
+            "0.117118, 0.159156, 0.206515, 0.279649, 0.414984, 0.687057, 1.25948", \
+            "0.117776, 0.159715, 0.206968, 0.280062, 0.415313, 0.687197, 1.25972", \
+            "0.119483, 0.161518, 0.208513, 0.281392, 0.415999, 0.68773, 1.26032" \
           );
         }
       }
@@ -746,13 +759,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.640294, 0.637864, 0.636556, 0.635858, 0.63564, 0.635397, 0.630904", \
-            "0.640225, 0.637777, 0.636469, 0.63578, 0.63556, 0.635268, 0.630668", \
-            "0.64066, 0.638215, 0.636907, 0.63621, 0.636001, 0.635611, 0.630808", \
-            "0.642883, 0.640459, 0.639146, 0.638416, 0.638206, 0.637573, 0.632449", \
-            "0.650422, 0.647994, 0.646633, 0.645971, 0.645708, 0.64439, 0.638664", \
-            "0.636503, 0.634173, 0.632997, 0.632422, 0.63188, 0.628354, 0.622581", \
-            "0.623023, 0.62051, 0.618866, 0.616489, 0.610992, 0.606288, 0.603999" \
+            "0.5362, 0.533755, 0.532435, 0.531736, 0.531532, 0.531861, 0.532383", \
+            "0.536533, 0.534085, 0.532768, 0.532066, 0.531859, 0.532194, 0.53273", \
+            "0.537306, 0.53487, 0.533553, 0.532851, 0.532638, 0.532994, 0.533517", \
+            "0.539587, 0.537172, 0.535843, 0.535123, 0.534919, 0.535263, 0.535829", \
+            "0.545845, 0.543454, 0.542077, 0.541357, 0.541177, 0.541511, 0.542063", \
+            "0.561993, 0.559542, 0.558192, 0.557448, 0.557181, 0.557509, 0.558041", \
+            "0.585219, 0.582702, 0.58131, 0.580452, 0.580164, 0.580471, 0.581" \
           );
         }
         fall_power (energy_7x7) {
@@ -763,13 +776,13 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.650241, 0.646176, 0.642615, 0.639318, 0.636645, 0.634479, 0.630837", \
-            "0.647601, 0.64353, 0.640023, 0.636753, 0.634098, 0.631941, 0.628176", \
-            "0.641739, 0.63774, 0.634254, 0.631032, 0.628419, 0.62625, 0.622287", \
-            "0.626328, 0.622389, 0.618939, 0.615756, 0.613134, 0.610959, 0.606528", \
-            "0.604326, 0.60024, 0.596721, 0.593406, 0.590733, 0.588357, 0.582798", \
-            "0.59463, 0.590478, 0.586791, 0.583296, 0.580407, 0.57705, 0.569307", \
-            "0.618564, 0.614157, 0.610167, 0.606018, 0.600729, 0.592359, 0.585963" \
+            "0.534228, 0.53004, 0.526443, 0.523068, 0.520377, 0.518357, 0.516706", \
+            "0.534132, 0.529944, 0.526356, 0.522957, 0.520257, 0.518264, 0.516613", \
+            "0.533982, 0.529794, 0.526215, 0.522834, 0.520113, 0.518089, 0.516451", \
+            "0.534039, 0.529878, 0.526254, 0.522876, 0.52017, 0.518164, 0.516523", \
+            "0.536547, 0.532365, 0.528753, 0.525339, 0.522624, 0.520558, 0.518923", \
+            "0.54401, 0.539774, 0.536069, 0.532538, 0.529724, 0.527592, 0.525932", \
+            "0.560324, 0.555995, 0.552131, 0.548408, 0.545353, 0.543024, 0.541313" \
           );
         }
       }
@@ -791,9 +804,9 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.64388, 0.818841, 3.3856", \
-            "0.662593, 0.83754, 3.40426", \
-            "1.15519, 1.33066, 3.89544" \
+            "0.643864, 0.818839, 3.3856", \
+            "0.662594, 0.837555, 3.40426", \
+            "1.1552, 1.33066, 3.89544" \
           );
         }
         rise_transition (delay_3x3) {
@@ -804,7 +817,7 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.0801989, 0.285823, 3.9372", \
+            "0.0801273, 0.28586, 3.9372", \
             "0.0799915, 0.285783, 3.93718", \
             "0.0850204, 0.285867, 3.93704" \
           );
@@ -817,9 +830,9 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.895787, 1.06636, 2.94642", \
-            "0.914524, 1.08513, 2.96523", \
-            "1.44294, 1.61303, 3.49167" \
+            "0.895789, 1.06637, 2.94642", \
+            "0.914538, 1.08513, 2.96523", \
+            "1.44296, 1.61303, 3.49167" \
           );
         }
         fall_transition (delay_3x3) {
@@ -830,9 +843,9 @@ library (elmw_hv_slow_3p00V_125C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.102666, 0.254809, 2.71192", \
-            "0.102706, 0.254621, 2.71195", \
-            "0.101612, 0.25424, 2.71197" \
+            "0.102666, 0.255019, 2.71192", \
+            "0.102668, 0.254702, 2.71195", \
+            "0.101614, 0.25424, 2.71197" \
           );
         }
       }

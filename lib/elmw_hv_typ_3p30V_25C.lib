@@ -3,7 +3,8 @@
    with 0.02 pF on Q and named by the direction of the D transition that each is about.
    Delays and transitions of Q are the worse of the first capture after power-up and a normal one
    where the two differ by more than 10 %, and min_pulse_width of CLK high is taken with
-   max_capacitance on Q. */
+   max_capacitance on Q. Q's energy is what a cycle with a capture draws beyond the energy of both
+   CLK edges, which the CLK pin states over the CLK slew. */
 library (elmw_hv_typ_3p30V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -78,6 +79,12 @@ library (elmw_hv_typ_3p30V_25C) {
     );
     index_2 ( \
       "0.001, 0.011, 0.176" \
+    );
+  }
+  power_lut_template (energy_7) {
+    variable_1 : input_transition_time;
+    index_1 ( \
+      "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
     );
   }
   cell (elmw_hv_inv_1) {
@@ -631,14 +638,20 @@ library (elmw_hv_typ_3p30V_25C) {
       max_transition : 1.6;
       internal_power () {
         related_pg_pin : VDD;
-        rise_power (scalar) {
+        rise_power (energy_7) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
+          );
           values ( \
-            "0.161274" \
+            "0.161466, 0.161047, 0.161243, 0.16363, 0.17316, 0.197502, 0.253646" \
           );
         }
-        fall_power (scalar) {
+        fall_power (energy_7) {
+          index_1 ( \
+            "0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6" \
+          );
           values ( \
-            "0.225347" \
+            "0.226943, 0.225236, 0.224446, 0.226016, 0.234565, 0.260175, 0.316759" \
           );
         }
       }
@@ -674,13 +687,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.477165, 0.508462, 0.547596, 0.610019, 0.722044, 0.931709, 1.34202", \
-            "0.48511, 0.516382, 0.555509, 0.617981, 0.729981, 0.939658, 1.34996", \
-            "0.499599, 0.530916, 0.57006, 0.632537, 0.744556, 0.954241, 1.36452", \
-            "0.530804, 0.562132, 0.601308, 0.663791, 0.77588, 0.985585, 1.39589", \
-            "0.589469, 0.620857, 0.660087, 0.722693, 0.834834, 1.04456, 1.45482", \
-            "0.662653, 0.694131, 0.733397, 0.796045, 0.908253, 1.11802, 1.52826", \
-            "0.705895, 0.737399, 0.776715, 0.839432, 0.951708, 1.16147, 1.57171" \
+            "0.477174, 0.508455, 0.54757, 0.61003, 0.722027, 0.931709, 1.34202", \
+            "0.485095, 0.516375, 0.555506, 0.617959, 0.729974, 0.939658, 1.34996", \
+            "0.49961, 0.530921, 0.57006, 0.632544, 0.744544, 0.954241, 1.36452", \
+            "0.53078, 0.562136, 0.601303, 0.663823, 0.775883, 0.985585, 1.39589", \
+            "0.589465, 0.620852, 0.660088, 0.722686, 0.834835, 1.04456, 1.45482", \
+            "0.662653, 0.694124, 0.733397, 0.796038, 0.908254, 1.11802, 1.52826", \
+            "0.705896, 0.737399, 0.77671, 0.83942, 0.951708, 1.16147, 1.57171" \
           );
         }
         rise_transition (delay_7x7) {
@@ -691,13 +704,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0566542, 0.0858086, 0.126091, 0.19561, 0.332368, 0.612508, 1.1868", \
-            "0.0566091, 0.0857407, 0.126162, 0.195605, 0.332409, 0.612514, 1.1868", \
-            "0.0566958, 0.0857646, 0.126218, 0.19563, 0.332443, 0.61253, 1.18681", \
-            "0.0566122, 0.0858491, 0.126358, 0.195773, 0.332509, 0.612571, 1.18681", \
-            "0.0567678, 0.0861929, 0.126585, 0.196126, 0.332729, 0.612671, 1.18684", \
-            "0.0572708, 0.0865291, 0.126959, 0.19641, 0.333018, 0.61286, 1.18687", \
-            "0.0573988, 0.08673, 0.127311, 0.196774, 0.333361, 0.613047, 1.18686" \
+            "0.0565816, 0.0857332, 0.126107, 0.19559, 0.332397, 0.612508, 1.1868", \
+            "0.0566581, 0.0857384, 0.126175, 0.195594, 0.33241, 0.612514, 1.1868", \
+            "0.0567096, 0.0857647, 0.126144, 0.19562, 0.332415, 0.61253, 1.18681", \
+            "0.0566139, 0.0859867, 0.126424, 0.19575, 0.332485, 0.612571, 1.18681", \
+            "0.0568481, 0.0861115, 0.126584, 0.196009, 0.332746, 0.612671, 1.18684", \
+            "0.0572707, 0.0864593, 0.126959, 0.19641, 0.333017, 0.61286, 1.18687", \
+            "0.0573995, 0.0867235, 0.127314, 0.196788, 0.333361, 0.613047, 1.18686" \
           );
         }
         cell_fall (delay_7x7) {
@@ -725,13 +738,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.0729367, 0.101239, 0.133908, 0.184223, 0.276224, 0.46287, 0.857539", \
-            "0.0729744, 0.101268, 0.133879, 0.184178, 0.276243, 0.462879, 0.857482", \
-            "0.0729625, 0.101275, 0.133837, 0.184178, 0.276218, 0.462882, 0.857468", \
-            "0.0729515, 0.101211, 0.133817, 0.184239, 0.276245, 0.462873, 0.857485", \
-            "0.0731318, 0.101385, 0.134051, 0.184332, 0.276368, 0.462925, 0.857488", \
-            "0.0739685, 0.10242, 0.134859, 0.18533, 0.277046, 0.463172, 0.857639", \
-            "0.0758878, 0.104527, 0.136982, 0.186874, 0.277994, 0.463543, 0.857654" \
+            "0.0729672, 0.101214, 0.133905, 0.184217, 0.276224, 0.46287, 0.857539", \
+            "0.0729866, 0.10125, 0.133812, 0.184177, 0.276261, 0.462879, 0.857482", \
+            "0.0729661, 0.101202, 0.133889, 0.184222, 0.276217, 0.462882, 0.857468", \
+            "0.0729452, 0.101247, 0.133835, 0.184235, 0.276212, 0.462873, 0.857485", \
+            "0.0731399, 0.101384, 0.134048, 0.184332, 0.276367, 0.462925, 0.857488", \
+            "0.0739446, 0.10242, 0.134885, 0.185332, 0.277047, 0.463172, 0.857639", \
+            "0.0758878, 0.104526, 0.136981, 0.186858, 0.277994, 0.463543, 0.857654" \
           );
         }
       }
@@ -746,13 +759,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.803596, 0.799791, 0.797524, 0.79591, 0.795257, 0.79523, 0.794644", \
-            "0.803791, 0.800029, 0.797749, 0.796118, 0.795429, 0.795445, 0.794783", \
-            "0.805761, 0.801979, 0.799722, 0.798108, 0.797422, 0.797388, 0.796634", \
-            "0.813556, 0.809784, 0.807503, 0.805896, 0.805137, 0.805146, 0.804052", \
-            "0.838909, 0.835042, 0.832722, 0.831121, 0.830314, 0.830194, 0.828301", \
-            "0.893627, 0.889736, 0.88735, 0.885661, 0.884766, 0.884325, 0.880193", \
-            "0.968664, 0.964905, 0.962567, 0.960937, 0.9599, 0.956032, 0.948376" \
+            "0.676656, 0.672887, 0.670594, 0.66896, 0.66828, 0.6683, 0.668836", \
+            "0.67731, 0.673502, 0.671202, 0.669585, 0.668899, 0.668932, 0.669461", \
+            "0.679019, 0.675211, 0.672931, 0.671321, 0.670578, 0.670624, 0.671192", \
+            "0.684366, 0.680594, 0.67831, 0.676664, 0.675938, 0.67598, 0.676519", \
+            "0.699847, 0.696026, 0.693693, 0.692049, 0.69128, 0.691231, 0.691753", \
+            "0.730089, 0.726179, 0.723806, 0.72211, 0.721212, 0.721073, 0.721559", \
+            "0.766221, 0.762237, 0.759792, 0.758023, 0.757119, 0.756809, 0.757192" \
           );
         }
         fall_power (energy_7x7) {
@@ -763,13 +776,13 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.005, 0.011, 0.022, 0.044, 0.088, 0.176" \
           );
           values ( \
-            "0.824838, 0.819449, 0.814641, 0.810127, 0.806365, 0.803349, 0.800893", \
-            "0.824356, 0.818954, 0.81414, 0.809629, 0.80588, 0.80285, 0.800365", \
-            "0.82467, 0.819274, 0.814456, 0.809926, 0.806167, 0.803154, 0.800662", \
-            "0.829092, 0.82371, 0.818852, 0.814308, 0.810526, 0.807513, 0.804969", \
-            "0.846087, 0.840685, 0.835804, 0.831154, 0.8273, 0.824257, 0.821538", \
-            "0.884631, 0.879136, 0.874068, 0.869217, 0.865092, 0.861874, 0.858257", \
-            "0.886707, 0.88113, 0.875873, 0.870675, 0.866187, 0.861937, 0.852766" \
+            "0.666799, 0.661413, 0.656575, 0.652094, 0.648292, 0.645276, 0.642946", \
+            "0.666856, 0.661437, 0.656626, 0.652092, 0.648336, 0.64531, 0.642971", \
+            "0.667186, 0.66176, 0.656972, 0.652448, 0.648689, 0.64566, 0.643327", \
+            "0.669879, 0.664463, 0.659619, 0.655095, 0.651316, 0.648277, 0.645967", \
+            "0.679014, 0.673605, 0.668649, 0.664016, 0.660194, 0.657135, 0.654795", \
+            "0.698211, 0.69271, 0.687631, 0.682757, 0.678629, 0.675418, 0.673009", \
+            "0.735676, 0.729957, 0.724591, 0.719318, 0.714731, 0.711167, 0.708546" \
           );
         }
       }
@@ -791,9 +804,9 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.409161, 0.519052, 2.14119", \
+            "0.409159, 0.519053, 2.14119", \
             "0.430463, 0.540358, 2.1625", \
-            "0.912891, 1.02388, 2.64361" \
+            "0.912896, 1.02385, 2.64361" \
           );
         }
         rise_transition (delay_3x3) {
@@ -804,9 +817,9 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.0505339, 0.17878, 2.46441", \
-            "0.0505207, 0.178784, 2.46441", \
-            "0.0560689, 0.179692, 2.46444" \
+            "0.0505275, 0.178743, 2.46441", \
+            "0.0505254, 0.178784, 2.46441", \
+            "0.056068, 0.179757, 2.46444" \
           );
         }
         cell_fall (delay_3x3) {
@@ -817,8 +830,8 @@ library (elmw_hv_typ_3p30V_25C) {
             "0.001, 0.011, 0.176" \
           );
           values ( \
-            "0.555293, 0.666409, 1.96349", \
-            "0.576374, 0.687507, 1.98458", \
+            "0.555222, 0.666407, 1.96349", \
+            "0.576381, 0.687528, 1.98458", \
             "1.10345, 1.21364, 2.50963" \
           );
         }
@@ -831,8 +844,8 @@ library (elmw_hv_typ_3p30V_25C) {
           );
           values ( \
             "0.0678877, 0.166571, 1.84919", \
-            "0.0678964, 0.16662, 1.84923", \
-            "0.0672023, 0.166376, 1.84924" \
+            "0.067896, 0.16662, 1.84923", \
+            "0.0672023, 0.166187, 1.84924" \
           );
         }
       }

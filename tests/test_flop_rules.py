@@ -20,6 +20,9 @@ SPEC  = cells.SEQUENTIAL[flop.CELL]
 SLOW  = corners.by_name("slow_3p00V_125C")
 RATED = float(SLOW.params["thigh_ns"])
 
+# Made-up CLK rise and fall energy in pJ at each CLK slew of the Q tables
+CLOCK = {"rise": [0.10 + 0.01 * k for k in range(7)], "fall": [0.20 + 0.02 * k for k in range(7)]}
+
 
 # ---- decks read back through a recording runner ------------------------------------------
 
@@ -98,6 +101,7 @@ def every_deck(tmp_path):
     for direction in ("match", "mismatch"):
         keep(f"falling_{direction}", lambda b, direction=direction: flop.falling_check(b, "rise", direction, 1.6, 1.6, 0.2))
     keep("pins", flop.pins)
+    keep("clock", lambda b: flop.clock_deck(b, 6, 1.6, made_up_leakage()))
     for direction in ("rise", "fall"):
         keep(f"pulse_low_{direction}", lambda b, direction=direction: flop.low_check(b, 1.0, direction))
     keep("pulse_high", lambda b: flop.high_outcomes(b, RATED, 0.057, 6.0))
@@ -150,7 +154,7 @@ def test_each_kind_of_deck_is_sized_by_its_own_arcs(tmp_path):
 def test_q_decks_take_the_q_size_and_error_decks_theirs(tmp_path):
     recording = bench(tmp_path, capture_answer)
     leakage = {cells.when(state): measure.Leakage(state, 1e-10, 0.0, {}) for state in flop.leakage_states()}
-    flop.tables(recording, {"q": 2.0, "error": 30.0}, leakage)
+    flop.tables(recording, {"q": 2.0, "error": 30.0}, leakage, CLOCK)
     stops = {}
     for text in recording.runner.decks:
         kind = re.search(r"clocked arcs of (\w+) at 1.6 ns into 0.176 pF", text)
@@ -161,7 +165,7 @@ def test_q_decks_take_the_q_size_and_error_decks_theirs(tmp_path):
 
 def test_decks_that_integrate_a_charge_take_the_shorter_step(tmp_path):
     steps = {name: float(re.search(r"(?m)^tran \S+ \S+ 0 (\S+)p$", text)[1]) for name, text in every_deck(tmp_path).items()}
-    charged = {name for name in steps if name.startswith(("q_", "pins"))}
+    charged = {name for name in steps if name.startswith(("q_", "pins", "clock"))}
     assert charged and all(steps[name] == flop.CHARGE_STEP_PS for name in charged), steps
     assert all(step == flop.STEP_PS for name, step in steps.items() if name not in charged), steps
 
@@ -231,7 +235,8 @@ def stub_corner(monkeypatch, rising=None, tables=None, load=0.06, low=None):
             "Error_SET": {}, "Error_SEU_bar": {}, "failures": []}
     monkeypatch.setattr(flop, "leakage", lambda bench: [])
     monkeypatch.setattr(flop, "sizing", lambda bench: {"q": 10.0, "error": 10.0})
-    monkeypatch.setattr(flop, "tables", tables or (lambda bench, need, leakage: made))
+    monkeypatch.setattr(flop, "tables", tables or (lambda bench, need, leakage, clock: made))
+    monkeypatch.setattr(flop, "clock_energy", lambda bench, leakage: CLOCK)
     monkeypatch.setattr(flop, "q_load_limit", lambda found, where: load)
     monkeypatch.setattr(flop, "pins", lambda bench: {})
     monkeypatch.setattr(flop, "nominal", lambda bench, edge, slew: {"rise": 1.0, "fall": 2.0}[edge])
@@ -413,9 +418,64 @@ def capture_answer(name, text):
     return {"d": delay * 1e-9, "s": slew * 1e-9, "l": vdd * ends, "h": vdd * ends, "e": -1e-13, "v": vdd * ends}[part]
 
 
-def made_up_tables(tmp_path, answer=capture_answer, tables=flop.tables):
+def made_up_tables(tmp_path, answer=capture_answer, tables=flop.tables, clock=CLOCK):
     leakage = {cells.when(state): measure.Leakage(state, 1e-10, 0.0, {}) for state in flop.leakage_states()}
-    return tables(bench(tmp_path, answer), {"q": 12.0, "error": 12.0}, leakage)
+    return tables(bench(tmp_path, answer), {"q": 12.0, "error": 12.0}, leakage, clock)
+
+
+def made_up_leakage(watts=1e-10):
+    return {cells.when(state): measure.Leakage(state, watts, 0.0, {}) for state in flop.leakage_states()}
+
+
+def test_q_energy_is_what_a_capture_adds_to_the_clock_rise_at_its_slew(tmp_path):
+    flat = {"rise": [0.0] * 7, "fall": [0.0] * 7}
+    found, base = made_up_tables(tmp_path / "clock"), made_up_tables(tmp_path / "flat", clock=flat)
+    for edge in ("rise", "fall"):
+        shift = base["Q_normal"][edge]["energy"] - found["Q_normal"][edge]["energy"]
+        both = np.array(CLOCK["rise"]) + np.array(CLOCK["fall"])
+        assert shift == pytest.approx(np.tile(both[:, None], (1, 7))), f"Q {edge} takes another CLK energy"
+        assert found["Q"][edge]["energy"] == pytest.approx(found["Q_normal"][edge]["energy"])
+
+
+@pytest.mark.parametrize("short", ["rise", "fall"])
+def test_a_clock_energy_of_another_length_is_refused(short, tmp_path):
+    clock = {edge: [0.1] * (6 if edge == short else 7) for edge in ("rise", "fall")}
+    with pytest.raises(CharacteriseError, match="CLK energies of . and . slews for the 7"):
+        made_up_tables(tmp_path, clock=clock)
+
+
+def clock_answer(moved=False, stored_energy=(2e-13, 4e-13)):
+    """Measures of a clock deck: instance k draws stored_energy[k] over each window, Q holds unless moved."""
+    def answer(name, text):
+        kind, k = re.fullmatch(r"([a-z]+)(\d)", name).groups()
+        if kind in ("rise", "fall"):
+            return -stored_energy[int(k)] / SLOW.vdd
+        if kind == "q":
+            return SLOW.vdd * ((1 - int(k)) if moved else int(k))
+        return 0.0
+    return answer
+
+
+def test_the_clock_energy_is_the_mean_of_both_stored_values_less_leakage(tmp_path):
+    recording = bench(tmp_path, clock_answer())
+    found = flop.clock_deck(recording, 2, 0.1, made_up_leakage(1e-6))
+    (text,) = recording.runner.decks
+    spans = {edge: [float(end) - float(begin) for begin, end in
+                    re.findall(rf"(?m)^meas tran {edge}\d integ i\(vvdd_\d\) from=(\S+)n to=(\S+)n$", text)]
+             for edge in ("rise", "fall")}
+    assert spans["rise"] == pytest.approx([RATED, RATED]), "the rise window is not that of a capture"
+    for edge in ("rise", "fall"):
+        assert found[edge] == pytest.approx([0.2 - 1e-6 * spans[edge][0] * 1e3, 0.4 - 1e-6 * spans[edge][1] * 1e3])
+
+
+def test_a_clock_deck_in_which_q_moves_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="CLK pulses move Q"):
+        flop.clock_deck(bench(tmp_path, clock_answer(moved=True)), 0, 0.02, made_up_leakage())
+
+
+def test_the_clock_energy_takes_each_slew_of_the_tables(tmp_path):
+    found = flop.clock_energy(bench(tmp_path, clock_answer(stored_energy=(1e-13, 3e-13))), made_up_leakage(0.0))
+    assert found == {"rise": pytest.approx([0.2] * 7), "fall": pytest.approx([0.2] * 7)}
 
 
 def test_each_q_entry_is_the_worse_capture_of_its_edge(tmp_path):
@@ -462,7 +522,7 @@ def test_a_flag_after_legal_captures_just_past_the_rail_band_fails(name, volts, 
 def test_a_failed_capture_fails_the_corner_after_its_record(monkeypatch, tmp_path):
     tables = flop.tables
 
-    def failing(bench, need, leakage):
+    def failing(bench, need, leakage, clock):
         found = made_up_tables(tmp_path / "points", tables=tables)
         found["failures"] = ["q_3_4: Q leaves 1 after the up capture"]
         return found

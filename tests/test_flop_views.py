@@ -28,7 +28,8 @@ def made_up(setup=0.1, hold=0.05, falling=0.2, high=2.9, low=0.6):
     pins = {"D": {"rise": [entry(0, 0.02, -0.03), entry(1, 0.008, 0.09)], "fall": [entry(0, 0.019, 0.17), entry(1, 0.007, 0.25)]},
             "CLK": {"rise": [entry(None, 0.0034, 0.19)], "fall": [entry(None, 0.0034, 0.21)]}}
     table = lambda value: {"rise": np.full((2, 2), value), "fall": np.full((2, 2), value + 0.01)}
-    return {"leakage": states, "pins": pins, "pulse": {"high": high, "low": low},
+    clock = {"rise": [0.15 + 0.01 * k for k in range(len(SLEWS))], "fall": [0.2 + 0.02 * k for k in range(len(SLEWS))]}
+    return {"leakage": states, "pins": pins, "pulse": {"high": high, "low": low}, "clock": clock,
             "tables": {"Q": q, "Error_SET": errors, "Error_SEU_bar": {"delay": small * 1.3, "slew": small * 0.3}},
             "constraints": {"setup": table(setup), "hold": table(hold), "falling": table(falling)}}
 
@@ -37,7 +38,7 @@ def group(result=None):
     cell = liberty.flop_group(SPEC, 191.1168, result or made_up(), SLEWS, LOADS, flop.CONSTRAINT_SLEWS,
                               flop.ERROR_SLEWS, flop.ERROR_LOADS)
     library = liberty.header("probe", SLOW, SLEWS, LOADS)
-    library.groups += liberty.flop_templates(flop.CONSTRAINT_SLEWS, flop.ERROR_SLEWS, flop.ERROR_LOADS)
+    library.groups += liberty.flop_templates(flop.CONSTRAINT_SLEWS, flop.ERROR_SLEWS, flop.ERROR_LOADS, SLEWS)
     library.groups.append(cell)
     return parse_liberty(str(library)).get_group("cell", flop.CELL)
 
@@ -104,6 +105,21 @@ def test_clock_capacitance_is_written_as_found(rise, fall):
     pin = group(result).get_group("pin", "CLK")
     found = {key: float(pin[key]) for key in ("rise_capacitance", "fall_capacitance", "capacitance")}
     assert found == pytest.approx({"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2})
+
+
+def test_clock_energy_is_tabled_over_the_clock_slew():
+    power = group().get_group("pin", "CLK").get_group("internal_power")
+    for edge, first, step in (("rise", 0.15, 0.01), ("fall", 0.2, 0.02)):
+        slews, values = (liberty.numbers(power.get_group(f"{edge}_power")[key], edge) for key in ("index_1", "values"))
+        assert slews == pytest.approx(list(SLEWS))
+        assert values == pytest.approx([first + step * k for k in range(len(SLEWS))])
+
+
+def test_clock_energy_of_another_length_is_refused():
+    result = made_up()
+    result["clock"]["fall"] = result["clock"]["fall"][:-1]
+    with pytest.raises(CharacteriseError, match="6 values over 7 slews"):
+        group(result)
 
 
 def test_data_energy_is_that_of_the_low_phase():

@@ -296,9 +296,20 @@ ENERGY_BOUND = 0.10
 TAIL_PART    = 0.01
 
 
+def clock_rise_energy(cell, slew):
+    """The CLK pin's rise_power at a slew of its index."""
+    group = cell.get_group("pin", "CLK").get_group("internal_power").get_group("rise_power")
+    slews, values = (liberty.numbers(group[key], f"CLK rise_power {key}") for key in ("index_1", "values"))
+    assert slew in slews and len(values) == len(slews), f"CLK rise_power has no single entry at {slew:g} ns"
+    return values[slews.index(slew)]
+
+
 def test_q_rise_energy_matches_a_supply_charge_deck(tmp_path):
-    group = flop_cell(TYPICAL).get_group("pin", "Q").get_group("internal_power").get_group("rise_power")
-    stated = specify.at_point(group, ENERGY_SLEW, ENERGY_LOAD)
+    cell = flop_cell(TYPICAL)
+    group = cell.get_group("pin", "Q").get_group("internal_power").get_group("rise_power")
+    capture = specify.at_point(group, ENERGY_SLEW, ENERGY_LOAD)
+    clock = clock_rise_energy(cell, ENERGY_SLEW)
+    stated = capture + clock
     vdd, full = TYPICAL.vdd, ramp(ENERGY_SLEW)
     start, until = EVENT - full / 2, EVENT + WINDOW
     bench = Bench([(1.0, 1), (1.0 + HIGH, 0), (EVENT, 1)], [(EVENT - 2.0, 1)], until + 0.2,
@@ -312,14 +323,16 @@ def test_q_rise_energy_matches_a_supply_charge_deck(tmp_path):
     leak = -vdd * found["tail"] * span
     energy = (-vdd * found["charge"] - leak - ENERGY_LOAD * 1e-12 * vdd ** 2) * 1e12
 
-    print(f"\nQ rise_power at CLK slew {ENERGY_SLEW:g} ns and {ENERGY_LOAD:g} pF, typical corner: "
-          f"Liberty {stated:.4f} pJ, deck {energy:.4f} pJ over {until - start:.3f} ns, end current {found['tail'] * 1e6:.3f} uA")
+    print(f"\nQ rise_power and CLK rise_power at CLK slew {ENERGY_SLEW:g} ns and {ENERGY_LOAD:g} pF, typical corner: "
+          f"Liberty {capture:.4f} + {clock:.4f} pJ, deck {energy:.4f} pJ over {until - start:.3f} ns, "
+          f"end current {found['tail'] * 1e6:.3f} uA")
 
     assert found["before"] < RAIL * vdd, f"Q is at {found['before']:.3f} V before the edge, not low"
     assert abs(found["after"] - vdd) < 0.02 * vdd, f"Q is at {found['after']:.3f} V at the window's end, not settled high"
     assert abs(leak) * 1e12 < TAIL_PART * abs(energy), \
         f"the supply still draws {found['tail'] * 1e6:.3f} uA at the window's end, {leak * 1e15:.2f} fJ over the window"
-    assert near(stated, energy, ENERGY_BOUND), f"rise_power {stated * 1e3:.1f} fJ, the supply-charge deck {energy * 1e3:.1f} fJ"
+    assert near(stated, energy, ENERGY_BOUND), \
+        f"Q and CLK rise_power {stated * 1e3:.1f} fJ, the supply-charge deck {energy * 1e3:.1f} fJ"
 
 
 # ---- pin charge of D and CLK -------------------------------------------------------

@@ -52,7 +52,7 @@ The table names the file and the run behind every figure of sections 3 to 6.
      - elm-watch
      - 3.30 V, 25 C
      - lib/elmw_hv_typ_3p30V_25C.lib
-     - ``ac714ade68d3``
+     - ``bec8542d1515``
      - ``make lib``, which runs ``build/venv/bin/python -m elmwatch.characterise`` on build/extracted from ``signoff extract``, copied into lib/ by ``make views``
    * - typical
      - kit
@@ -64,7 +64,7 @@ The table names the file and the run behind every figure of sections 3 to 6.
      - elm-watch
      - 3.00 V, 125 C
      - lib/elmw_hv_slow_3p00V_125C.lib
-     - ``582a1d0a8bd5``
+     - ``c92c1c920f0f``
      - ``make lib``, which runs ``build/venv/bin/python -m elmwatch.characterise`` on build/extracted from ``signoff extract``, copied into lib/ by ``make views``
    * - slow
      - kit
@@ -107,13 +107,13 @@ The table gives the figures of both flops at the typical corner, from the two ty
      - -43.20
      - +128.5
    * - Clock energy per CLK edge (fJ)
-     - 193.3
+     - 192.8
      - 15.50
-     - 12.5
+     - 12.4
    * - Q energy per capture pair (fJ)
-     - 1614
+     - 1330
      - 50.70
-     - 31.8
+     - 26.2
    * - Leakage (pW)
      - 6.689
      - 510.5
@@ -153,13 +153,13 @@ The table gives the figures of both flops at the slow corner, from the two slow 
      - -58.24
      - +300.9
    * - Clock energy per CLK edge (fJ)
-     - 157.5
+     - 156.7
      - 12.47
      - 12.6
    * - Q energy per capture pair (fJ)
-     - 1271
+     - 1060
      - 40.31
-     - 31.5
+     - 26.3
    * - Leakage (pW)
      - 819.1
      - 2384
@@ -223,7 +223,7 @@ The area of a TMR bit is the sum of the areas of its cells. Its clock energy is 
    * - typical
      - ``elmw_hv_settoff_1``
      - 191.1
-     - 193.3
+     - 192.8
      - 6.689
    * - typical
      - TMR, NAND voter
@@ -238,12 +238,12 @@ The area of a TMR bit is the sum of the areas of its cells. Its clock energy is 
    * - typical
      - Ratio, elm-watch / TMR with NAND voter
      - 1.12
-     - 4.16
+     - 4.15
      - 0.00367
    * - slow
      - ``elmw_hv_settoff_1``
      - 191.1
-     - 157.5
+     - 156.7
      - 819.1
    * - slow
      - TMR, NAND voter
@@ -258,7 +258,7 @@ The area of a TMR bit is the sum of the areas of its cells. Its clock energy is 
    * - slow
      - Ratio, elm-watch / TMR with NAND voter
      - 1.12
-     - 4.21
+     - 4.19
      - 0.0989
 
 "elm-watch architecture", section 5, states 177.8 um2 for TMR of kit flops. With the NAND voter (``sg13g2_nand2_1`` x 2, ``sg13g2_o21ai_1``) the bit takes 170.6 um2, which differs from it. With the AND-OR voter (``sg13g2_and2_1``, ``sg13g2_or2_1``, ``sg13g2_a21o_1``) the bit takes 177.8 um2, which rounds to the stated figure.

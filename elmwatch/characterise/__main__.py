@@ -167,7 +167,7 @@ def main(argv=None):
         loads = sorted({load for name in timed for load in cells.SPECS[name].loads})
         library = liberty.header(LIBRARY.format(corner=corner.name), corner, slews, loads)
         if flops:
-            library.groups += liberty.flop_templates(flop.CONSTRAINT_SLEWS, flop.ERROR_SLEWS, flop.ERROR_LOADS)
+            library.groups += liberty.flop_templates(flop.CONSTRAINT_SLEWS, flop.ERROR_SLEWS, flop.ERROR_LOADS, cells.SLEWS_X1)
         for name in names:
             if name in cells.SPECS:
                 spec = cells.SPECS[name]

@@ -36,10 +36,13 @@ LOW_NS        = 3.0
 SETTLE_NS     = 2.5
 MISMATCH_LEAD = 1.5
 SETTLE_FLOOR  = 3.5
-AFTER_FALL    = 0.5
 SIZING_NS     = 40.0
 SHORT_LOW     = 3.0
 LEAD_NS       = 1.0
+
+# A cycle ends this long after its falling clock ramp, and a capture's energy window with it. At the
+# slow corner the falling edge still draws 80 uA 0.5 ns after a fast ramp and settles after 2 ns.
+AFTER_FALL    = 3.0
 
 # Longest time steps in ps. Edges take steps as short as the truncation error asks, so a deck
 # that times crossings or reads levels may stride 50 ps through its quiet stretches. A deck that
@@ -179,7 +182,8 @@ def liberty_notes():
             f"with {CONSTRAINT_LOAD:g} pF on Q and named by the direction of the D transition that each is about.",
             f"Delays and transitions of Q are the worse of the first capture after power-up and a normal one",
             f"where the two differ by more than {AGREE * 100:g} %, and min_pulse_width of CLK high is taken with",
-            f"max_capacitance on Q."]
+            f"max_capacitance on Q. Q's energy is what a cycle with a capture draws beyond the energy of both",
+            f"CLK edges, which the CLK pin states over the CLK slew."]
 
 
 class Claimed:
@@ -360,8 +364,9 @@ def arc_measures(bench, k, kind, slew, settle):
     """(lines, windows) of instance k: Q arcs, the levels they settle at and energies (kinds q and
     first), or the error outputs (kind error).
 
-    The energy window of a capture closes as the falling clock starts. Q may still move then, and
-    what its load has taken so far is read from its level there."""
+    The energy window of a capture is its whole cycle, from the start of the rising clock ramp to
+    the end of the cycle, after the falling edge and before D moves. Windows are (start, start of
+    the falling ramp, end)."""
     full, half, vdd = ramp(slew), bench.half, bench.vdd
     rises, falls, _, _, stop, ends = sequence(kind, slew, settle, bench.high)
     clk, lines = f"v(clk_{k})", []
@@ -383,8 +388,9 @@ def arc_measures(bench, k, kind, slew, settle):
             lines += [f"l{name}{k} find v(q_{k}) at={ends[cycle]:.6g}n",
                       f"h{name}{k} {'min' if edge == 'rise' else 'max'} v(q_{k}) from={ends[cycle]:.6g}n to={limits[cycle]:.6g}n"]
         if kind == "q":
-            windows = {"up": (rises[1] - full / 2, falls[1] - full / 2), "down": (rises[2] - full / 2, falls[2] - full / 2)}
-            for name, (start, until) in windows.items():
+            windows = {name: (rises[cycle] - full / 2, falls[cycle] - full / 2, ends[cycle])
+                       for cycle, name in ((1, "up"), (2, "down"))}
+            for name, (start, _, until) in windows.items():
                 lines += [f"e{name}{k} integ i(vvdd_{k}) from={start:.6g}n to={until:.6g}n",
                           f"v{name}{k} find v(q_{k}) at={until:.6g}n"]
             lines += [f"flag{k} max v(error_set_{k}) from={falls[0]:.6g}n to={stop - 0.01:.6g}n",
@@ -488,12 +494,17 @@ def capture_failures(values, captures, vdd, where):
     return found
 
 
-def tables(bench, needs, leakage):
+def tables(bench, needs, leakage, clock):
     """Q over the 7 by 7 grid and the error outputs over their 3 by 3 grid, with Q's energy.
 
     Each delay and transition of Q is the worse of the first capture after power-up and a normal
-    one, as worse() picks. A point whose captures are not legal at the rated clock is listed in
-    failures and keeps what it measured."""
+    one, as worse() picks. Q's energy is what a cycle with a capture draws beyond clock["rise"] and
+    clock["fall"], the CLK pin's own energy at the same CLK slew, which a timing tool books on every
+    clock edge. A point whose
+    captures are not legal at the rated clock is listed in failures and keeps what it measured."""
+    if any(len(clock[edge]) != len(cells.SLEWS_X1) for edge in ("rise", "fall")):
+        raise CharacteriseError(f"CLK energies of {len(clock['rise'])} and {len(clock['fall'])} slews for the "
+                                f"{len(cells.SLEWS_X1)} CLK slews of the tables")
     slews, loads, vdd = cells.SLEWS_X1, cells.LOADS_X1, bench.vdd
     plan = [(kind, i, j, slew, load) for kind in ("q", "first") for i, slew in enumerate(slews) for j, load in enumerate(loads)]
     plan += [(kind, i, j, slew, load) for kind in ERROR_KINDS
@@ -525,14 +536,15 @@ def tables(bench, needs, leakage):
         if kind == "q":
             failures += capture_failures(values, (("first", 0), ("up", 1), ("down", 0)), vdd, where)
             windows = arc_measures(bench, 0, kind, slew, settle_for(slew, load, needs["q"]))[1]
-            for name, edge, after in (("up", "rise", {"D": 1, "CLK": 1, "Q": 1, "Error_SET": 0}),
-                                      ("down", "fall", {"D": 0, "CLK": 1, "Q": 0, "Error_SET": 0})):
-                start, until = windows[name]
-                drawn = -vdd * values[f"e{name}0"] - leakage[cells.when(after)].watts * (until - start) * 1e-9
+            for name, edge, new in (("up", "rise", 1), ("down", "fall", 0)):
+                start, turn, until = windows[name]
+                high, low = ({"D": new, "CLK": clock_level, "Q": new, "Error_SET": 0} for clock_level in (1, 0))
+                leaked = leakage[cells.when(high)].watts * (turn - start) + leakage[cells.when(low)].watts * (until - turn)
+                drawn = -vdd * values[f"e{name}0"] - leaked * 1e-9
                 taken = load * 1e-12 * vdd * values[f"v{name}0"] if edge == "rise" else 0.0
                 normal[edge]["delay"][i, j] = values[f"d{name}0"] * 1e9
                 normal[edge]["slew"][i, j] = values[f"s{name}0"] * 1e9
-                normal[edge]["energy"][i, j] = (drawn - taken) * 1e12
+                normal[edge]["energy"][i, j] = (drawn - taken) * 1e12 - clock["rise"][i] - clock["fall"][i]
             first["fall"]["delay"][i, j] = values["dfirst0"] * 1e9
             first["fall"]["slew"][i, j] = values["sfirst0"] * 1e9
         elif kind == "first":
@@ -880,6 +892,44 @@ def pins(bench):
     return found
 
 
+def clock_deck(bench, i, slew, leakage):
+    """pJ of CLK rise and fall at slew with no output change, for stored 0 and 1.
+
+    The rise window is that of a capture in the Q tables, from the start of the rising ramp to the
+    start of the falling one. The fall window runs PIN_WINDOW past the falling ramp."""
+    vdd, high, full = bench.vdd, bench.high, ramp(slew)
+    rises = [first_rise(slew)]
+    rises.append(rises[0] + high + full + LOW_NS)
+    windows = {"rise": (rises[1] - full / 2, rises[1] + high - full / 2)}
+    windows["fall"] = (windows["rise"][1], windows["rise"][1] + full + PIN_WINDOW)
+    stop = windows["fall"][1] + 0.01
+    items, lines = [], []
+    for k, stored in enumerate((0, 1)):
+        items.append(Instance(clock_edges(rises, [high, high]), [], slew, start=power_up(stored), data_start=stored))
+        lines += [f"{edge}{k} integ i(vvdd_{k}) from={start:.6g}n to={until:.6g}n" for edge, (start, until) in windows.items()]
+        lines += [f"q{k} find v(q_{k}) at={stop - 0.01:.6g}n",
+                  f"flag{k} max v(error_set_{k}) from={rises[1]:.6g}n to={stop - 0.01:.6g}n"]
+    values = bench.run(f"clock_{i}", f"CLK pulses with no output change at {slew:g} ns", items, stop, lines,
+                       [line.split()[0] for line in lines], CHARGE_STEP_PS)
+    found = {"rise": [], "fall": []}
+    for k, stored in enumerate((0, 1)):
+        if level(values[f"q{k}"], vdd) != stored or level(values[f"flag{k}"], vdd) != 0:
+            raise CharacteriseError(f"{bench.folder / f'clock_{i}'}: with {stored} stored, CLK pulses move Q to "
+                                    f"{values[f'q{k}']:.3g} V or Error_SET to {values[f'flag{k}']:.3g} V")
+        for edge, (start, until) in windows.items():
+            state = {"D": stored, "CLK": 1 if edge == "rise" else 0, "Q": stored, "Error_SET": 0}
+            drawn = -vdd * values[f"{edge}{k}"] - leakage[cells.when(state)].watts * (until - start) * 1e-9
+            found[edge].append(drawn * 1e12)
+    return found
+
+
+def clock_energy(bench, leakage):
+    """{edge: pJ at each CLK slew of the Q tables}, the CLK pin's own energy as the mean of both stored values."""
+    with ThreadPoolExecutor(len(cells.SLEWS_X1)) as threads:
+        found = list(threads.map(lambda point: clock_deck(bench, *point, leakage), enumerate(cells.SLEWS_X1)))
+    return {edge: [float(np.mean(point[edge])) for point in found] for edge in ("rise", "fall")}
+
+
 # ---- the falling-edge hold ----------------------------------------------------------------
 
 FALLING_OUTER = (-0.8, 1.0)
@@ -948,10 +998,14 @@ def characterise(corner, netlist, folder, runner):
 
     # min_pulse_width_high needs Q's load limit, so it follows the tables
     def clocked():
-        found = tables(bench, sizing(bench), by_state)
+        with ThreadPoolExecutor(1) as threads:
+            own = threads.submit(clock_energy, bench, by_state)
+            needs = sizing(bench)
+            clock = own.result()
+        found = tables(bench, needs, by_state, clock)
         load = q_load_limit(found, f"{bench.folder}, Q")
         low = max(PULSE_LOW_NS, q_settle(found, load))
-        return found, load, pulse(lambda bench, width: high_check(bench, width, load, low), HIGH_OUTER, "high")
+        return found, load, pulse(lambda bench, width: high_check(bench, width, load, low), HIGH_OUTER, "high"), clock
 
     calls = {("clocked",): clocked, ("pins",): lambda: pins(bench)}
     for direction in directions:
@@ -981,7 +1035,8 @@ def characterise(corner, netlist, folder, runner):
     record = {"corner": corner.name, "constraint_slews": list(CONSTRAINT_SLEWS), "constraint_load": CONSTRAINT_LOAD,
               "min_pulse_width": {"low": low, "low_by_direction": lows}}
     if ("clocked",) in found:
-        tables_found, load, high = found[("clocked",)]
+        tables_found, load, high, clock = found[("clocked",)]
+        record["clock_energy"] = {"slews": list(cells.SLEWS_X1), **clock}
         failures += tables_found["failures"]
         if load < LEAST_Q_LIMIT:
             failures.append(f"{bench.folder}, Q: a {max(cells.SLEWS_X1):g} ns transition at {load:g} pF puts max_capacitance "
@@ -1007,7 +1062,7 @@ def characterise(corner, netlist, folder, runner):
     if failures:
         raise CharacteriseError(f"{CELL} at {corner.name}: {len(failures)} failures, of which the first is: {failures[0]}; "
                                 f"all are listed in {Path(folder) / 'figures.json'}")
-    return {"leakage": states, "tables": tables_found, "pins": found[("pins",)],
+    return {"leakage": states, "tables": tables_found, "pins": found[("pins",)], "clock": clock,
             "pulse": {"high": high, "low": low},
             "constraints": {kind: {direction: found[(kind, direction)] for direction in directions}
                             for kind in ("setup", "hold", "falling")}}

@@ -184,6 +184,7 @@ def cell_group(spec, area, result=None):
 
 CONSTRAINT = "constraint_{n}x{n}"
 ERROR      = "delay_{n}x{m}"
+PIN_ENERGY = "energy_{n}"
 
 
 def template(kind, name, variables, indices):
@@ -195,13 +196,24 @@ def template(kind, name, variables, indices):
     return group
 
 
-def flop_templates(constraint_slews, error_slews, error_loads):
-    """Table templates of the flop's constraints and error outputs, for the library header."""
+def flop_templates(constraint_slews, error_slews, error_loads, clock_slews):
+    """Table templates of the flop's constraints, error outputs and clock energy, for the library header."""
     n = len(constraint_slews)
     return [template("lu_table_template", CONSTRAINT.format(n=n), ("constrained_pin_transition", "related_pin_transition"),
                      (constraint_slews, constraint_slews)),
             template("lu_table_template", ERROR.format(n=len(error_slews), m=len(error_loads)),
-                     ("input_net_transition", "total_output_net_capacitance"), (error_slews, error_loads))]
+                     ("input_net_transition", "total_output_net_capacitance"), (error_slews, error_loads)),
+            template("power_lut_template", PIN_ENERGY.format(n=len(clock_slews)), ("input_transition_time",), (clock_slews,))]
+
+
+def pin_energy(kind, slews, values):
+    """An input pin's energy over its own transition."""
+    if len(values) != len(slews):
+        raise CharacteriseError(f"{kind} holds {len(values)} values over {len(slews)} slews")
+    group = Group(kind, [PIN_ENERGY.format(n=len(slews))])
+    group["index_1"] = [quoted(row(slews))]
+    group["values"] = [quoted(row(values))]
+    return group
 
 
 def scalar(kind, value):
@@ -278,6 +290,9 @@ def flop_group(spec, area, result, slews, loads, constraint_slews, error_slews, 
         power = Group("internal_power", [])
         power["related_pg_pin"] = "VDD"
         for edge in ("rise", "fall"):
+            if pin in spec.clocks:
+                power.groups.append(pin_energy(f"{edge}_power", slews, result["clock"][edge]))
+                continue
             # D moves in the low phase in normal use, so its energy is the mean of both stored values there
             used = [entry["energy"] for entry in pins[pin][edge] if entry["clock"] in (None, 0)]
             power.groups.append(scalar(f"{edge}_power", float(np.mean(used))))
