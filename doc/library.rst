@@ -231,7 +231,8 @@ Each cell has the views listed below.
        corners. Its group holds the stored states, the tables of its outputs and of its setup, hold
        and pulse-width checks, its pin capacitances, its leakage and dont_use. Section 3.4.5 gives
        its figures from the run of ``make lib`` that wrote the committed Liberty, among them a rising
-       clock to Q of 0.782 ns at the typical corner and 1.194 ns at the slow one.
+       clock to Q of 0.570 ns at the typical corner and 0.865 ns at the slow one, at 0.1 ns and
+       0.011 pF.
 
 The cell description cells/CELL/cell.toml gives the sites, the function, the pins and the spacing
 rule. elmwatch.cellfile checks it before ``make layouts`` draws anything, and
@@ -1048,14 +1049,14 @@ tables. The values of the run of ``make lib`` are listed below.
      - 0.176
      - 0.151
    * - elmw_hv_settoff_1 Q
-     - 0.102
-     - 0.057
+     - 0.176
+     - 0.149
    * - elmw_hv_settoff_1 Error_SET
-     - 0.103
-     - 0.061
+     - 0.113
+     - 0.070
    * - elmw_hv_settoff_1 Error_SEU_bar
-     - 0.131
-     - 0.078
+     - 0.087
+     - 0.053
 
 Every cell carries a cell_footprint, which is inv, buf, tie, tap, fill or settoff. elmw_hv_tap_1 and
 elmw_hv_fill_1 carry area and supply pins, dont_use and dont_touch, and is_tap_cell or
