@@ -232,7 +232,7 @@ def stub_corner(monkeypatch, rising=None, tables=None, load=0.06, low=None):
     made = {"Q": {edge: {kind: np.ones((7, 7)) for kind in ("delay", "slew", "energy")} for edge in ("rise", "fall")},
             "Q_first": {edge: {kind: np.ones((7, 7)) for kind in ("delay", "slew")} for edge in ("rise", "fall")},
             "Q_normal": {edge: {kind: np.ones((7, 7)) for kind in ("delay", "slew", "energy")} for edge in ("rise", "fall")},
-            "Error_SET": {}, "Error_SEU_bar": {}, "failures": []}
+            "Error_SET": {}, "Error_SET_by_flag": {}, "Error_SEU_bar": {}, "failures": []}
     monkeypatch.setattr(flop, "leakage", lambda bench: [])
     monkeypatch.setattr(flop, "sizing", lambda bench: {"q": 10.0, "error": 10.0})
     monkeypatch.setattr(flop, "tables", tables or (lambda bench, need, leakage, clock: made))
@@ -421,6 +421,22 @@ def capture_answer(name, text):
 def made_up_tables(tmp_path, answer=capture_answer, tables=flop.tables, clock=CLOCK):
     leakage = {cells.when(state): measure.Leakage(state, 1e-10, 0.0, {}) for state in flop.leakage_states()}
     return tables(bench(tmp_path, answer), {"q": 12.0, "error": 12.0}, leakage, clock)
+
+
+@pytest.mark.parametrize("later", ["error", "error_rising"])
+def test_error_set_entries_are_the_later_flag_polarity(later, tmp_path):
+    def answer(name, text):
+        kind = re.search(r"clocked arcs of (\w+) at", text)[1]
+        if kind == later and name in ("dclear0", "sclear0"):
+            return 2 * capture_answer(name, text)
+        return capture_answer(name, text)
+
+    found = made_up_tables(tmp_path, answer)
+    assert found["Error_SET"]["fall"]["delay"] == pytest.approx(np.full((3, 3), 2.0))
+    assert found["Error_SET"]["fall"]["slew"] == pytest.approx(np.full((3, 3), 0.6))
+    assert found["Error_SET"]["rise"]["delay"] == pytest.approx(np.full((3, 3), 1.0))
+    earlier = "error_rising" if later == "error" else "error"
+    assert found["Error_SET_by_flag"][earlier]["fall"]["delay"] == pytest.approx(np.full((3, 3), 1.0))
 
 
 def made_up_leakage(watts=1e-10):

@@ -500,8 +500,8 @@ def tables(bench, needs, leakage, clock):
     Each delay and transition of Q is the worse of the first capture after power-up and a normal
     one, as worse() picks. Q's energy is what a cycle with a capture draws beyond clock["rise"] and
     clock["fall"], the CLK pin's own energy at the same CLK slew, which a timing tool books on every
-    clock edge. A point whose
-    captures are not legal at the rated clock is listed in failures and keeps what it measured."""
+    clock edge. A point whose captures are not legal at the rated clock is listed in failures and
+    keeps what it measured."""
     if any(len(clock[edge]) != len(cells.SLEWS_X1) for edge in ("rise", "fall")):
         raise CharacteriseError(f"CLK energies of {len(clock['rise'])} and {len(clock['fall'])} slews for the "
                                 f"{len(cells.SLEWS_X1)} CLK slews of the tables")
@@ -895,8 +895,8 @@ def pins(bench):
 def clock_deck(bench, i, slew, leakage):
     """pJ of CLK rise and fall at slew with no output change, for stored 0 and 1.
 
-    The rise window is that of a capture in the Q tables, from the start of the rising ramp to the
-    start of the falling one. The fall window runs PIN_WINDOW past the falling ramp."""
+    The rise window runs from the start of the rising ramp to the start of the falling one, where
+    the Q tables' windows turn too, and the fall window PIN_WINDOW past the falling ramp."""
     vdd, high, full = bench.vdd, bench.high, ramp(slew)
     rises = [first_rise(slew)]
     rises.append(rises[0] + high + full + LOW_NS)
@@ -1037,6 +1037,9 @@ def characterise(corner, netlist, folder, runner):
     if ("clocked",) in found:
         tables_found, load, high, clock = found[("clocked",)]
         record["clock_energy"] = {"slews": list(cells.SLEWS_X1), **clock}
+        record["error_set_by_flag"] = {flag: {edge: {kind: listed(table) for kind, table in parts.items()}
+                                              for edge, parts in by_edge.items()}
+                                       for flag, by_edge in tables_found["Error_SET_by_flag"].items()}
         failures += tables_found["failures"]
         if load < LEAST_Q_LIMIT:
             failures.append(f"{bench.folder}, Q: a {max(cells.SLEWS_X1):g} ns transition at {load:g} pF puts max_capacitance "
