@@ -663,9 +663,9 @@ FS-9. The findings below changed the circuit or its views, or remain against it.
      - fixed
    * - FS-8
      - medium
-     - min_pulse_width low and the Error_SET fall took one direction of D, and a falling D needs
-       up to 81 % more low phase.
-     - Both directions and both flag polarities run, the later kept.
+     - min_pulse_width low and the Error_SET fall took one direction of D and 1 fF, and the low
+       phase needs up to 81 % more.
+     - Both directions, both flag polarities and max_capacitance loads run, the later kept.
      - tests/test_flop_directions.py at both corners.
      - fixed
    * - FS-9

@@ -817,8 +817,8 @@ at slews of 0.05 ns for constraints, beside those of the first drawn flop.
      - 1.844
      - 2.837
      - Q, Error_SET, Error_SEU_bar
-   * - least low phase, min_pulse_width fall_constraint (ns)
-     - 0.687
+   * - least low phase with every output at max_capacitance, min_pulse_width fall_constraint (ns)
+     - 0.884
      - 1.181
      - 0.580
      - 0.987
@@ -873,9 +873,33 @@ toggling every cycle Q must be right before each rising edge, Error_SET must sta
 Error_SEU_bar high, and one high phase after power-up must precharge the TD node. The slow corner
 needs 1.744 ns with 0.149 pF on Q, 0.87 ns inside the 2.61 ns that the rated high phase leaves with
 15 % margin. min_pulse_width low is the least low phase that lets the master take D and the error
-flop's slave take a new mismatch and clear an old one, bisected with D rising and with D falling in
-the high phase before it and the later kept. The master takes a falling D more slowly, 0.687 ns
-against 0.423 ns at typical and 1.181 ns against 0.652 ns at slow.
+flop's slave take a new mismatch and clear an old one. It is bisected with every output at its
+max_capacitance, with D rising and with D falling in the high phase before it, and the later is
+kept. The figures of each case are listed below, from the run that wrote the committed Liberty and,
+for 1 fF, from the run of e43a9ba.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Least low phase (ns)
+     - Typical, D rising
+     - Typical, D falling
+     - Slow, D rising
+     - Slow, D falling
+   * - every output at max_capacitance
+     - 0.875
+     - 0.884
+     - 0.974
+     - 1.181
+   * - 1 fF on each output
+     - 0.423
+     - 0.687
+     - 0.652
+     - 1.181
+
+The master takes a falling D more slowly than a rising one, and the outputs' loads lengthen the
+least low phase wherever D falling does not already bind.
 
 The first capture after power-up, and after any corrected upset, still waits for the TD node's
 precharge when it lowers Q. Q falls 1.081 ns after the clock at the slow corner with 0.022 pF,
@@ -894,9 +918,9 @@ the Error_SET inverter draws 2.9 uA against the 670 pW that Liberty states for t
 slave holds its level through a 3 ns high phase, so the rated clock never meets that state, but a
 clock stopped high does, and the register's clock gate must therefore stop CLK low.
 
-The run took 1020 ngspice runs, 367 s and 42.66 core-minutes for all cells at both corners on
+The run took 1020 ngspice runs, 359 s and 42.88 core-minutes for all cells at both corners on
 eight cores, against the budget of 40. The flop's table decks, its first captures, its error decks
-in both polarities and its clock decks took 11.8 of them, and its pulse widths 9.8.
+in both polarities and its clock decks took 13.7 of them, and its pulse widths 9.4.
 Verilog's specify block holds the
 delays at 0.1 ns and 0.011 pF and the checks at the grid point nearest 0.1 ns of the typical
 Liberty, with $setup, $hold against both edges and $width of both phases.
@@ -1119,7 +1143,7 @@ listed below.
      - test_least_high_phase_matches_a_stepped_high_phase
    * - Least low phase
      - tests/test_flop_directions.py, the low phase bisected to 2 ps after D rising and after D
-       falling in the high phase, both corners, against the later
+       falling in the high phase, every output at max_capacitance, both corners, against the later
      - 5 % or 2 ps
      - test_least_low_phase_holds_for_d_rising_and_falling
    * - Error_SET
@@ -1134,8 +1158,8 @@ listed below.
      - test_q_rise_energy_matches_a_supply_charge_deck
    * - Flop energy per cycle
      - tests/test_flop_energy.py, the VDD energy of a cycle with one capture in each direction of Q
-       at CLK slews of 0.02, 0.1 and 1.6 ns, both corners, against CLK rise_power and fall_power
-       plus Q's rise_power or fall_power
+       at CLK slews of 0.02, 0.1 and 1.6 ns and Q loads up to 0.088 pF, both corners, against CLK
+       rise_power and fall_power plus Q's rise_power or fall_power
      - 5 %
      - test_a_period_with_one_capture_draws_what_liberty_adds_up
 

@@ -2,9 +2,9 @@
    elmw_hv_settoff_1 is characterised at the rated high phase of CLK. Its constraints on D are taken
    with 0.02 pF on Q and named by the direction of the D transition that each is about.
    Delays and transitions of Q are the worse of the first capture after power-up and a normal one
-   where the two differ by more than 10 %, and min_pulse_width of CLK high is taken with
-   max_capacitance on Q. Q's energy is what a cycle with a capture draws beyond the energy of both
-   CLK edges, which the CLK pin states over the CLK slew. */
+   where the two differ by more than 10 %. min_pulse_width of CLK high is taken with
+   max_capacitance on Q, and low with max_capacitance on every output. Q's energy is what a cycle with
+   a capture draws beyond the energy of both CLK edges, which the CLK pin states over the CLK slew. */
 library (elmw_hv_slow_3p00V_125C) {
   delay_model : table_lookup;
   time_unit : "1ns";

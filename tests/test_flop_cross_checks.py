@@ -271,6 +271,7 @@ class Sources:
     load:       float = SIDE_LOAD
     start:      dict  = None
     error_load: float = SIDE_LOAD
+    seu_load:   float = None
 
 
 def deck(corner, cell, sources):
@@ -287,7 +288,7 @@ def deck(corner, cell, sources):
         f"vclk  clk 0 {pwl(vdd, 0, sources.clock, sources.clock_slew)}",
         f"cq    q             0 {sources.load:g}p",
         f"cset  error_set     0 {sources.error_load:g}p",
-        f"cseu  error_seu_bar 0 {sources.error_load:g}p",
+        f"cseu  error_seu_bar 0 {sources.error_load if sources.seu_load is None else sources.seu_load:g}p",
         "",
         ".ic " + " ".join(f"v(x1.{net})={volts:g}" for net, volts in start.items()),
         ".option gmin=1e-15",

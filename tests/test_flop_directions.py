@@ -11,8 +11,8 @@ from elmwatch.characterise import CharacteriseError, liberty
 
 from conftest import CASES
 from test_flop_cross_checks import (BY_NAME, CELL, LEAD, LEDGER, SLOW, CheckError, Sources, clock_edges, each_corner,
-                                    earliest, entry, flop, flop_cell, holding_one, level, liberty_path, plant, ramp,
-                                    rated_high, spent, table_group, timing)
+                                    earliest, entry, flop, flop_cell, holding_one, level, liberty_path, number, pin_group,
+                                    plant, ramp, rated_high, spent, table_group, timing)
 
 DIRECTIONS = ("rise", "fall")
 
@@ -31,11 +31,15 @@ def start_holding(corner, cell, value):
 
 # ---- 1. least low phase, D rising and falling in the high phase before it ------------------
 
-# The characteriser's pulse-low conditions
+# The characteriser's pulse-low slews, with every output at the max_capacitance that Liberty states
 LOW_CLOCK_SLEW = 0.05
 LOW_DATA_SLEW  = 0.1
 LONG_LOW       = 3.0
 READ_BEFORE    = 0.1
+
+# Q is read this long into the low phase after the last high phase, which the slave holds it
+# through, since at max_capacitance it may still move when that phase ends
+Q_LATE         = 6.0
 LOW_OUTER      = (0.1, 4.0)
 LOW_RESOLUTION = 0.002
 LOW_STEP       = 0.016
@@ -53,41 +57,46 @@ def stated_low(cell):
     return values[0]
 
 
-def low_plan(corner, direction, way, width):
-    """(sources, read time, wanted Q, wanted Error_SET) of one way of a low phase of width.
+def output_loads(cell):
+    return {pin: number(pin_group(cell, pin), "max_capacitance", f"{CELL} pin {pin}") for pin in ("Q", "Error_SET", "Error_SEU_bar")}
+
+
+def low_plan(corner, direction, way, width, loads):
+    """(sources, read times of Error_SET and Q, wanted Q, wanted Error_SET) of one way of a low phase of width.
 
     In the taking way the low phase must bring a new D into the master and a new mismatch into the
-    error slave; in the clearing way the error slave must clear the mismatch of the cycle before."""
+    error slave; in the clearing way the error slave must clear the mismatch of the cycle before.
+    A first cycle precharges the TD node. Error_SET is read before the last falling edge, which
+    takes a new comparison."""
     high, new = rated_high(corner), 1 if direction == "rise" else 0
     first = LEAD + ramp(LOW_CLOCK_SLEW)
-    if way == "taking":
-        rises = [first, first + high + width]
-    elif way == "clearing":
-        rises = [first, first + high + LONG_LOW]
-        rises.append(rises[1] + high + width)
-    else:
+    rises = [first, first + high + LONG_LOW]
+    rises.append(rises[1] + high + width)
+    if way not in ("taking", "clearing"):
         raise CheckError(f"no low-phase way {way}")
-    read = rises[-1] + high - READ_BEFORE
+    moved = rises[1 if way == "taking" else 0] + high / 2
+    read, late = rises[-1] + high - READ_BEFORE, rises[-1] + high + Q_LATE
     sources = Sources(f"low phase of {width:.4f} ns after D {direction}, {way}", clock_edges(rises, high),
-                      [(first + high / 2, new)], read + 0.05, 1 - new, LOW_CLOCK_SLEW, LOW_DATA_SLEW)
-    return sources, read, new, 1 if way == "taking" else 0
+                      [(moved, new)], late + 0.05, 1 - new, LOW_CLOCK_SLEW, LOW_DATA_SLEW, loads["Q"],
+                      error_load=loads["Error_SET"], seu_load=loads["Error_SEU_bar"])
+    return sources, (read, late), new, 1 if way == "taking" else 0
 
 
-def low_outcome(corner, cell, direction, width, folder):
+def low_outcome(corner, cell, direction, width, loads, folder):
     """Whether a low phase of width is enough after D moves in direction, judged on both ways."""
     def one(way):
-        sources, read, q, flag = low_plan(corner, direction, way, width)
+        sources, (read, late), q, flag = low_plan(corner, direction, way, width, loads)
         sources.start = start_holding(corner, cell, 1 - q)
         waves = LEDGER.simulate(corner, cell, sources, Path(folder) / f"{way}_{width:.6f}")
-        return (level(waves.at("v(q)", read), corner.vdd) == q and level(waves.at("v(error_set)", read), corner.vdd) == flag
-                and waves.lowest("v(error_seu_bar)", sources.clock[1][0] + 0.5, read) > 0.9 * corner.vdd)
+        return (level(waves.at("v(q)", late), corner.vdd) == q and level(waves.at("v(error_set)", read), corner.vdd) == flag
+                and waves.lowest("v(error_seu_bar)", sources.clock[2][0], read) > 0.9 * corner.vdd)
 
     with ThreadPoolExecutor(2) as threads:
         return all(threads.map(one, ("taking", "clearing")))
 
 
-def least_low_found(corner, cell, direction, guess, folder):
-    found, tried = earliest(lambda width: low_outcome(corner, cell, direction, width, folder), guess,
+def least_low_found(corner, cell, direction, guess, loads, folder):
+    found, tried = earliest(lambda width: low_outcome(corner, cell, direction, width, loads, folder), guess,
                             LOW_OUTER, LOW_RESOLUTION, LOW_STEP)
     return found, 2 * len(tried)
 
@@ -108,12 +117,13 @@ def low_phases(tmp_path_factory):
     folder = tmp_path_factory.mktemp("low_phases")
 
     def one(corner):
-        stated = stated_low(flop_cell(liberty_path(corner)))
+        library = flop_cell(liberty_path(corner))
+        stated, loads = stated_low(library), output_loads(library)
         cell = flop(corner)
         with ThreadPoolExecutor(len(DIRECTIONS)) as threads:
-            futures = {direction: threads.submit(least_low_found, corner, cell, direction, stated,
+            futures = {direction: threads.submit(least_low_found, corner, cell, direction, stated, loads,
                                                  folder / corner.name / direction) for direction in DIRECTIONS}
-        return stated, {direction: future.result() for direction, future in futures.items()}
+        return stated, loads, {direction: future.result() for direction, future in futures.items()}
 
     found = each_corner(one)
     spent("low phases", before)
@@ -122,9 +132,9 @@ def low_phases(tmp_path_factory):
 
 @BY_NAME
 def test_least_low_phase_holds_for_d_rising_and_falling(corner, low_phases):
-    stated, found = low_phases[corner.name]
-    print(f"\nleast low phase at {corner.name}, CLK slew {LOW_CLOCK_SLEW:g} ns, D slew {LOW_DATA_SLEW:g} ns, 1 fF on "
-          f"each output; Liberty {stated:.4f} ns")
+    stated, loads, found = low_phases[corner.name]
+    print(f"\nleast low phase at {corner.name}, CLK slew {LOW_CLOCK_SLEW:g} ns, D slew {LOW_DATA_SLEW:g} ns, "
+          + ", ".join(f"{pin} {load * 1e3:g} fF" for pin, load in loads.items()) + f"; Liberty {stated:.4f} ns")
     print(f"  {'D in the high phase':<20}  {'least low phase':>15}  runs")
     for direction in DIRECTIONS:
         width, runs = found[direction]
@@ -251,7 +261,12 @@ def planted(bug, corner, folder):
 @BY_NAME
 def test_a_doubled_least_low_phase_fails(corner, low_phases, tmp_path):
     stated = stated_low(planted("cross_check_low_phase_doubled.toml", corner, tmp_path))
-    assert low_misses(stated, {direction: low_phases[corner.name][1][direction][0] for direction in DIRECTIONS})
+    assert low_misses(stated, {direction: low_phases[corner.name][2][direction][0] for direction in DIRECTIONS})
+
+
+def test_a_garbled_error_set_load_limit_fails(tmp_path):
+    with pytest.raises(CheckError, match="not a number"):
+        output_loads(planted("cross_check_error_load_garbled.toml", SLOW, tmp_path))
 
 
 def test_a_garbled_least_low_phase_fails(tmp_path):

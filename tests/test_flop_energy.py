@@ -14,8 +14,9 @@ from test_flop_cross_checks import (BY_NAME, LEAD, LEDGER, SLOW, CheckError, Sou
                                     flop, flop_cell, holding_one, level, liberty_path, pin_group, plant, ramp,
                                     rated_high, spent, table_group)
 
-# CLK slew and Q load of each period, in ns and pF
-POINTS  = ((0.02, 0.001), (0.1, 0.011), (1.6, 0.011))
+# CLK slew and Q load of each period, in ns and pF; 0.088 pF is the largest grid load within
+# max_capacitance of Q at both corners
+POINTS  = ((0.02, 0.001), (0.1, 0.011), (1.6, 0.011), (0.1, 0.088))
 EDGES   = ("rise", "fall")
 
 # The brief's bound on a figure that re-simulates

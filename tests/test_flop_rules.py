@@ -20,6 +20,9 @@ SPEC  = cells.SEQUENTIAL[flop.CELL]
 SLOW  = corners.by_name("slow_3p00V_125C")
 RATED = float(SLOW.params["thigh_ns"])
 
+# Made-up load limits of the outputs in pF
+LOW_LOADS = {"Q": 0.057, "Error_SET": 0.07, "Error_SEU_bar": 0.053}
+
 # Made-up CLK rise and fall energy in pJ at each CLK slew of the Q tables
 CLOCK = {"rise": [0.10 + 0.01 * k for k in range(7)], "fall": [0.20 + 0.02 * k for k in range(7)]}
 
@@ -103,7 +106,7 @@ def every_deck(tmp_path):
     keep("pins", flop.pins)
     keep("clock", lambda b: flop.clock_deck(b, 6, 1.6, made_up_leakage()))
     for direction in ("rise", "fall"):
-        keep(f"pulse_low_{direction}", lambda b, direction=direction: flop.low_check(b, 1.0, direction))
+        keep(f"pulse_low_{direction}", lambda b, direction=direction: flop.low_check(b, 1.0, direction, LOW_LOADS, 6.0))
     keep("pulse_high", lambda b: flop.high_outcomes(b, RATED, 0.057, 6.0))
     return found
 
@@ -242,7 +245,8 @@ def stub_corner(monkeypatch, rising=None, tables=None, load=0.06, low=None):
     monkeypatch.setattr(flop, "nominal", lambda bench, edge, slew: {"rise": 1.0, "fall": 2.0}[edge])
     monkeypatch.setattr(flop, "falling_table", lambda bench, direction: (grid + 0.3, grid + 0.3, grid * np.nan))
     monkeypatch.setattr(flop, "high_check", lambda bench, width, load, low: width >= 2.0)
-    monkeypatch.setattr(flop, "low_check", lambda bench, width, direction: width >= low[direction])
+    monkeypatch.setattr(flop, "low_check", lambda bench, width, direction, loads, settle: width >= low[direction])
+    monkeypatch.setattr(flop, "error_load_limits", lambda found, where: {"Error_SET": 0.07, "Error_SEU_bar": 0.05})
     monkeypatch.setattr(flop, "constraint_table", lambda bench, check, outer, sense, where:
                         np.full((2, 2), rising[tuple(where.split(" of D "))] if rising else 0.1))
 
@@ -297,6 +301,28 @@ def test_the_low_phase_decks_move_d_in_their_direction_from_the_value_held(direc
         assert source(text, f"vd_{k}")[0][1] == pytest.approx(SLOW.vdd * moved[0])
         held = float(re.search(rf"v\(x{k}\.n\)=(\S+)", text)[1])
         assert held == pytest.approx(SLOW.vdd * moved[0]), f"instance {k} powers up holding {held} V"
+
+
+def test_the_low_phase_decks_load_every_output_and_read_q_once_settled(tmp_path):
+    decks = every_deck(tmp_path)
+    for direction in ("rise", "fall"):
+        text = decks[f"pulse_low_{direction}"]
+        for k in (0, 1):
+            assert {pin: value for pin, value in loads(text).items() if pin.startswith(f"{k}_")} == \
+                {f"{k}_q": pytest.approx(0.057), f"{k}_error_set": pytest.approx(0.07), f"{k}_error_seu_bar": pytest.approx(0.053)}
+        second = [moment for moment, rising in centres(source(text, "vclk_0")) if rising][-1]
+        read = {name: float(at) for name, at in re.findall(r"(?m)^meas tran (q0|error_set0) find \S+ at=(\S+)n$", text)}
+        assert read["q0"] == pytest.approx(second + 6.0, abs=1e-4)
+        assert read["error_set0"] == pytest.approx(second + RATED - 0.1, abs=1e-4)
+
+
+def test_the_least_low_phase_is_bisected_at_the_load_limits(monkeypatch, tmp_path):
+    seen = []
+    stub_corner(monkeypatch)
+    monkeypatch.setattr(flop, "low_check", lambda bench, width, direction, loads, settle: seen.append(loads) or width >= 1.0)
+    flop.characterise(SLOW, None, tmp_path, flop.Runner(1))
+    assert seen and all(loads == {"Q": 0.06, "Error_SET": 0.07, "Error_SEU_bar": 0.05} for loads in seen)
+    assert json.loads((tmp_path / "figures.json").read_text())["min_pulse_width"]["low_loads"] == seen[0]
 
 
 def test_a_low_phase_check_of_an_unknown_direction_is_refused(tmp_path):

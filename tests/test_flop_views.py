@@ -238,6 +238,24 @@ def test_every_output_has_a_load_limit_from_its_own_tables():
     assert limits["Error_SEU_bar"] == pytest.approx(max(flop.ERROR_LOADS))
 
 
+@pytest.mark.parametrize("slower", ["Error_SET", "Error_SEU_bar"])
+def test_the_low_phase_loads_are_the_error_limits_that_liberty_states(slower):
+    result = made_up()
+    tables = result["tables"][slower]["rise"] if slower == "Error_SET" else result["tables"][slower]
+    tables["slew"] = np.tile([0.2, 0.4, 2.6], (3, 1))
+    cell = group(result)
+    stated = {name: float(cell.get_group("pin", name)["max_capacitance"]) for name in ("Error_SET", "Error_SEU_bar")}
+    assert flop.error_load_limits(result["tables"], "case") == pytest.approx(stated)
+    assert stated[slower] == pytest.approx(0.101)
+
+
+def test_an_error_table_with_an_empty_point_has_no_load_limit():
+    result = made_up()
+    result["tables"]["Error_SEU_bar"]["slew"] = np.full((3, 3), np.nan)
+    with pytest.raises(CharacteriseError, match="Error_SEU_bar has no load limit"):
+        flop.error_load_limits(result["tables"], "case")
+
+
 @pytest.mark.parametrize("mismatch, match", [(0.21, -0.15), (-0.05, 0.12)])
 def test_the_falling_edge_hold_is_the_later_direction_in_either_order(mismatch, match, monkeypatch):
     boundaries = {"mismatch": mismatch, "match": match}

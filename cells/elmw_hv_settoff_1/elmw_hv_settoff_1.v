@@ -54,7 +54,7 @@ module elmw_hv_settoff_1 (D, CLK, Q, Error_SET, Error_SEU_bar);
     $hold(posedge CLK, D, 0.0938);
     $hold(negedge CLK, D, 0.1712);
     $width(posedge CLK, 1.1405);
-    $width(negedge CLK, 0.6870);
+    $width(negedge CLK, 0.8836);
   endspecify
   // ---- end of written lines
 endmodule

@@ -50,7 +50,7 @@ The table names the file and the run behind every figure of sections 3 to 5.
      - elm-watch
      - 3.30 V, 25 C
      - lib/elmw_hv_typ_3p30V_25C.lib
-     - ``bec8542d1515``
+     - ``c3e21700ba6a``
      - ``make lib``, which runs ``build/venv/bin/python -m elmwatch.characterise`` on build/extracted from ``signoff extract``, copied into lib/ by ``make views``
    * - typical
      - kit
@@ -62,7 +62,7 @@ The table names the file and the run behind every figure of sections 3 to 5.
      - elm-watch
      - 3.00 V, 125 C
      - lib/elmw_hv_slow_3p00V_125C.lib
-     - ``c92c1c920f0f``
+     - ``1803c94dbb44``
      - ``make lib``, which runs ``build/venv/bin/python -m elmwatch.characterise`` on build/extracted from ``signoff extract``, copied into lib/ by ``make views``
    * - slow
      - kit

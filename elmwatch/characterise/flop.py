@@ -181,9 +181,9 @@ def liberty_notes():
     return [f"{CELL} is characterised at the rated high phase of CLK. Its constraints on D are taken",
             f"with {CONSTRAINT_LOAD:g} pF on Q and named by the direction of the D transition that each is about.",
             f"Delays and transitions of Q are the worse of the first capture after power-up and a normal one",
-            f"where the two differ by more than {AGREE * 100:g} %, and min_pulse_width of CLK high is taken with",
-            f"max_capacitance on Q. Q's energy is what a cycle with a capture draws beyond the energy of both",
-            f"CLK edges, which the CLK pin states over the CLK slew."]
+            f"where the two differ by more than {AGREE * 100:g} %. min_pulse_width of CLK high is taken with",
+            f"max_capacitance on Q, and low with max_capacitance on every output. Q's energy is what a cycle with",
+            f"a capture draws beyond the energy of both CLK edges, which the CLK pin states over the CLK slew."]
 
 
 class Claimed:
@@ -586,6 +586,17 @@ def q_load_limit(found, where):
     return liberty.load_limit(cells.LOADS_X1, transitions, max(cells.SLEWS_X1), where)
 
 
+def error_load_limits(found, where):
+    """max_capacitance of Error_SET and Error_SEU_bar as Liberty states them, from their transition tables."""
+    limits = {}
+    for pin, tables in (("Error_SET", found["Error_SET"]), ("Error_SEU_bar", {"rise": found["Error_SEU_bar"]})):
+        transitions = [tables[edge]["slew"] for edge in tables]
+        if not all(np.isfinite(table).all() for table in transitions):
+            raise CharacteriseError(f"{where}: a transition table of {pin} is not whole, so {pin} has no load limit")
+        limits[pin] = liberty.load_limit(ERROR_LOADS, transitions, max(cells.SLEWS_X1), f"{where} {pin}")
+    return limits
+
+
 def q_settle(found, load):
     """ns from a rising clock of QUICK_SLEW until Q settles into load, its slower 50 % crossing plus
     PHASE_SLEWS of its transition, read from Q's tables."""
@@ -762,28 +773,33 @@ def precharged(bench, width, load, low=PULSE_LOW_NS):
     return level(values["seu0"], vdd) == 1 and level(values["q0"], vdd) == 0
 
 
-def low_check(bench, width, direction):
+def low_check(bench, width, direction, loads=None, settle=0.0):
     """Whether a low phase of width takes the master and the error flop's slave both ways, with D
-    moving in direction in the high phase before it.
+    moving in direction in the high phase before it and loads {pin: pF} on the outputs.
 
-    Instance 0 takes a new D into the master and a new mismatch into the error slave, instance 1
-    clears an old mismatch. The master takes a falling D more slowly than a rising one."""
+    Both precharge the TD node in a first cycle. Instance 0 then takes a new D into the master and
+    a new mismatch into the error slave, instance 1 clears an old mismatch. The master takes a
+    falling D more slowly than a rising one, and a heavy load on Error_SET asks for a longer low
+    phase. Error_SET is read before the next falling edge, which would take a new comparison, and
+    Q settle ns after the next rising edge, since the slave holds it through the low phase after."""
     if direction not in ("rise", "fall"):
         raise CharacteriseError(f"no low-phase check of a D {direction}")
+    loads = loads or {}
     slew, vdd, high = QUICK_SLEW, bench.vdd, bench.high
     new = 1 if direction == "rise" else 0
     rise = first_rise(slew)
     setting = [rise, rise + high + LOW_NS]
     second = setting[1] + high + width
-    taking = [setting[1], second]
-    start = dict(start=power_up(1 - new), data_start=1 - new)
-    items = [Instance(clock_edges(taking, [high, high]), [(taking[0] + high / 2, new)], slew, **start),
-             Instance(clock_edges([setting[0], setting[1], second], [high] * 3), [(setting[0] + high / 2, new)], slew, **start)]
-    check = second + high - 0.1
-    lines = [f"{pin}{k} find v({pin}_{k}) at={check:.6g}n" for k in (0, 1) for pin in ("q", "error_set")]
+    clock = clock_edges([setting[0], setting[1], second], [high] * 3)
+    start = dict(start=power_up(1 - new), data_start=1 - new, loads=loads)
+    items = [Instance(clock, [(setting[1] + high / 2, new)], slew, **start),
+             Instance(clock, [(setting[0] + high / 2, new)], slew, **start)]
+    check, late = second + high - 0.1, second + max(high - 0.1, settle)
+    lines = [f"error_set{k} find v(error_set_{k}) at={check:.6g}n" for k in (0, 1)]
+    lines += [f"q{k} find v(q_{k}) at={late:.6g}n" for k in (0, 1)]
     lines += [f"seu{k} min v(error_seu_bar_{k}) from={setting[1] + high:.6g}n to={check:.6g}n" for k in (0, 1)]
     values = bench.run(f"pulse_low/{direction}_{width:.6f}", f"low phase of {width:.4f} ns after D {direction}", items,
-                       check + 0.01, lines, [line.split()[0] for line in lines])
+                       late + 0.01, lines, [line.split()[0] for line in lines])
     return (level(values["q0"], vdd) == new and level(values["error_set0"], vdd) == 1
             and level(values["q1"], vdd) == new and level(values["error_set1"], vdd) == 0
             and level(values["seu0"], vdd) == 1 and level(values["seu1"], vdd) == 1)
@@ -996,7 +1012,7 @@ def characterise(corner, netlist, folder, runner):
         width = Bisection(lambda point: check(bench, point), f"min_pulse_width_{name}")
         return width.between(outer[1], outer[0])
 
-    # min_pulse_width_high needs Q's load limit, so it follows the tables
+    # the pulse widths need the outputs' load limits, so they follow the tables
     def clocked():
         with ThreadPoolExecutor(1) as threads:
             own = threads.submit(clock_energy, bench, by_state)
@@ -1004,13 +1020,24 @@ def characterise(corner, netlist, folder, runner):
             clock = own.result()
         found = tables(bench, needs, by_state, clock)
         load = q_load_limit(found, f"{bench.folder}, Q")
-        low = max(PULSE_LOW_NS, q_settle(found, load))
-        return found, load, pulse(lambda bench, width: high_check(bench, width, load, low), HIGH_OUTER, "high"), clock
+        settle = q_settle(found, load)
+        low = max(PULSE_LOW_NS, settle)
+        loads = {"Q": load, **error_load_limits(found, str(bench.folder))}
+        with ThreadPoolExecutor(1 + len(directions)) as threads:
+            high = threads.submit(pulse, lambda bench, width: high_check(bench, width, load, low), HIGH_OUTER, "high")
+            lows = {direction: threads.submit(pulse, lambda bench, width, direction=direction:
+                                              low_check(bench, width, direction, loads, settle), LOW_OUTER, f"low, D {direction}")
+                    for direction in directions}
+        widths, failed = {}, []
+        for direction, future in lows.items():
+            try:
+                widths[direction] = future.result()
+            except CharacteriseError as error:
+                failed.append(f"low {direction}: {error}")
+        return found, load, high.result(), clock, widths, loads, failed
 
     calls = {("clocked",): clocked, ("pins",): lambda: pins(bench)}
     for direction in directions:
-        calls[("low", direction)] = lambda direction=direction: pulse(lambda bench, width: low_check(bench, width, direction),
-                                                                      LOW_OUTER, f"low, D {direction}")
         calls[("falling", direction)] = lambda direction=direction: falling_table(bench, direction)
         for kind in ("setup", "hold"):
             calls[(kind, direction)] = lambda kind=kind, direction=direction: rising(kind, direction)
@@ -1026,16 +1053,19 @@ def characterise(corner, netlist, folder, runner):
         except CharacteriseError as error:
             failures.append(f"{' '.join(key)}: {error}")
 
-    lows = {direction: found[("low", direction)] for direction in directions if ("low", direction) in found}
+    lows, low_loads = {}, None
+    if ("clocked",) in found:
+        *_, lows, low_loads, failed = found[("clocked",)]
+        failures += failed
     try:
         low = least_low(lows)
     except CharacteriseError as error:
         low = None
         failures.append(f"low: {error}")
     record = {"corner": corner.name, "constraint_slews": list(CONSTRAINT_SLEWS), "constraint_load": CONSTRAINT_LOAD,
-              "min_pulse_width": {"low": low, "low_by_direction": lows}}
+              "min_pulse_width": {"low": low, "low_by_direction": lows, "low_loads": low_loads}}
     if ("clocked",) in found:
-        tables_found, load, high, clock = found[("clocked",)]
+        tables_found, load, high, clock, *_ = found[("clocked",)]
         record["clock_energy"] = {"slews": list(cells.SLEWS_X1), **clock}
         record["error_set_by_flag"] = {flag: {edge: {kind: listed(table) for kind, table in parts.items()}
                                               for edge, parts in by_edge.items()}
